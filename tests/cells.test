@@ -41,7 +41,7 @@ test cells-1.3 {a continuation line joins its card; {...} stays one value} -body
 test cells-1.4 {good Output cell: no clamps, four devices} -body {
     set c [::newt::cells::read [cell good_output]]
     list [dict get $c header] [dict keys [dict get $c elements]] [::newt::cells::supply_param $c]
-} -result {{Model_type Output supply vdd pad PAD input A polarity Non-Inverting} {xpn xpp xmn xmp} vdd}
+} -result {{Model_type Output supply vdd pad PAD input A polarity Non-Inverting strength_ma 4} {xpn xpp xmn xmp} vdd}
 
 test cells-1.5 {a missing file fails at line 0} -body {
     ::newt::cells::read [cell no_such_cell]
@@ -199,6 +199,65 @@ test cells-5.13 {in_pad's clamp diodes are read at rs_int=0} -body {
     set e [dict get [::newt::cells::read [file join $::newt::root tests cases in_pad.sp]] elements]
     list [dict get $e xdg params rs_int] [dict get $e xdp params rs_int]
 } -result {0 0}
+
+# Header lines and Polarity (the review of the first landing, case 6), as variants of good_output.sp in the temporary folder
+# (lines: 2 Model_type, 3 supply, 4 pad, 5 input, 6 polarity, 7 strength_ma, 8 .subckt).
+set goodout [split [string trimright [slurp [cell good_output]] \n] \n]
+proc out_variant {n text} {
+    set f [file join $::tmp good_output.sp]
+    set fh [open $f w]; puts $fh [join [lreplace $::goodout $n-1 $n-1 $text] \n]; close $fh
+    return $f
+}
+
+# Why: a header line that is not spelled '* ibis: key = value' would be a plain comment to SPICE
+# and to a lax reader: a Polarity line dropped unseen leaves the driver at no Polarity, or at
+# another line's. Upper case, a space before the colon, and no colon each fail at their line.
+foreach {id text} {
+    6.1 {* IBIS: polarity = Inverting}
+    6.2 {* ibis : polarity = Inverting}
+    6.3 {*ibis polarity Inverting}
+} {
+    set f [out_variant 6 $text]
+    test cells-$id "a header line spelled '$text' fails naming the line" -body {
+        ::newt::cells::read [out_variant 6 $text]
+    } -returnCodes error -match regexp -result "[at $f 6]comment starts like a header line"
+}
+
+# Why: the '* ibis:' spelling needs no space after the '*': '*ibis:' is a header line and reads.
+test cells-6.4 {'*ibis: polarity = Inverting' (no space) reads} -body {
+    set c [::newt::cells::read [out_variant 6 {*ibis: polarity = Inverting}]]
+    list [dict get $c header polarity] [dict get $c header_lines polarity]
+} -result {Inverting 6}
+
+# Why: an Output cell must say its Polarity and its nominal strength: no default for either. The
+# message names the first header line (line 2), as for every missing key.
+foreach {id n what} {
+    6.5 6 polarity
+    6.6 7 strength_ma
+} {
+    set f [out_variant $n {* spare}]
+    test cells-$id "an Output cell without $what fails" -body {
+        ::newt::cells::read [out_variant $n {* spare}]
+    } -returnCodes error -match regexp -result "[at $f 2]header has no '$what'\$"
+}
+
+# Why: strength_ma is a current in mA above 0 (at most 1000): 0, -4, abc and 1001 fail at their
+# line; 1000 and 0.001 (the limits' inside) read.
+foreach {id v} {6.7 0  6.8 -4  6.9 abc  6.10 1001} {
+    set f [out_variant 7 "* ibis: strength_ma = $v"]
+    test cells-$id "strength_ma = $v fails at its line" -body {
+        ::newt::cells::read [out_variant 7 "* ibis: strength_ma = $v"]
+    } -returnCodes error -match regexp -result "[at $f 7]strength_ma = $v is not a current in mA above 0\$"
+}
+test cells-6.11 {strength_ma = 1000 and 0.001 read} -body {
+    lmap v {1000 0.001} { dict get [::newt::cells::read [out_variant 7 "* ibis: strength_ma = $v"]] header strength_ma }
+} -result {1000 0.001}
+
+# Why: an Input cell has no driver, so a strength on it is a mistake (a copied header), not a figure.
+test cells-6.12 {strength_ma on an Input cell fails at its line} -body {
+    set f [after_line 7 {* ibis: strength_ma = 4}]
+    ::newt::cells::read $f
+} -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 8]strength_ma on an Input model"
 
 file delete -force $tmp
 cleanupTests

@@ -1,6 +1,7 @@
 # Tests of lib/newt/ibis_write.tcl and lib/newt/ibis_read.tcl: the number format, IBIS numbers with
 # scale letters, round trips both ways, the IBIS 3.2 limits just inside and just past (80 characters a
-# line, 100 rows a table), and garbled files, each failing with its line number.
+# line, 100 rows a table, 5- and 20-character names), and garbled files, each failing with its line
+# number.
 # Every fixture is made here, in a temporary folder that is removed at the end.
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -277,6 +278,132 @@ test line-3 {a run comment past 80 characters fails in the writer} {
     list $r1 [string map [list $p PATH] [write_error $c $p]]
 } {0 {PATH:34: [Pulldown] of model io18: the run comment of I(typ) is 81 characters long; IBIS 3.2 allows 80}}
 
+# --- names: 5 characters a pin name, 20 a signal, model or [Model] name, 20 a file base name ------
+# IBIS Version 3.2, Section 3, General Syntax Rules and Guidelines (file names) and [Pin], [Model].
+# Each limit just inside (the file is written, or read) and one character past (it fails, naming
+# the line). n5/n20: names of exactly 5 and 20 characters; n6/n21 one past.
+set n5 12345; set n6 123456
+set n20 [string repeat s 20]; set n21 [string repeat s 21]
+set m20 [string repeat m 20]; set m21 [string repeat m 21]
+set f20 [string repeat f 20].ibs; set f21 [string repeat f 21].ibs
+set kpin [expr {[line_no $G {[Pin]  signal_name          model_name}] + 1}]
+set kin [line_no $G {[Model]          in_pad}]
+set np [file join $tmp names newt_io.ibs]
+file mkdir [file dirname $np]
+# The component with pin 1 as {PIN SIG io18}.
+proc pin1 {pin sig} {
+    set c [component]
+    dict set c pins [lreplace [dict get $c pins] 0 0 [list $pin $sig io18]]
+    return $c
+}
+# The component with model io18 named NAME, in its [Model] and in the pins that name it.
+proc io18_as {name} {
+    set c [component]
+    set ms [dict get $c models]
+    dict set c models [lreplace $ms 0 0 [dict replace [lindex $ms 0] name $name]]
+    dict set c pins [lmap p [dict get $c pins] { lreplace $p 2 2 [string map [list io18 $name] [lindex $p 2]] }]
+    return $c
+}
+# The component with model in_pad named NAME, and its pin 3 on io18: no pin names it, so the
+# [Model] line alone carries the name.
+proc in_pad_as {name} {
+    set c [component]
+    set ms [dict get $c models]
+    dict set c models [lreplace $ms 1 1 [dict replace [lindex $ms 1] name $name]]
+    dict set c pins [lreplace [dict get $c pins] 2 2 {3 IN io18}]
+    return $c
+}
+# The good file's lines with pin 1's row as {PIN SIG MODEL}, written as the writer writes it.
+proc G_pin1 {pin sig model} {
+    lreplace $::G $::kpin-1 $::kpin-1 [format "%-6s %-20s %s" $pin $sig $model]
+}
+
+# Why: a pin name of 5 characters is IBIS 3.2's longest; the writer must write it and refuse 6.
+test names-1.1 {writer: pin name of 5 characters written, 6 fails at the pin's line} {
+    set ok [catch {::newt::ibis::write [pin1 $n5 A] $np}]
+    list $ok [string map [list $np PATH] [write_error [pin1 $n6 A] $np]]
+} [list 0 "PATH:$kpin: pin name '$n6' has 6 characters; IBIS 3.2 allows 5"]
+
+# Why: a signal name of 20 characters is IBIS 3.2's longest; 21 fails.
+test names-1.2 {writer: signal name of 20 characters written, 21 fails at the pin's line} {
+    set ok [catch {::newt::ibis::write [pin1 1 $n20] $np}]
+    list $ok [string map [list $np PATH] [write_error [pin1 1 $n21] $np]]
+} [list 0 "PATH:$kpin: signal name of pin 1 '$n21' has 21 characters; IBIS 3.2 allows 20"]
+
+# Why: a [Pin] row's model name is held to 20 too; pin 1's row is the first to hold 21, so it is named.
+test names-1.3 {writer: model name of 20 characters in [Pin] written, 21 fails at pin 1's line} {
+    set ok [catch {::newt::ibis::write [io18_as $m20] $np}]
+    list $ok [string map [list $np PATH] [write_error [io18_as $m21] $np]]
+} [list 0 "PATH:$kpin: model name of pin 1 '$m21' has 21 characters; IBIS 3.2 allows 20"]
+
+# Why: a [Model] name of 20 characters is the longest; 21 fails at [Model], no pin naming it.
+test names-1.4 {writer: [Model] name of 20 characters written, 21 fails at its [Model] line} {
+    set ok [catch {::newt::ibis::write [in_pad_as $m20] $np}]
+    list $ok [string map [list $np PATH] [write_error [in_pad_as $m21] $np]]
+} [list 0 "PATH:$kin: \[Model\] name '$m21' has 21 characters; IBIS 3.2 allows 20"]
+
+# Why: a file base name of 20 characters and .ibs is the longest (BIRD 46.1); 21 fails at line 2.
+test names-1.5 {writer: file base name of 20 characters written, 21 fails at line 2} {
+    set c [component]
+    dict set c file_name $f20
+    set p20 [file join $tmp names20 $f20]
+    file mkdir [file dirname $p20]
+    set ok [catch {::newt::ibis::write $c $p20}]
+    dict set c file_name $f21
+    set p21 [file join $tmp names21 $f21]
+    file mkdir [file dirname $p21]
+    list $ok [write_error $c $p21] [file exists $p21]
+} [list 0 "[file join $tmp names21 $f21]:2: \[File Name\] '$f21' is not a lower-case name of at most\
+    20 characters and .ibs" 0]
+
+# Why: the reader holds a file to the same limit: a pin name of 5 characters reads, 6 fails.
+test names-2.1 {reader: pin name of 5 characters read, 6 fails at the pin's line} {
+    set r [::newt::ibis::read [garbled [G_pin1 $n5 A io18]]]
+    list [lindex [dict get $r pins] 0] [read_msg [garbled [G_pin1 $n6 A io18]]]
+} [list [list $n5 A io18] "PATH:$kpin: pin name '$n6' has 6 characters; IBIS 3.2 allows 5"]
+
+# Why: a signal name of 20 characters reads, 21 fails.
+test names-2.2 {reader: signal name of 20 characters read, 21 fails at the pin's line} {
+    set r [::newt::ibis::read [garbled [G_pin1 1 $n20 io18]]]
+    list [lindex [dict get $r pins] 0] [read_msg [garbled [G_pin1 1 $n21 io18]]]
+} [list [list 1 $n20 io18] "PATH:$kpin: signal name '$n21' has 21 characters; IBIS 3.2 allows 20"]
+
+# Why: a [Pin] row's model name of 20 characters reads (io18 renamed all through), 21 fails there.
+test names-2.3 {reader: model name of 20 characters in [Pin] read, 21 fails at pin 1's line} {
+    set r [::newt::ibis::read [garbled [lmap l $G { string map [list io18 $m20] $l }]]]
+    list [lindex [dict get $r pins] 0] [dict get [lindex [dict get $r models] 0] name] \
+        [read_msg [garbled [lmap l $G { string map [list io18 $m21] $l }]]]
+} [list [list 1 A $m20] $m20 "PATH:$kpin: model name '$m21' has 21 characters; IBIS 3.2 allows 20"]
+
+# The good file's lines with [Model] in_pad named NAME, and pin 3 moved to io18 so that no pin row
+# holds the name.
+proc G_in_pad {name} {
+    set L [lreplace $::G $::kin-1 $::kin-1 [format "%-16s %s" {[Model]} $name]]
+    set k3 [line_no $L {3      IN                   in_pad}]
+    lreplace $L $k3-1 $k3-1 [format "%-6s %-20s %s" 3 IN io18]
+}
+# Why: a [Model] name of 20 characters reads, 21 fails at the [Model] line.
+test names-2.4 {reader: [Model] name of 20 characters read, 21 fails at its [Model] line} {
+    set r [::newt::ibis::read [garbled [G_in_pad $m20]]]
+    list [dict get [lindex [dict get $r models] 1] name] [read_msg [garbled [G_in_pad $m21]]]
+} [list $m20 "PATH:$kin: \[Model\] name '$m21' has 21 characters; IBIS 3.2 allows 20"]
+
+# The good file with [File Name] NAME, written under that same name in a folder of its own, so
+# that the length alone can refuse it.
+proc named {name} {
+    set L [lreplace $::G 1 1 [format "%-16s %s" {[File Name]} $name]]
+    set p [file join $::tmp named[incr ::ng] $name]
+    file mkdir [file dirname $p]
+    put_lines $p $L
+    return $p
+}
+# Why: a file base name of 20 characters and .ibs reads; 21 fails at [File Name].
+test names-2.5 {reader: file base name of 20 characters read, 21 fails at line 2} {
+    set r [::newt::ibis::read [named $f20]]
+    set p [named $f21]
+    list [dict get $r file_name] [string map [list $p PATH] [read_error $p]]
+} [list $f20 "PATH:2: \[File Name\] '$f21' is not a lower-case name of at most 20 characters and .ibs"]
+
 # --- garbled files: each fails with the right line number ----------------------------------------
 test garbled-1 {unknown keyword} {
     set k [line_no $G {[Source]         newt-clamp, ngspice 45 DC sweeps}]
@@ -449,6 +576,22 @@ test write-8 {the package note is required} {
     dict set c package_note {}
     write_error $c $wp
 } "$wp:10: package_note is empty: the file must say that no package parasitics are modelled"
+
+# Why: IBIS reads a missing Polarity as Non-Inverting, so an inverting driver written without one
+# would be taken the wrong way round; the writer has no default (an Input model needs none).
+test write-polarity-1 {an I/O or Output model without Polarity fails; an Input model needs none} {
+    set c [component]
+    set io [lindex [dict get $c models] 0]
+    set r {}
+    foreach mt {I/O Output} {
+        dict set io model_type $mt
+        dict set io polarity ""
+        set m [lreplace [dict get $c models] 0 0 $io]
+        lappend r [regexp {:[0-9]+: model io18: Model_type (I/O|Output) and no Polarity$} \
+            [write_error [dict replace $c models $m] $wp]]
+    }
+    lappend r [write_error $c $wp]
+} {1 1 {written without error}}
 
 file delete -force $tmp
 cleanupTests

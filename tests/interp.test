@@ -1,5 +1,6 @@
 # Tests of the playback's interpolation: ngspice's pwl as decks/iv_playback.sp uses it (architecture
-# part 6.5), filled as lib/newt/playback.tcl fills it, against linear interpolation worked here.
+# part 6.5), with the B source lines lib/newt/playback.tcl writes, against linear interpolation
+# worked here, and the rail each table's current returns through.
 # No kit: the deck holds only the B sources.
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -28,17 +29,29 @@ proc lin {xs ys x} {
 }
 proc close_to {a b} { expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))} }
 
+# The product's own B source lines (::newt::playback::bsource), as the playback writes them.
+set gt [dict create keyword {GND Clamp} v $gv i [dict create typ $gi]]
+set pt [dict create keyword {POWER Clamp} v $pv i [dict create typ $pi]]
+
+# Why: each kind's frame and return rail, written out: ground-relative tables read V(pad) and return
+# to the ground return gret; Vcc-relative ones read V(vcc)-V(pad) and return to vcc (IBIS places
+# [Pullup] and [POWER Clamp] current on Vcc). A frame or a rail changed in the product shows here.
+test interp-0.1 {B source lines: frame and rail of each of the four kinds} -body {
+    lmap k {Pulldown Pullup {GND Clamp} {POWER Clamp}} {
+        regexp -inline {^\S+ pad \S+ I = pwl\([^,]+,} \
+            [::newt::playback::bsource [dict create keyword $k v {0 1} i {typ {0 1e-3}}] typ]
+    }
+} -result {{{bpd pad gret I = pwl(V(pad),}} {{bpu pad vcc I = pwl(V(vcc)-V(pad),}} {{bgc pad gret I = pwl(V(pad),}} {{bpc pad vcc I = pwl(V(vcc)-V(pad),}}}
+
 # Why: the filled deck runs and its table reads (one run, shared by the tests below).
 test interp-1.0 {the filled playback deck runs} -body {
     set deck [::newt::deck::fill [file join $::newt::root decks iv_playback.sp] [dict create \
         SUPPLY $vcc PADS [::newt::playback::index_pairs $pads] LAST [expr {[llength $pads] - 1}] \
-        SOURCES [join [list \
-            "bgc pad 0 I = pwl(V(pad), [::newt::playback::pwl_pairs $gv $gi])" \
-            "bpc pad vcc I = pwl(V(vcc)-V(pad), [::newt::playback::pwl_pairs $pv $pi])"] \n] \
-        SAVES {@bgc[i] @bpc[i]} OUT out.raw]]
+        SOURCES [join [list [::newt::playback::bsource $gt typ] [::newt::playback::bsource $pt typ]] \n] \
+        OUT out.raw]]
     ::newt::util::write_atomic $tmp/deck.sp $deck
     ::newt::ngspice::run $tmp deck.sp
-    set ::t [::newt::ngspice::read_table $tmp/out.raw {v(pad) i(vpad) @bgc[i] @bpc[i]} [llength $pads]]
+    set ::t [::newt::ngspice::read_table $tmp/out.raw {v(pad) i(vpad) i(vsup) i(vgnd)} [llength $pads]]
     llength [dict get $::t v(pad)]
 } -result 5
 
@@ -47,14 +60,16 @@ test interp-1.1 {the index pwl places the pad at the voltages asked} -body {
     lmap got [dict get $t v(pad)] want $pads { expr {abs($got - $want) < 1e-9} }
 } -result {1 1 1 1 1}
 
-# Why: the ground-relative table is read as pwl(V(pad)), linear inside its last interval.
-test interp-1.2 {ground-relative B source: linear interpolation in the last interval} -body {
-    lmap p $pads i [dict get $t @bgc\[i\]] { close_to $i [lin $gv $gi $p] }
+# Why: the ground-relative table is read as pwl(V(pad)), linear inside its last interval, and its
+# current (into the buffer) returns through ground alone: the deck's ground return carries it.
+test interp-1.2 {ground-relative B source: linear interpolation in the last interval, on ground} -body {
+    lmap p $pads i [dict get $t i(vgnd)] { close_to $i [lin $gv $gi $p] }
 } -result {1 1 1 1 1}
 
-# Why: the Vcc-relative table is read at V = Vcc - pad, linear inside its last interval.
-test interp-1.3 {Vcc-relative B source: linear interpolation at Vcc - pad, last interval} -body {
-    lmap p $pads i [dict get $t @bpc\[i\]] { close_to $i [lin $pv $pi [expr {$vcc - $p}]] }
+# Why: the Vcc-relative table is read at V = Vcc - pad, linear inside its last interval, and its
+# current returns through Vcc alone: the supply carries it (a source tied to ground reads 0 here).
+test interp-1.3 {Vcc-relative B source: linear interpolation at Vcc - pad, last interval, on Vcc} -body {
+    lmap p $pads i [dict get $t i(vsup)] { close_to $i [lin $pv $pi [expr {$vcc - $p}]] }
 } -result {1 1 1 1 1}
 
 # Why: the simulator sums the tables: the pad current (into the buffer, -i(vpad)) is their sum.

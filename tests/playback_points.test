@@ -60,6 +60,52 @@ test points-2.1 {on_grid: 1 on a grid point, 0 a quarter step off} -body {
         [::newt::playback::on_grid [expr {-1.95 - $dv / 4}] $ax]
 } -result {1 1 0 0}
 
+# Why: on_grid's margin is an eighth of a fine step (points-1.1 holds the points to it): 0.124 dv
+# from a grid point is on the grid, 0.126 dv off it, above and below the point, on the 1 mV axis
+# (grid point 0.437 V) and on the 2 mV axis of the 3.3 V cells (Vmax 3.60 V, grid point -1.202 V).
+test points-2.3 {on_grid: dv/8 margin, 0.124 dv inside and 0.126 dv past, both sides} -body {
+    set r {}
+    foreach {a g} [list $ax 0.437 {vmax 3.60 dv 0.002 n 5401 i0 1800} -1.202] {
+        set d [dict get $a dv]
+        foreach f {0.124 0.126 -0.124 -0.126} {
+            lappend r [::newt::playback::on_grid [expr {$g + $f * $d}] $a]
+        }
+    }
+    set r
+} -result {1 0 1 0 1 0 1 0}
+
+# ::newt::playback::check_pads: the pad voltages a run reached against those asked, 1 uV each.
+set want {-0.4375 0.5 1.2345}
+set praw [file join $::newt::root build playback x typ iv_points_off out.raw]
+# WANT with the point at index K moved by D volts.
+proc moved {k d} { set w $::want; lset w $k [expr {[lindex $w $k] + $d}]; return $w }
+
+# Why: a run whose pad reached each asked voltage within 1 uV passes: 0.99 uV off, either sign,
+# at any point.
+test pads-1.1 {check_pads: 0.99 uV off passes, both signs} -body {
+    list [::newt::playback::check_pads [moved 1 0.99e-6] $want $praw] \
+         [::newt::playback::check_pads [moved 0 -0.99e-6] $want $praw] \
+         [::newt::playback::check_pads [moved 2 0.99e-6] $want $praw]
+} -result {{} {} {}}
+
+# Why: 1.01 uV off is past the limit: the run is not at the voltage asked, and the message names
+# the run's table, the pad reached and the one asked; both signs.
+test pads-1.2 {check_pads: 1.01 uV off fails naming the path, above} -body {
+    ::newt::playback::check_pads [moved 1 1.01e-6] $want $praw
+} -returnCodes error -result "build/playback/x/typ/iv_points_off/out.raw:0: pad [expr {0.5 + 1.01e-6}] V where 0.5 V was asked"
+
+test pads-1.3 {check_pads: 1.01 uV off fails naming the path, below} -body {
+    ::newt::playback::check_pads [moved 0 -1.01e-6] $want $praw
+} -returnCodes error -result "build/playback/x/typ/iv_points_off/out.raw:0: pad [expr {-0.4375 - 1.01e-6}] V where -0.4375 V was asked"
+
+# Why: a run with a row fewer or more than asked can't be matched point by point: it fails
+# naming both counts.
+test pads-1.4 {check_pads: one pad voltage fewer, or one more, fails} -body {
+    list [catch {::newt::playback::check_pads [lrange $want 0 1] $want $praw} e1] $e1 \
+         [catch {::newt::playback::check_pads [concat $want 2.0] $want $praw} e2] $e2
+} -result [list 1 "build/playback/x/typ/iv_points_off/out.raw:0: 2 pad voltages where 3 were asked" \
+                1 "build/playback/x/typ/iv_points_off/out.raw:0: 4 pad voltages where 3 were asked"]
+
 # Why: a Vcc-relative table's points are played at pad = Vcc - V; at min (Vcc 1.60 V) the pad
 # voltages must be off the pad-frame sweep's grid too (the grid through Vcc + Vmax, step dv).
 test points-2.2 {Vcc-relative: at Vcc 1.60 V the pad voltages are off the pad-frame grid} -body {

@@ -114,5 +114,29 @@ test r4-2.3 {read_out fails naming the line when one row is a step off the axis,
     list [catch {::newt::sweep::read_out $f $cell $c iv_high_vcc $ax} e] [regexp "[at $f 5851]pad " $e]
 } -result {1 1}
 
+# read_out lets the pad leave the axis by up to dv/100 and no more. On a small fixture cell, NAME,
+# at corner CN, analysis A: the pad at ROW moved by FRAC steps; "ok" when the file reads, 1 when it
+# fails naming the file and the line of that row (ROW + 2: the header is line 1).
+proc limit_case {name cn a row frac} {
+    global spec corners tmp
+    set cell [::newt::cells::read tests/fixtures/cells/$name.sp]
+    set c [::newt::spec::corner $spec $cn]
+    set ax [::newt::sweep::axis $cell $corners]
+    set f [fabricate $tmp/limit_${name}_$frac.txt $cell $c $a $ax $row [expr {$frac * [dict get $ax dv]}]]
+    if {[catch {::newt::sweep::read_out $f $cell $c $a $ax} e]} {
+        return [regexp "[at $f [expr {$row + 2}]]pad \\S+ V where the axis wants \\S+ V\$" $e]
+    }
+    return ok
+}
+# Why: dv/100 just inside (0.99 % of a step) and just past (1.01 %), above and below, gnd frame.
+test r4-3.1 {dv/100: 0.0099 dv off reads, 0.0101 dv fails at its line, both signs, gnd frame} -body {
+    lmap frac {0.0099 -0.0099 0.0101 -0.0101} { limit_case good_input typ iv_off_gnd 1234 $frac }
+} -result {ok ok 1 1}
+
+# Why: the same limit in the vcc frame (pad = Vcc - V, min corner at Vcc 1.60 V), row 5849.
+test r4-3.2 {dv/100: 0.0099 dv off reads, 0.0101 dv fails at its line, both signs, vcc frame} -body {
+    lmap frac {0.0099 -0.0099 0.0101 -0.0101} { limit_case good_output min iv_high_vcc 5849 $frac }
+} -result {ok ok 1 1}
+
 file delete -force $tmp
 cleanupTests

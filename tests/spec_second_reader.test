@@ -66,12 +66,17 @@ test second-2.3 {differ: one line fewer, and one line more} -body {
         [llength [differ [lrange $corners 0 1] [second $real]]]
 } -result {1 1}
 
-test second-2.4 {the second reader fails on a garbled file} -body {
+# Why: the second reader must refuse a garbled file with tomllib's own message (an unterminated
+# string: the line ends inside it). Any other failure, python3 missing among them ("python3 not
+# found"), is no refusal by the reader and fails this test.
+test second-2.4 {the second reader fails on a garbled file with tomllib's message} -setup {
     close [file tempfile f newt_spec.toml]
     set fh [open $f w]; puts $fh "\[\[corner\]\]\nname = \"typ"; close $fh
-    set rc [catch {second $f}]
+} -body {
+    second $f
+} -cleanup {
     file delete $f
-    set rc
-} -result 1
+} -returnCodes error -match regexp \
+    -result {\ntomllib\.TOMLDecodeError: Illegal character '\\n' \(at line 2, column 12\)$}
 
 cleanupTests

@@ -271,16 +271,21 @@ test split-1.4 {1 nA at 10 nA: 0.5 nA and 0.99 nA pass, 1.01 nA fails} -body {
          [catch {::newt::sweep::check_split [split_run 10e-9 0 -1.01e-9] $sid}]
 } -result {0 0 1 1}
 
-# Why: a run without a clamp path's column, or with a short one, can't be checked: it fails.
-test split-2.1 {a missing power column fails} -body {
+# Why: a run without a clamp path's column can't be checked: it fails with the check's own
+# message, naming the run and the column (not Tcl's error on a missing dict key).
+test split-2.1 {a missing power column fails naming the run and the column} -body {
     ::newt::sweep::check_split [dict remove [split_run 1e-3 0 0] power] $sid
-} -returnCodes error -result {key "power" not known in dictionary}
+} -returnCodes error -match regexp \
+    -result {^build/runs/in_x/min/iv_off_gnd/out\.txt:0: no power column: the clamp split can't be checked$}
 
-test split-2.2 {a gnd column one point short fails} -body {
+# Why: a column one point short would leave foreach reading "" as a current; it fails naming the
+# column and both counts (the run dict has 4 points).
+test split-2.2 {a gnd column one point short fails naming the column and the counts} -body {
     set r [split_run 1e-3 0 0]
     dict set r gnd [lrange [dict get $r gnd] 0 end-1]
-    catch {::newt::sweep::check_split $r $sid}
-} -result 1
+    ::newt::sweep::check_split $r $sid
+} -returnCodes error -match regexp \
+    -result {^build/runs/in_x/min/iv_off_gnd/out\.txt:0: the gnd column has 3 points, the axis 4$}
 
 # ---------------------------------------------------------------------------------------------
 # ::newt::sweep::state_lines: the sources that hold the input and the enable.
@@ -293,6 +298,8 @@ set io_text {* io_en: a small I/O cell with an enable, for tests/tables.test (no
 * ibis: supply = vdd
 * ibis: pad = PAD
 * ibis: input = A
+* ibis: polarity = Non-Inverting
+* ibis: strength_ma = 4
 * ibis: enable = EN
 * ibis: enable_sense = SENSE
 * ibis: receiver_out = Y
@@ -311,6 +318,10 @@ xrp Y PAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 }
 set ioh [::newt::cells::read [put $tmp/hi/io_en.sp [string map {SENSE Active-High} $io_text]]]
 set iol [::newt::cells::read [put $tmp/lo/io_en.sp [string map {SENSE Active-Low} $io_text]]]
+# The same I/O cell with its Polarity taken out of the dict (the cell reader refuses a driver without
+# one; state_lines must refuse it too, for a cell dict that did not come through the reader).
+set ionp $ioh
+dict unset ionp header polarity
 proc states {c} { lmap s {off low high} { ::newt::sweep::state_lines $c $s } }
 
 # Why: a Non-Inverting driver is low with its input low and high with it high.
@@ -342,10 +353,37 @@ test state-2.2 {enable Active-Low: ven at 0 when driving, vsup_v when off} -body
     states $iol
 } -result [list "va a 0 0\nven en 0 {vsup_v}" "va a 0 0\nven en 0 0" "va a 0 {vsup_v}\nven en 0 0"]
 
-# Why: a state that is none of off, low, high must not make a deck.
-test state-2.3 {an unknown state fails} -body {
-    catch {::newt::sweep::state_lines $out mid}
-} -result 1
+# Why: a state that is none of off, low, high must not make a deck: it fails with the proc's own
+# message, naming the cell's file and the three states (not Tcl's error on an unset level).
+test state-2.3 {an unknown state fails naming the file and the states} -body {
+    ::newt::sweep::state_lines $out mid
+} -returnCodes error -match regexp \
+    -result "[atcell [cell good_output] 0]no driver state 'mid' \\(off, low, high\\)\$"
+
+# Why: a cell with an input and no Polarity has no default: an inverting driver would be driven
+# into the wrong state unseen. Every state fails, off too, naming the file and the cell.
+test state-2.4 {an input and no Polarity fails in every state} -body {
+    set r {}
+    foreach s {off low high} {
+        lappend r [catch {::newt::sweep::state_lines $ionp $s} e] \
+            [regexp "[atcell $tmp/hi/io_en.sp 0]io_en has an input and no Polarity \\(Non-Inverting or Inverting\\)\$" $e]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
+# Why: the bench drives by the Polarity the .ibs file holds: the third argument overrides the
+# header's. Inverting on the Non-Inverting good_output swaps low and high; Non-Inverting on the
+# Inverting copy swaps them back; off is the same either way.
+test state-2.5 {the polarity argument overrides the header's, both ways} -body {
+    list [lmap s {off low high} { ::newt::sweep::state_lines $out $s Inverting }] \
+         [lmap s {off low high} { ::newt::sweep::state_lines $inv $s Non-Inverting }]
+} -result {{{va a 0 0} {va a 0 {vsup_v}} {va a 0 0}} {{va a 0 0} {va a 0 0} {va a 0 {vsup_v}}}}
+
+# Why: a cell whose header has no Polarity is driven by the one given (the enable follows the
+# state as in state-2.1).
+test state-2.6 {no Polarity in the header: the argument gives it} -body {
+    ::newt::sweep::state_lines $ionp high Inverting
+} -result "va a 0 0\nven en 0 {vsup_v}"
 
 # ---------------------------------------------------------------------------------------------
 # ::newt::deck::fill: every field filled, or the template's line of the one left over named.
@@ -369,6 +407,106 @@ test fill-1.3 {after a filled field of three lines, the unfilled field's templat
 test fill-1.4 {a missing template fails} -body {
     ::newt::deck::fill $tmp/decks/none.sp {}
 } -returnCodes error -match regexp -result {none\.sp:0: missing file$}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::tables::model (the review of the first landing, case 2): one cell's [Model] from its runs. Tested on the product's
+# own proc with fabricated run files, as thresholds above: a temporary NEWT_ROOT holds a copy of
+# the spec file, a copy of good_output.sp and, for each corner, build/runs/good_output/CORNER/
+# iv_low_gnd/out.txt and iv_high_vcc/out.txt as wrdata writes them (header line, then exactly the
+# axis' 5,851 rows, the pad in the run's own frame). The currents are straight lines in the
+# table's V, so the sampler keeps only its start points: -1.95 V, 0 V and 3.9 V.
+set mroot [file join $tmp model_root]
+file mkdir $mroot/signoff $mroot/cells
+file copy [file join $::newt::root signoff newt_clamp.limits.toml] $mroot/signoff/
+file copy [cell good_output] $mroot/cells/
+set mspec $mroot/signoff/newt_clamp.limits.toml
+set mcell [::newt::cells::read $mroot/cells/good_output.sp]
+set max_ [::newt::sweep::axis $mcell [::newt::spec::corners $mspec]]
+# Slopes (S) of each table and corner, all different: I = S * V, V the table's voltage.
+set slopes {Pulldown {typ 10e-3 min 7e-3 max 13e-3} Pullup {typ -9e-3 min -6e-3 max -12e-3}}
+
+# The run file of table KW at corner CN; ZIG, when 1, puts 10 uA on every odd fine point (k odd) of
+# a zero column instead: a zig-zag no 100 points can follow.
+proc model_run {kw cn {zig 0}} {
+    set analysis [expr {$kw eq "Pulldown" ? "iv_low_gnd" : "iv_high_vcc"}]
+    set vcc [::newt::spec::supply [::newt::spec::corner $::mspec $cn] vdd]
+    set s [dict get $::slopes $kw $cn]
+    set dv [dict get $::max_ dv]; set i0 [dict get $::max_ i0]
+    set lines [list " v-sweep  i(vpad)"]
+    for {set i 0} {$i < [dict get $::max_ n]} {incr i} {
+        set k [expr {$i - $i0}]
+        set v [expr {$k * $dv}]
+        set pad [expr {$kw eq "Pulldown" ? $v : $vcc - $v}]
+        set ipad [expr {$zig ? ($k % 2 ? 10e-6 : 0.0) : $s * $v}]
+        # wrdata's i(vpad) is the source's branch current: minus the current into the pad.
+        lappend lines [format "% .8e % .8e" $pad [expr {-$ipad}]]
+    }
+    put [file join $::mroot build runs good_output $cn $analysis out.txt] [join $lines \n]\n
+}
+# Fabricated runs (ZIG: {KW CN} of the zig-zag column, or none), then tables::model at the copy.
+proc model_of {{zig {}}} {
+    file delete -force [file join $::mroot build]
+    foreach kw {Pulldown Pullup} {
+        foreach cn {typ min max} { model_run $kw $cn [expr {[list $kw $cn] eq $zig}] }
+    }
+    set ::env(NEWT_ROOT) $::mroot
+    set rc [catch {::newt::tables::model $::mcell $::mspec} res opts]
+    unset ::env(NEWT_ROOT)
+    if {$rc} { return -options $opts $res }
+    return $res
+}
+# Six decimals; -0 (a negative slope times 0 V) as 0.
+proc f6 {l} { lmap x $l { format %.6f [expr {$x + 0.0}] } }
+
+# Why: the model's own lines come from the header and the spec copy: Model_type and Polarity from
+# the cell, [Voltage Range] and [Temperature Range] in IBIS's column order typ, min, max (min the
+# weak corner: 1.60 V at 100 C), and no Vinl or Vinh for a cell with no receiver.
+test model-1.1 {good_output: Model_type, Polarity, ranges, no misses} -body {
+    set ::mres [model_of]
+    set m [dict get $::mres model]
+    list [dict get $m name] [dict get $m model_type] [dict get $m polarity] [dict get $m enable] \
+        [dict get $m voltage_range] [dict get $m temp_range] [dict exists $m vinl] [dict get $::mres misses]
+} -result {good_output Output Non-Inverting {} {1.80 1.60 1.95} {25 100 -40} 0 {}}
+
+# Why: both tables, in IBIS's order, each column named by the run that made it.
+test model-1.2 {both tables, each with the run id of each column} -body {
+    lmap t [dict get $::mres model tables] { list [dict get $t keyword] [dict get $t runs] }
+} -result {{Pulldown {typ good_output/typ/iv_low_gnd min good_output/min/iv_low_gnd max good_output/max/iv_low_gnd}} {Pullup {typ good_output/typ/iv_high_vcc min good_output/min/iv_high_vcc max good_output/max/iv_high_vcc}}}
+
+# Why: straight lines need only the sampler's start points (the ends and 0 V); each column's rows
+# are its own corner's line at those points (Pulldown typ 10 mS: -19.5 mA at -1.95 V, 39 mA at
+# 3.9 V; Pullup min -6 mS: 11.7 mA and -23.4 mA), typ, min and max all different.
+test model-1.3 {three rows a table; each column its own corner's line} -body {
+    lmap t [dict get $::mres model tables] {
+        list [f6 [dict get $t v]] [f6 [dict get $t i typ]] [f6 [dict get $t i min]] [f6 [dict get $t i max]]
+    }
+} -result {{{-1.950000 0.000000 3.900000} {-0.019500 0.000000 0.039000} {-0.013650 0.000000 0.027300} {-0.025350 0.000000 0.050700}} {{-1.950000 0.000000 3.900000} {0.017550 0.000000 -0.035100} {0.011700 0.000000 -0.023400} {0.023400 0.000000 -0.046800}}}
+
+# Why: a column no 100 points can follow (10 uA on every other fine point of [Pullup] I(typ)) is not
+# written: the table is left out and comes back as a miss with its points (100, the IBIS 3.2
+# limit) and its worst ratio, 10 (10 uA off against the 1 uA floor of the allowance), at a V of
+# the axis. [Pulldown] is still written.
+test model-2.1 {a zig-zag column: a miss with its worst ratio, not a table} -body {
+    set r [model_of {Pullup typ}]
+    set ms [dict get $r misses]
+    set mi [lindex $ms 0]
+    list [llength $ms] [dict get $mi cell] [dict get $mi table] [dict get $mi points] \
+        [format %.6f [dict get $mi worst]] [expr {[dict get $mi at] >= -1.95 && [dict get $mi at] <= 3.9}] \
+        [lmap t [dict get $r model tables] { dict get $t keyword }]
+} -result {1 good_output Pullup 100 10.000000 1 Pulldown}
+
+# Why: a run file one row short of the axis is not read: model fails naming it.
+test model-2.2 {a run file one row short fails naming it} -body {
+    file delete -force [file join $mroot build]
+    foreach kw {Pulldown Pullup} { foreach cn {typ min max} { model_run $kw $cn } }
+    set f [file join $mroot build runs good_output min iv_high_vcc out.txt]
+    set lines [split [string trimright [slurp $f] \n] \n]
+    put $f [join [lrange $lines 0 end-1] \n]\n
+    set env(NEWT_ROOT) $mroot
+    set rc [catch {::newt::tables::model $mcell $mspec} e]
+    unset env(NEWT_ROOT)
+    list $rc [regexp {^build/runs/good_output/min/iv_high_vcc/out\.txt:\d+: 5850 rows, not 5851$} $e]
+} -result {1 1}
 
 file delete -force $tmp
 cleanupTests

@@ -9,7 +9,7 @@ namespace eval ::newt::cells {}
 set ::newt::cells::keys {
     Model_type {Input Output I/O}  supply {}  pad {}  receiver_out {}
     input {}  enable {}  enable_sense {Active-High Active-Low}
-    polarity {Non-Inverting Inverting}  gnd_clamp {}  power_clamp {}
+    polarity {Non-Inverting Inverting}  gnd_clamp {}  power_clamp {}  strength_ma {}
 }
 # Keys whose value must be a port of the .subckt.
 set ::newt::cells::portkeys {pad receiver_out input enable}
@@ -31,7 +31,14 @@ proc ::newt::cells::read {file} {
         set line [string trim $line]
         if {$line eq ""} continue
         if {[string index $line 0] eq "*"} {
-            if {[regexp {^\*\s*ibis:(.*)$} $line -> rest]} { lappend items [list header $n $rest] }
+            if {[regexp {^\*\s*ibis:(.*)$} $line -> rest]} {
+                lappend items [list header $n $rest]
+            } elseif {[regexp -nocase {^\*\s*ibis(\s|:|$)} $line]} {
+                # `* IBIS: ...`, `* ibis : ...`, `*ibis key ...`: meant as a header line, and a
+                # plain comment would drop it unseen (a Polarity deleted in effect).
+                error "$file:$n: comment starts like a header line but is not '* ibis: key = value'\
+                    (lower-case 'ibis:' right after the '*'; reword a plain comment that starts with 'ibis')"
+            }
             continue
         }
         if {[string index $line 0] eq "+"} {
@@ -123,8 +130,8 @@ proc ::newt::cells::CheckHeader {cell} {
         # A receiver's output for Input; a driver's input for Output and I/O; I/O has an enable.
         switch -- [dict get $header Model_type] {
             Input  { lappend need receiver_out }
-            Output { lappend need input }
-            I/O    { lappend need input enable enable_sense receiver_out }
+            Output { lappend need input polarity strength_ma }
+            I/O    { lappend need input polarity strength_ma enable enable_sense receiver_out }
         }
     }
     # An enable and its sense come together.
@@ -137,6 +144,16 @@ proc ::newt::cells::CheckHeader {cell} {
         if {![dict exists $header $k]} { error "$file:$at: header has no '$k'" }
     }
     set type [dict get $header Model_type]
+    # Strength is named by the pulldown current at 0.4 V (architecture part 2): a nominal in mA.
+    if {[dict exists $header strength_ma]} {
+        set s [dict get $header strength_ma]
+        if {![string is double -strict $s] || !($s > 0) || $s > 1e3} {
+            error "$file:[dict get $header_lines strength_ma]: strength_ma = $s is not a current in mA above 0"
+        }
+        if {$type eq "Input"} {
+            error "$file:[dict get $header_lines strength_ma]: strength_ma on an Input model: it has no driver"
+        }
+    }
     set sup [dict get $header supply]
     if {![regexp {^[a-z][a-z0-9_]*$} $sup]} {
         error "$file:[dict get $header_lines supply]: supply '$sup' is not a spec parameter name (vdd, vddio)"

@@ -407,3 +407,20 @@ proc ::newt::ibis::EndModel {path model} {
     dict unset model line
     return $model
 }
+
+# The line of keyword KW ([Voltage Range], [Pulldown], ...) inside [Model] MODEL of the file PATH,
+# for messages about a value read from it (the component dict keeps no line numbers, so that
+# read(write(c)) == c). 0 when the file has no such line.
+proc ::newt::ibis::table_line {path model kw} {
+    if {[catch {open $path r} f]} { return 0 }
+    set lines [split [::read $f] \n]
+    close $f
+    set in 0; set n 0
+    foreach l $lines {
+        incr n
+        if {![regexp {^\[([^\]]+)\](.*)$} [Uncomment $l] -> k arg]} continue
+        if {[Canon $k] eq "model"} { set in [expr {[string trim $arg] eq $model}]; continue }
+        if {$in && [Canon $k] eq [Canon $kw]} { return $n }
+    }
+    return 0
+}

@@ -291,6 +291,11 @@ proc ::newt::ibis::write {c path} {
             Fail $path $ln "model $name: Model_type '$mt' is not an IBIS 3.2 model type"
         }
         lappend L [apply $kv Model_type $mt]
+        # A driver's Polarity is always written: IBIS reads a missing one as Non-Inverting, and an
+        # inverting driver written without it would be taken the wrong way round.
+        if {[string tolower $mt] in {output i/o} && (![dict exists $m polarity] || [dict get $m polarity] eq "")} {
+            Fail $path [expr {[llength $L] + 1}] "model $name: Model_type $mt and no Polarity"
+        }
         foreach {key sub allowed} [list polarity Polarity $polarities enable Enable $enables] {
             if {![dict exists $m $key] || [dict get $m $key] eq ""} continue
             set val [dict get $m $key]

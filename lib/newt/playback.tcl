@@ -77,6 +77,49 @@ proc ::newt::playback::index_pairs {pads} {
     return [pwl_pairs $idx $pads]
 }
 
+# The B source of table T at corner CN (architecture part 6.5). A ground-relative table is
+# pwl(V(pad)) from the pad to the ground return gret (a 0 V source to ground: ngspice would take a
+# node named gnd for ground itself); a Vcc-relative one is pwl(V(vcc)-V(pad)) from the pad to vcc.
+# So each table's current returns through its own rail as IBIS places it ([Pullup] and
+# [POWER Clamp] on Vcc, [Pulldown] and [GND Clamp] on ground), and the deck can read each rail.
+proc ::newt::playback::bsource {t cn} {
+    set k [dict get $t keyword]
+    if {[kind $k frame] eq "gnd"} { set ctl V(pad); set to gret } else { set ctl V(vcc)-V(pad); set to vcc }
+    return "[kind $k bsrc] pad $to I = pwl($ctl, [pwl_pairs [dict get $t v] [dict get $t i $cn]])"
+}
+
+# Every table of MODEL spans at least -Vcc..2Vcc of the corner in its own frame (architecture part
+# 6.1): rows cut short would leave part of the range to the end segment's extrapolation, and the
+# unseen points are drawn only inside the rows, so no figure would see it. IBS names the file read,
+# for the table's line in the message.
+proc ::newt::playback::check_span {model vcc cn ibs} {
+    set lo [expr {-double($vcc)}]; set hi [expr {2.0 * $vcc}]
+    foreach t [dict get $model tables] {
+        set v [dict get $t v]
+        # 1 nV: far below the file's 6 digits, so only a row really short of the span fails.
+        if {[lindex $v 0] > $lo + 1e-9 || [lindex $v end] < $hi - 1e-9} {
+            set k [dict get $t keyword]
+            error "$ibs:[::newt::ibis::table_line $ibs [dict get $model name] $k]: \[$k\] of model\
+                [dict get $model name] spans [lindex $v 0]..[lindex $v end] V; at $cn (Vcc $vcc V)\
+                it must span at least $lo..$hi V"
+        }
+    }
+}
+
+# The tables CELL's model must hold (those of its Model_type, architecture part 6.2) that MODEL
+# lacks, or holds with NA in corner CN's column: a list of keywords, none when all are there.
+proc ::newt::playback::left_out {cell model cn} {
+    set have {}
+    foreach t [dict get $model tables] {
+        if {"NA" ni [dict get $t i $cn]} { lappend have [dict get $t keyword] }
+    }
+    set out {}
+    foreach k [dict keys [::newt::sweep::sources $cell]] {
+        if {$k ni $have} { lappend out $k }
+    }
+    return $out
+}
+
 # The transistor netlist of CELL in STATE, run fresh with the pad at each of PADS in the folder
 # DIR/NAME; SAVES are the vectors kept beside the pad's. Returns the run's table.
 proc ::newt::playback::netlist_points {cell state vcc pads saves header netlist dir} {
@@ -89,6 +132,18 @@ proc ::newt::playback::netlist_points {cell state vcc pads saves header netlist 
         $pads $saves]
 }
 
+# The pad voltages a run reached, GOT, against those asked, WANT: each within 1 uV, else an error
+# naming the run's table. wrdata keeps 9 digits: 1 uV is far below the eighth of a step that keeps
+# points off the grid.
+proc ::newt::playback::check_pads {got want path} {
+    if {[llength $got] != [llength $want]} {
+        error "[::newt::util::rel $path]:0: [llength $got] pad voltages where [llength $want] were asked"
+    }
+    foreach g $got w $want {
+        if {abs($g - $w) > 1e-6} { error "[::newt::util::rel $path]:0: pad $g V where $w V was asked" }
+    }
+}
+
 # Run one filled deck in DIR and read its table; N rows, the pad at each wanted voltage.
 proc ::newt::playback::run_points {dir text pads names} {
     file delete -force $dir
@@ -96,10 +151,7 @@ proc ::newt::playback::run_points {dir text pads names} {
     ::newt::util::write_atomic $dir/deck.sp $text
     ::newt::ngspice::run $dir deck.sp
     set t [::newt::ngspice::read_table $dir/out.raw [concat v(pad) i(vpad) $names] [llength $pads]]
-    foreach got [dict get $t v(pad)] want $pads {
-        # wrdata keeps 9 digits: 1 uV is far below the eighth of a step that keeps points off the grid.
-        if {abs($got - $want) > 1e-6} { error "[::newt::util::rel $dir]/out.raw:0: pad $got V where $want V was asked" }
-    }
+    check_pads [dict get $t v(pad)] $pads $dir/out.raw
     file rename -force $dir/out.raw $dir/out.txt
     ::newt::util::write_atomic $dir/meta.tsv \
         "[join [lrange [file split $dir] end-2 end] /]\t[::newt::util::sha1file $dir/deck.sp]\t[::newt::ngspice::version]\n"
@@ -108,12 +160,14 @@ proc ::newt::playback::run_points {dir text pads names} {
 
 # One cell at one corner. MODEL: the [Model] dict read back from the file. CELL: the cell dict.
 # HEADER and NETLIST: deck text for the corner's kit and the cell (the flow's own, or signoff's).
+# IBS: the file MODEL was read from, named in errors (a table short of its span fails first).
 # Returns a list of result dicts, one per table present at this corner:
 #   {cell C table K corner N points P worst R at V split S runs {...}}
-proc ::newt::playback::cell_corner {cell model corner axes header netlist dir} {
+proc ::newt::playback::cell_corner {cell model corner axes header netlist dir ibs} {
     set ax $axes
     set cn [dict get $corner name]
     set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
+    check_span $model $vcc $cn $ibs
     set tables {}
     set salt 0
     foreach t [dict get $model tables] {
@@ -142,22 +196,16 @@ proc ::newt::playback::cell_corner {cell model corner axes header netlist dir} {
         set saves [::newt::sweep::saves $cell]
         set net [netlist_points $cell $state $vcc $pads $saves $header $netlist \
             $dir/[dict get $cell name]/$cn/iv_points_$state]
-        # The model: every table summed in this state.
-        set srcs {}; set bsaves {}
+        # The model: every table summed in this state, each returning through its own rail.
+        set srcs {}
         foreach t $tables {
-            set k [dict get $t keyword]
-            if {![in_state $k $state]} continue
-            set b [kind $k bsrc]
-            set ctl [expr {[kind $k frame] eq "gnd" ? "V(pad)" : "V(vcc)-V(pad)"}]
-            set to [expr {[kind $k frame] eq "gnd" ? 0 : "vcc"}]
-            lappend srcs "$b pad $to I = pwl($ctl, [pwl_pairs [dict get $t v] [dict get $t i $cn]])"
-            lappend bsaves "@$b\[i\]"
+            if {[in_state [dict get $t keyword] $state]} { lappend srcs [bsource $t $cn] }
         }
         set mod [run_points $dir/[dict get $cell name]/$cn/iv_playback_$state \
             [::newt::deck::fill [file join [::newt::util::root] decks iv_playback.sp] [dict create \
                 SUPPLY $vcc PADS $padpairs LAST [expr {[llength $pads] - 1}] \
-                SOURCES [join $srcs \n] SAVES [join $bsaves] OUT out.raw]] \
-            $pads $bsaves]
+                SOURCES [join $srcs \n] OUT out.raw]] \
+            $pads {i(vsup) i(vgnd)}]
         set inet [lmap x [dict get $net i(vpad)] {expr {-$x}}]
         set imod [lmap x [dict get $mod i(vpad)] {expr {-$x}}]
         foreach t $own {
@@ -167,12 +215,18 @@ proc ::newt::playback::cell_corner {cell model corner axes header netlist dir} {
             foreach m $marks {
                 if {[lindex $m 1] eq $k} {
                     lappend w [list [::newt::sample::ratio [lindex $imod $idx] [lindex $inet $idx]] [lindex $m 2]]
-                    # A clamp table alone against its own clamp path (review of the plan, case 1).
+                    # A clamp table alone against its own clamp path (review of the plan, case 1):
+                    # in the off state only the clamps are summed, so the model's ground return
+                    # (vgnd) carries [GND Clamp] alone and its supply (vsup) [POWER Clamp] alone,
+                    # each as current into the buffer; a table on the wrong rail reads 0 there.
                     set path ""
-                    switch -- $k { {GND Clamp} { set path gnd_clamp } {POWER Clamp} { set path power_clamp } }
+                    switch -- $k {
+                        {GND Clamp}   { set path gnd_clamp;   set rail i(vgnd) }
+                        {POWER Clamp} { set path power_clamp; set rail i(vsup) }
+                    }
                     if {$path ne ""} {
                         set ib [lindex [dict get $net "@r.xdut.[string tolower [dict get $cell header $path]]\[i\]"] $idx]
-                        set it [lindex [dict get $mod "@[kind $k bsrc]\[i\]"] $idx]
+                        set it [lindex [dict get $mod $rail] $idx]
                         lappend s [list [::newt::sample::ratio $it $ib] [lindex $m 2]]
                     }
                 }
@@ -192,20 +246,4 @@ proc ::newt::playback::cell_corner {cell model corner axes header netlist dir} {
         }
     }
     return $results
-}
-
-# The receiver at the written Vinl and Vinh (the review of the plan, case 3): the netlist run fresh
-# with the pad at each; returns Y / Vcc at Vinl and at Vinh. Y must read low (within 10 % of VSS)
-# at Vinl and high (within 10 % of Vcc) at Vinh at every corner.
-proc ::newt::playback::thresholds_check {cell model corner header netlist dir} {
-    foreach k {vinl vinh} {
-        if {![dict exists $model $k] || [dict get $model $k] eq ""} {
-            error "ibis:0: \[Model\] [dict get $model name] has no [string totitle $k]"
-        }
-    }
-    set cn [dict get $corner name]
-    set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
-    set pads [list [dict get $model vinl] [dict get $model vinh]]
-    set t [netlist_points $cell off $vcc $pads v(y) $header $netlist $dir/[dict get $cell name]/$cn/rx_levels]
-    return [lmap y [dict get $t v(y)] {expr {$y / $vcc}}]
 }

@@ -27,9 +27,40 @@ proc ::newt::report::iv {results misses strength path} {
                 [dict get $m points] [dict get $m worst] [dict get $m at]]
         }
     }
-    append md "\n## Strength (pulldown current at 0.4 V, typ)\n\n| model | I at 0.4 V (mA) | run |\n|---|---|---|\n"
+    append md "\n## Strength (pulldown current at 0.4 V, typ, from the fine sweep)\n\n"
+    append md "| model | I at 0.4 V (mA) | nominal (mA) | share of nominal | run |\n|---|---|---|---|---|\n"
     foreach s $strength {
-        append md [format "| %s | %.3f | %s |\n" [dict get $s cell] [expr {[dict get $s i] * 1e3}] [dict get $s run]]
+        append md [format "| %s | %.3f | %.3f | %.3f | %s |\n" [dict get $s cell] [expr {[dict get $s i] * 1e3}] \
+            [expr {[dict get $s nominal] * 1e3}] [expr {[dict get $s i] / [dict get $s nominal]}] [dict get $s run]]
     }
     ::newt::util::write_atomic $path $md
+}
+
+# The misses (tables the sampler left out) that no row of the pending list PENDING (its text) names:
+# a row keyed newt_clamp:spec:iv_left_out whose reason holds "CELL [TABLE]".
+proc ::newt::report::unlisted {misses pending} {
+    set rows {}
+    foreach l [split $pending \n] {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        if {[lindex [regexp -inline {^\S+} $l] 0] eq "newt_clamp:spec:iv_left_out"} { lappend rows $l }
+    }
+    set out {}
+    foreach m $misses {
+        set name "[dict get $m cell] \[[dict get $m table]\]"
+        set found 0
+        foreach r $rows { if {[Names $r $name]} { set found 1; break } }
+        if {!$found} { lappend out $m }
+    }
+    return $out
+}
+
+# 1 when TEXT names NAME as a whole: NAME starts TEXT or follows a space, comma, semicolon or
+# parenthesis (so "xin_pad [GND Clamp]" does not name "in_pad [GND Clamp]").
+proc ::newt::report::Names {text name} {
+    set from 0
+    while {[set k [string first $name $text $from]] >= 0} {
+        if {$k == 0 || [string index $text [expr {$k - 1}]] in {" " "\t" , ; (}} { return 1 }
+        set from [expr {$k + 1}]
+    }
+    return 0
 }

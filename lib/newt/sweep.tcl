@@ -54,12 +54,21 @@ proc ::newt::sweep::sources {cell} {
     error "[dict get $cell file]:0: Model_type [dict get $cell header Model_type] is not built yet"
 }
 
-# Sources that hold the cell's input and enable for STATE (off, low, high).
-proc ::newt::sweep::state_lines {cell state} {
+# Sources that hold the cell's input and enable for STATE (off, low, high). POLARITY, when given,
+# is the Polarity to drive by (a bench gives the one the .ibs file holds); else the header's. A
+# cell with an input has a polarity: there is no default, so an inverting driver can't be driven
+# into the wrong state unseen.
+proc ::newt::sweep::state_lines {cell state {polarity ""}} {
     set h [dict get $cell header]
+    set f [dict get $cell file]
+    if {$state ni {off low high}} { error "$f:0: no driver state '$state' (off, low, high)" }
     set lines {}
-    set inv [expr {[dict exists $h polarity] && [dict get $h polarity] eq "Inverting"}]
     if {[dict exists $h input]} {
+        if {$polarity eq "" && [dict exists $h polarity]} { set polarity [dict get $h polarity] }
+        if {$polarity ni {Non-Inverting Inverting}} {
+            error "$f:0: [dict get $cell name] has an input and no Polarity (Non-Inverting or Inverting)"
+        }
+        set inv [expr {$polarity eq "Inverting"}]
         switch -- $state {
             low  { set lvl [expr {$inv ? "{vsup_v}" : 0}] }
             high { set lvl [expr {$inv ? 0 : "{vsup_v}"}] }
@@ -67,7 +76,7 @@ proc ::newt::sweep::state_lines {cell state} {
         }
         lappend lines "va a 0 $lvl"
     } elseif {$state ne "off"} {
-        error "[dict get $cell file]:0: state $state needs an input port"
+        error "$f:0: state $state needs an input port"
     }
     if {[dict exists $h enable]} {
         set hi [expr {[dict get $h enable_sense] eq "Active-High"}]
@@ -195,6 +204,16 @@ proc ::newt::sweep::table {cell keyword spec} {
 }
 
 proc ::newt::sweep::check_split {r id} {
+    set where build/runs/$id/out.txt
+    foreach k {v ipad gnd power} {
+        if {![dict exists $r $k]} { error "$where:0: no $k column: the clamp split can't be checked" }
+    }
+    set n [llength [dict get $r v]]
+    foreach k {ipad gnd power} {
+        if {[llength [dict get $r $k]] != $n} {
+            error "$where:0: the $k column has [llength [dict get $r $k]] points, the axis $n"
+        }
+    }
     foreach v [dict get $r v] ip [dict get $r ipad] g [dict get $r gnd] p [dict get $r power] {
         set d [expr {abs($ip - ($g + $p))}]
         if {$d > max(0.01 * abs($ip), 1e-9)} {

@@ -85,3 +85,14 @@ proc ::newt::tables::levels {v y vcc share id} {
     if {$lo eq "" || $hi eq ""} { error "build/runs/$id/out.txt:0: Y is not low at 0 V and high at Vcc" }
     return [list $lo $hi]
 }
+
+# [Notes] lines (at most 63 characters, to fit the keyword's indent in 80) that say in plain words
+# what Vinl and Vinh of receiver model NAME are, and the runs they come from.
+proc ::newt::tables::vin_notes {name runs} {
+    return [list \
+        "Vinl and Vinh of $name are its receiver's DC trip levels over" \
+        "the corners (PAD swept up from 0 V, driver off, Y read). Vinl:" \
+        "the least, over typ, min and max, of the pad voltage up to" \
+        "which Y stays within 10 % of VSS; Vinh: the greatest of the" \
+        "pad voltage from which Y stays within 10 % of Vcc. Runs:" {*}$runs]
+}

@@ -16,9 +16,13 @@ rgnd PAD ng sky130_fd_pr__res_generic_m1 w=5 l=120
 xdg VSS ng sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80 rs_int=0
 rpwr PAD np sky130_fd_pr__res_generic_m1 w=5 l=120
 xdp np VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
-* Receiver: PAD -> inverter -> inverter -> Y.
-xn1 yb PAD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xp1 yb PAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* Receiver: PAD -> inverter -> inverter -> Y. The first inverter is ratioed, nfet 5 um to pfet
+* 1 um, so its trip sits near the nfet's threshold and moves less with the supply: its trip levels
+* over typ, min and max then lie within 5 % of Vcc of each other, as Vinl and Vinh (one value over
+* the corners in IBIS 3.2) must to stay within 5 % of Vcc of every corner's own trip (rows
+* rx_vinl_gap, rx_vinh_gap). With 1 um to 2 um the high trip moved 95 mV, 5.9 % of Vcc at min.
+xn1 yb PAD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+xp1 yb PAD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xn2 Y yb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xp2 Y yb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 .ends in_pad

@@ -1,0 +1,178 @@
+# bench: what signoff's benches (bin/newt-clamp bench iv|rx) run at the corner signoff sets. The
+# corner comes from signoff's own variables and header, never from the project's copy of the
+# spec alone: each supply and the temperature must agree between signoff's variables, the header
+# it includes, the spec copy and the .ibs file's [Voltage Range] and [Temperature Range] column
+# of that corner, else the bench fails naming the value that disagrees.
+namespace eval ::newt::bench {
+    # The IBIS column of each corner name (the spec's corners are typ, min, max in that order).
+    variable columns {typ 0 min 1 max 2}
+}
+
+proc ::newt::bench::need {env name} {
+    if {![dict exists $env $name] || [dict get $env $name] eq ""} { error "$name:0: not set (run by signoff)" }
+    return [dict get $env $name]
+}
+
+# Two numbers equal as the file writes them (6 significant digits, ibis_write's format).
+proc ::newt::bench::same {a b} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} { return 0 }
+    return [expr {[::newt::ibis::fmt $a] eq [::newt::ibis::fmt $b]}]
+}
+
+# The header signoff includes: its `.temp` and each `.param NAME=VALUE`, as a dict {temp T NAME V ...}
+# with the line of each under lines. A value given twice is an error.
+proc ::newt::bench::header_values {path} {
+    set out {}; set lines {}
+    set n 0
+    foreach l [split [::newt::util::slurp $path] \n] {
+        incr n
+        set l [string trim $l]
+        if {[regexp -nocase {^\.temp\s+(\S+)\s*$} $l -> v]} {
+            set k temp
+        } elseif {[regexp -nocase {^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $l -> k v]} {
+            set k [string tolower $k]
+        } else continue
+        if {[dict exists $lines $k]} { error "$path:$n: $k given twice (first at line [dict get $lines $k])" }
+        dict set out $k $v
+        dict set lines $k $n
+    }
+    return [dict create values $out lines $lines]
+}
+
+# The corner signoff runs, from ENV (a dict of its variables: SIGNOFF_CORNER, SIGNOFF_TEMP,
+# SIGNOFF_VDD, SIGNOFF_<PARAM>, SIGNOFF_HEADER), checked against the header file and the spec
+# copy SPEC. Returns the corner dict {name process vdd temp params} with signoff's values.
+proc ::newt::bench::corner {env spec} {
+    set cn [need $env SIGNOFF_CORNER]
+    set hpath [need $env SIGNOFF_HEADER]
+    set h [header_values $hpath]
+    set c [::newt::spec::corner $spec $cn]
+    set out [dict create name $cn process [dict get $c process] params {}]
+    set names [list temp vdd {*}[dict keys [dict get $c params]]]
+    foreach k $names {
+        set var SIGNOFF_[string toupper $k]
+        set sv [need $env $var]
+        set want [expr {$k in {temp vdd} ? [dict get $c $k] : [dict get $c params $k]}]
+        if {![same $sv $want]} {
+            error "$var:0: signoff runs corner $cn at $k = $sv; the spec copy $spec has $want"
+        }
+        if {![dict exists $h values $k]} {
+            error "$hpath:0: signoff's header for corner $cn sets no [expr {$k eq {temp} ? {.temp} : ".param $k"}]"
+        }
+        set hv [dict get $h values $k]
+        if {![same $hv $sv]} {
+            error "$hpath:[dict get $h lines $k]: the header sets $k = $hv; signoff's $var is $sv"
+        }
+        if {$k in {temp vdd}} { dict set out $k $sv } else { dict set out params $k $sv }
+    }
+    return $out
+}
+
+# The file's [Voltage Range] and [Temperature Range] column of CORNER in MODEL equal the corner's
+# supply of CELL and its temperature, else an error naming the file's line.
+proc ::newt::bench::ranges {model cell corner ibs} {
+    variable columns
+    set cn [dict get $corner name]
+    if {![dict exists $columns $cn]} { error "$ibs:0: no IBIS column for corner $cn (typ, min, max)" }
+    set col [dict get $columns $cn]
+    set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
+    foreach {key kw want} [list voltage_range {Voltage Range} $vcc temp_range {Temperature Range} [dict get $corner temp]] {
+        set got [lindex [dict get $model $key] $col]
+        if {![same $got $want]} {
+            error "$ibs:[::newt::ibis::table_line $ibs [dict get $model name] $kw]: \[$kw\] of model\
+                [dict get $model name] reads $got in its $cn column; the corner has $want"
+        }
+    }
+    return $vcc
+}
+
+# The worst of ITEMS {figure name ...}: the greatest figure when SENSE is max, the least when min.
+# The first of equal ones is kept. No items is an error: a bench with nothing to judge must fail.
+proc ::newt::bench::pick {sense items} {
+    if {![llength $items]} { error "bench:0: nothing to pick the $sense of" }
+    set best [lindex $items 0]
+    foreach it [lrange $items 1 end] {
+        set f [lindex $it 0]; set b [lindex $best 0]
+        if {($sense eq "max" && $f > $b) || ($sense eq "min" && $f < $b)} { set best $it }
+    }
+    return $best
+}
+
+# The model of NAME in component COMP (read back from IBS).
+proc ::newt::bench::model_of {comp name ibs} {
+    foreach m [dict get $comp models] { if {[dict get $m name] eq $name} { return $m } }
+    error "$ibs:0: no \[Model\] $name"
+}
+
+# Bench iv at one corner: the I-V playback of each cell's tables, the tables left out, and, for
+# each driver, the settled levels by the file's Polarity and the strength at 0.4 V. Returns the
+# figures as a list of {name value} and the lines to print on stderr.
+proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
+    set cn [dict get $corner name]
+    set results {}; set left {}; set low {}; set high {}; set strength {}; set notes {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set m [model_of $comp $name $ibs]
+        set vcc [ranges $m $cell $corner $ibs]
+        foreach k [::newt::playback::left_out $cell $m $cn] {
+            lappend left "$name \[$k\]"
+            lappend notes "$name \[$k\] $cn: left out of the file or NA in its $cn column"
+        }
+        foreach r [::newt::playback::cell_corner $cell $m $corner [dict get $axes $name] $header $netlist $dir $ibs] {
+            lappend results $r
+            lappend notes [format "%s \[%s\] %s: worst %.3f at %.4f V" $name [dict get $r table] $cn \
+                [dict get $r worst] [dict get $r at]]
+        }
+        if {[dict get $cell header Model_type] ne "Input"} {
+            if {[dict get $m polarity] eq ""} { error "$ibs:0: \[Model\] $name has no Polarity" }
+            set lv [::newt::drive::levels $cell [dict get $m polarity] $corner $vcc $header $netlist $dir]
+            lappend low [list [dict get $lv low] $name]
+            lappend high [list [dict get $lv high] $name]
+            lassign [::newt::drive::strength $cell $corner $vcc $header $netlist $dir] ratio i
+            lappend strength [list $ratio $name]
+            lappend notes [format "%s %s: pad open, low at %.4f Vcc, high at %.4f Vcc (Polarity %s);\
+                %.4f mA at 0.4 V, %.3f of nominal" $name $cn [dict get $lv low] [dict get $lv high] \
+                [dict get $m polarity] [expr {$i * 1e3}] $ratio]
+        }
+    }
+    set figs [list [list worst_ratio [lindex [pick max [lmap r $results {list [dict get $r worst]}]] 0]]]
+    # The split is a figure of clamp tables alone: Output cells carry none (architecture part 6.2),
+    # so a set of Output cells has no split to print, and picking over nothing would fail the bench.
+    set splits [lmap r $results {expr {[dict exists $r split] ? [list [dict get $r split]] : [continue]}}]
+    if {[llength $splits]} {
+        lappend figs [list split_ratio [lindex [pick max $splits] 0]]
+    } else {
+        lappend notes "$cn: no clamp table played back, so no split_ratio"
+    }
+    lappend figs [list tables [llength $results]] [list left_out [llength $left]]
+    if {[llength $low]} {
+        lappend figs [list level_low [lindex [pick max $low] 0]] [list level_high [lindex [pick min $high] 0]] \
+            [list strength [lindex [pick min $strength] 0]]
+    }
+    return [list $figs $notes]
+}
+
+# Bench rx at one corner: each receiver read at the written Vinl and Vinh, and the gaps of Vinl
+# and Vinh to this corner's trip levels of a fresh DC transfer.
+proc ::newt::bench::rx {cells corner comp ibs header netlist dir} {
+    set cn [dict get $corner name]
+    set ylo {}; set yhi {}; set gl {}; set gh {}; set notes {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set m [model_of $comp $name $ibs]
+        set vcc [ranges $m $cell $corner $ibs]
+        lassign [::newt::rx::read_check $cell $m $corner $vcc $header $netlist $dir] a b
+        set t [::newt::rx::transfer $cell $corner $vcc $header $netlist $dir]
+        lassign [::newt::rx::trips [dict get $t v] [dict get $t y] $vcc $::newt::rx::share \
+            [file join $dir $name $cn rx_transfer out.txt]] lo hi
+        lassign [::newt::rx::gaps [dict get $m vinl] [dict get $m vinh] $lo $hi $vcc] g1 g2
+        lappend ylo [list $a $name]; lappend yhi [list $b $name]
+        lappend gl [list $g1 $name]; lappend gh [list $g2 $name]
+        lappend notes [format "%s %s: Vinl %.4f V, trip %.4f V, gap %.4f Vcc; Vinh %.4f V, trip %.4f V,\
+            gap %.4f Vcc" $name $cn [dict get $m vinl] $lo $g1 [dict get $m vinh] $hi $g2]
+    }
+    set figs [list \
+        [list y_at_vinl [lindex [pick max $ylo] 0]] [list y_at_vinh [lindex [pick min $yhi] 0]] \
+        [list vinl_gap [lindex [pick max $gl] 0]] [list vinh_gap [lindex [pick max $gh] 0]]]
+    return [list $figs $notes]
+}

@@ -1,0 +1,268 @@
+# Tests of lib/newt/bench.tcl and the bench verb of bin/newt-clamp (architecture part 12, "What a
+# bench itself must check"): the corner comes from signoff's variables and header and must agree
+# with the spec copy and the file's [Voltage Range] / [Temperature Range]; the worst picks; and
+# `bench iv` end to end on the fixture linear_out, whose figures are known by hand
+# (tests/fixtures/linear_out_hand.tcl). The end-to-end cases run ngspice with the kit from
+# $PDK_ROOT in a temporary project folder; nothing is read from the repository's build/.
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join $::newt::root tests fixtures linear_out_hand.tcl]
+
+set fixture [file join $::newt::root tests fixtures cells linear_out.sp]
+set spec [file join $::newt::root signoff newt_clamp.limits.toml]
+close [file tempfile tmp newt_bench]; file delete $tmp; file mkdir $tmp
+
+# The regexp a message must start with: FILE:LINE: (FILE as it was given, quoted).
+proc at {f line} { return "^[regsub -all {\W} $f {\\&}]:$line: " }
+proc put {f text} {
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh $text; close $fh
+    return $f
+}
+# A header like signoff's for the typ corner, with the lines given in place of its defaults.
+proc header {name args} {
+    set d [dict create lib ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        temp ".temp 25" vdd ".param vdd=1.80" vddio ".param vddio=3.30" seed ".option seed=1"]
+    foreach {k v} $args { dict set d $k $v }
+    return [put $::tmp/$name.sp "[join [lmap l [dict values $d] {expr {$l eq {} ? [continue] : $l}}] \n]\n"]
+}
+# signoff's variables at typ, with the values given in place of its defaults ("" leaves one out).
+proc sigenv {hdr args} {
+    set d [dict create SIGNOFF_CORNER typ SIGNOFF_VDD 1.80 SIGNOFF_TEMP 25 SIGNOFF_VDDIO 3.30 SIGNOFF_HEADER $hdr]
+    foreach {k v} $args { if {$v eq ""} { dict unset d $k } else { dict set d $k $v } }
+    return $d
+}
+# The message of a failing SCRIPT, or "no error".
+proc msg {script} {
+    if {[catch {uplevel 1 $script} m]} { return $m }
+    return "no error"
+}
+
+set good [header good]
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::bench::corner: signoff's variables, its header and the spec copy agree, or it fails.
+
+# Why: the good case: signoff's values come back as the corner the bench runs.
+test bench-1.1 {corner: variables, header and spec copy agree} -body {
+    set c [::newt::bench::corner [sigenv $good] $spec]
+    list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp] [dict get $c params]
+} -result {typ tt 1.80 25 {vddio 3.30}}
+
+# Why: signoff running typ at 1.00 V, header and variable agreeing, is still not the spec's typ
+# (1.80 V): the bench must not play back the typ column against a 1.00 V netlist.
+test bench-1.2 {corner: SIGNOFF_VDD 1.00 with the header at 1.00 disagrees with the spec copy} -body {
+    msg { ::newt::bench::corner [sigenv [header vdd100 vdd ".param vdd=1.00"] SIGNOFF_VDD 1.00] $spec }
+} -match regexp -result {^SIGNOFF_VDD:0: signoff runs corner typ at vdd = 1\.00; the spec copy .* has 1\.80?$}
+
+# Why: the header is what the netlist runs at: a header at 1.00 V under SIGNOFF_VDD 1.80 fails
+# naming the header's line (line 3, `.param vdd=1.00`).
+test bench-1.3 {corner: the header at 1.00 V while SIGNOFF_VDD is 1.80 fails at the header's line} -body {
+    set h [header hdr100 vdd ".param vdd=1.00"]
+    list [regexp "[at $h 3]the header sets vdd = 1\\.00; signoff's SIGNOFF_VDD is 1\\.80\$" \
+        [msg { ::newt::bench::corner [sigenv $h] $spec }]] [lindex [split [::newt::util::slurp $h] \n] 2]
+} -result {1 {.param vdd=1.00}}
+
+# Why: the same for the second supply: a header vddio of 3.60 V at typ fails at its line (4).
+test bench-1.4 {corner: the header's vddio off fails at the header's line} -body {
+    set h [header vddio360 vddio ".param vddio=3.60"]
+    regexp "[at $h 4]the header sets vddio = 3\\.60; signoff's SIGNOFF_VDDIO is 3\\.30\$" \
+        [msg { ::newt::bench::corner [sigenv $h] $spec }]
+} -result 1
+
+# Why: a header with no .temp leaves the netlist at ngspice's 27 C, not the corner's 25 C.
+test bench-1.5 {corner: a header with no .temp fails} -body {
+    set h [header notemp temp ""]
+    regexp "[at $h 0]signoff's header for corner typ sets no \\.temp\$" [msg { ::newt::bench::corner [sigenv $h] $spec }]
+} -result 1
+
+# Why: SIGNOFF_TEMP off the spec copy's 25 C (27), header agreeing, fails naming the variable.
+test bench-1.6 {corner: SIGNOFF_TEMP off the spec copy fails} -body {
+    msg { ::newt::bench::corner [sigenv [header temp27 temp ".temp 27"] SIGNOFF_TEMP 27] $spec }
+} -match regexp -result {^SIGNOFF_TEMP:0: signoff runs corner typ at temp = 27; the spec copy .* has 25$}
+
+# Why: SIGNOFF_VDDIO off the spec copy's 3.30 V (3.00, min's), header agreeing, fails naming it.
+test bench-1.7 {corner: SIGNOFF_VDDIO off the spec copy fails} -body {
+    msg { ::newt::bench::corner [sigenv [header vddio300 vddio ".param vddio=3.00"] SIGNOFF_VDDIO 3.00] $spec }
+} -match regexp -result {^SIGNOFF_VDDIO:0: signoff runs corner typ at vddio = 3\.00; the spec copy .* has 3\.30?$}
+
+# Why: a variable signoff did not set (or set empty) fails naming it, never a default; each of
+# the five in turn.
+test bench-1.8 {corner: each missing or empty variable fails naming it} -body {
+    set out {}
+    foreach k {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDIO} {
+        set e [sigenv $good]; dict unset e $k
+        lappend out [regexp "^$k:0: not set" [msg { ::newt::bench::corner $e $spec }]]
+        dict set e $k ""
+        lappend out [regexp "^$k:0: not set" [msg { ::newt::bench::corner $e $spec }]]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::bench::ranges: the file's [Voltage Range] and [Temperature Range] of the corner's column.
+set cell [::newt::cells::read $fixture]
+set corners [::newt::spec::corners $spec]
+set rows [::linear::rows 1.95]
+# The hand model with its range KEY's column COL set to X, written and read back; {model path}.
+proc ranged {name key col x} {
+    set m [::linear::model $::rows $::corners]
+    dict set m $key [lreplace [dict get $m $key] $col $col $x]
+    set f [::linear::write $m $::tmp/$name/linear_fix.ibs]
+    return [list [::newt::bench::model_of [::newt::ibis::read $f] linear_out $f] $f]
+}
+# The line of the file F that opens with KEYWORD, counted here.
+proc kwline {f kw} {
+    expr {[lsearch -glob [split [::newt::util::slurp $f] \n] "\\\[$kw\\\]*"] + 1}
+}
+
+# Why: the good case returns the cell's supply at the corner (vdd) at each of the three corners.
+test bench-2.1 {ranges: the file's ranges agree, Vcc of each corner comes back} -body {
+    lassign [ranged good voltage_range 0 1.80] m f
+    lmap cn {typ min max} { ::newt::bench::ranges $m $cell [::newt::spec::corner $spec $cn] $f }
+} -result {1.80 1.60 1.95}
+
+# Why: a [Voltage Range] of 3.30 V in the typ column (the vddio value) for a cell on vdd (1.80 V)
+# would play the table back at the wrong Vcc; it fails naming the file's line of [Voltage Range].
+test bench-2.2 {ranges: [Voltage Range] typ 3.30 for a vdd cell fails at its line} -body {
+    lassign [ranged vr330 voltage_range 0 3.30] m f
+    set ln [kwline $f {Voltage Range}]
+    list [expr {$ln > 1}] [regexp "[at $f $ln]\\\[Voltage Range\\\] of model linear_out reads 3\\.3 in its typ column; the corner has 1\\.80\$" \
+        [msg { ::newt::bench::ranges $m $cell [::newt::spec::corner $spec typ] $f }]]
+} -result {1 1}
+
+# Why: the min column of [Temperature Range] (27 C) off min's 100 C fails at its line.
+test bench-2.3 {ranges: [Temperature Range] min off fails at its line} -body {
+    lassign [ranged tr27 temp_range 1 27] m f
+    set ln [kwline $f {Temperature Range}]
+    list [expr {$ln > 1}] [regexp "[at $f $ln]\\\[Temperature Range\\\] of model linear_out reads 27\\.0 in its min column; the corner has 100\$" \
+        [msg { ::newt::bench::ranges $m $cell [::newt::spec::corner $spec min] $f }]]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::bench::header_values and ::newt::bench::same.
+
+# Why: the header's values and lines are read as signoff wrote them.
+test bench-3.1 {header_values: .temp and each .param, with their lines} -body {
+    ::newt::bench::header_values $good
+} -result {values {temp 25 vdd 1.80 vddio 3.30} lines {temp 2 vdd 3 vddio 4}}
+
+# Why: a value given twice leaves the netlist's value to ngspice's choice; it fails at the second.
+test bench-3.2 {header_values: a value given twice fails at its second line} -body {
+    set h [put $tmp/twice.sp ".temp 25\n.param vdd=1.80\n.param vddio=3.30\n.param VDD = 1.80\n"]
+    msg { ::newt::bench::header_values $h }
+} -match regexp -result "[at $tmp/twice.sp 4]vdd given twice \\(first at line 2\\)\$"
+
+# Why: values compare as the file writes them (6 significant digits): 1.8 and 1.80000 are equal,
+# one unit of the 6th digit apart is not, a 7th digit that rounds away is; text is never equal.
+test bench-3.3 {same: equal in 6 digits, unequal one digit past} -body {
+    list [::newt::bench::same 1.8 1.80000] [::newt::bench::same 1.8 1.80001] \
+        [::newt::bench::same 1.8 1.800004] [::newt::bench::same 25 25.0] [::newt::bench::same 1.8 vdd]
+} -result {1 0 1 1 0}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::bench::pick: the worst of unequal values in both orders; the first of equal ones.
+
+# Why: the greatest is found first, last and in the middle.
+test bench-4.1 {pick max: the worst first, in the middle and last} -body {
+    list [::newt::bench::pick max {{0.9 a} {0.2 b} {0.5 c}}] \
+         [::newt::bench::pick max {{0.2 a} {0.9 b} {0.5 c}}] \
+         [::newt::bench::pick max {{0.2 a} {0.5 b} {0.9 c}}]
+} -result {{0.9 a} {0.9 b} {0.9 c}}
+
+# Why: the least likewise (levels high and strength are judged by their least).
+test bench-4.2 {pick min: the worst first, in the middle and last} -body {
+    list [::newt::bench::pick min {{0.1 a} {0.8 b} {0.5 c}}] \
+         [::newt::bench::pick min {{0.8 a} {0.1 b} {0.5 c}}] \
+         [::newt::bench::pick min {{0.8 a} {0.5 b} {0.1 c}}]
+} -result {{0.1 a} {0.1 b} {0.1 c}}
+
+# Why: of equal figures the first is kept (the note names the first cell), in both senses; a
+# figure 1e-9 worse later is still picked.
+test bench-4.3 {pick: equal values keep the first, a slightly worse later one wins} -body {
+    list [::newt::bench::pick max {{0.5 a} {0.5 b}}] [::newt::bench::pick min {{0.5 a} {0.5 b}}] \
+         [::newt::bench::pick max {{0.5 a} {0.500000001 b}}] [::newt::bench::pick min {{0.5 a} {0.499999999 b}}]
+} -result {{0.5 a} {0.5 a} {0.500000001 b} {0.499999999 b}}
+
+# Why: a bench with nothing to judge must fail, never print a figure.
+test bench-4.4 {pick: an empty list fails} -body {
+    list [msg { ::newt::bench::pick max {} }] [msg { ::newt::bench::pick min {} }]
+} -result {{bench:0: nothing to pick the max of} {bench:0: nothing to pick the min of}}
+
+# ---------------------------------------------------------------------------------------------
+# `bin/newt-clamp bench iv linear_out` end to end, at typ, in a temporary project folder holding
+# the spec copy, the fixture as tests/cases/linear_out.sp and the hand tables as
+# build/ibis/newt_io.ibs; signoff's variables and header as signoff sets them.
+set prj $tmp/project
+file mkdir $prj/signoff $prj/tests/cases
+file copy $spec $prj/signoff/newt_clamp.limits.toml
+file copy $fixture $prj/tests/cases/linear_out.sp
+::linear::write [::linear::model $rows $corners] $prj/build/ibis/newt_io.ibs
+set netfile [put $tmp/netlist.sp ".include \"$prj/tests/cases/linear_out.sp\"\n"]
+
+# Run the bench verb in the project folder with signoff's variables ENV (a dict); returns
+# {exit-code stdout stderr}.
+proc bench {env args} {
+    set saved {}
+    foreach k [array names ::env SIGNOFF_*] { dict set saved $k $::env($k); unset ::env($k) }
+    dict for {k v} $env { set ::env($k) $v }
+    set here [pwd]; cd $::prj
+    set rc [catch {exec [info nameofexecutable] [file join $::newt::root bin newt-clamp] {*}$args \
+        2> $::tmp/bench.err} out]
+    cd $here
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    dict for {k v} $saved { set ::env($k) $v }
+    set err [::newt::util::slurp $::tmp/bench.err]
+    if {$rc && [string match "*child process exited abnormally*" $out]} { set out "" }
+    return [list $rc $out $err]
+}
+# rd and ru at typ (25 C), Vcc 1.80 V: the hand figures.
+set rd [::linear::rd 25]; set ru [::linear::ru 25]
+
+# Why: the verb runs at typ and prints only `name = number` lines (signoff reads no other), the
+# figures of an Output cell set: no split_ratio, as Output cells carry no clamp table.
+test bench-5.0 {bench iv linear_out runs at typ and prints name = number lines} -body {
+    lassign [bench [sigenv $good SIGNOFF_NETLIST $netfile SIGNOFF_DIR $tmp/run] bench iv linear_out] rc out err
+    puts "bench iv linear_out typ: exit $rc\n$out\n$err"
+    set ::figs {}
+    foreach l [split [string trim $out] \n] {
+        if {![regexp {^([a-z_]+) = (\S+)$} $l -> k v] || ![string is double -strict $v]} { error "not name = number: $l" }
+        dict set ::figs $k $v
+    }
+    list $rc [dict keys $::figs]
+} -result {0 {worst_ratio tables left_out level_low level_high strength}}
+
+# Why: straight tables play back exactly: the worst ratio is the file's 6-digit rounding, below
+# 0.1 (tests/playback_linear.test gives the bound); both tables played, none left out.
+test bench-5.1 {bench iv: worst_ratio near 0, tables 2, left_out 0} -body {
+    list [expr {[dict get $figs worst_ratio] < 0.1}] [dict get $figs tables] [dict get $figs left_out]
+} -result {1 2 0}
+
+# Why (hand calculation, settled level): with the pad open a linear cell sits at the divider in
+# both driver states, Vpad/Vcc = rd/(rd + ru) = 0.6667 by hand; within 1e-5 (the 6 digits printed).
+test bench-5.2 {hand calculation: level_low and level_high equal rd/(rd+ru)} -body {
+    set h [expr {$rd / ($rd + $ru)}]
+    list [format %.4f $h] [expr {abs([dict get $figs level_low] - $h) < 1e-5}] \
+        [expr {abs([dict get $figs level_high] - $h) < 1e-5}]
+} -result {0.6667 1 1}
+
+# Why (hand calculation, strength): the pad current at 0.4 V in the low state over 1 mA is
+# 0.4/rd + (0.4 - 1.8)/ru = -2.33987 mA / 1 mA: negative, as ru pulls the pad up. It must equal
+# the hand value to 0.1 % whatever its sign.
+test bench-5.3 {hand calculation: strength equals 0.4/rd + (0.4 - 1.8)/ru over 1 mA} -body {
+    set h [expr {(0.4 / $rd + (0.4 - 1.8) / $ru) / 1e-3}]
+    list [format %.5f $h] [expr {abs([dict get $figs strength] - $h) <= 1e-3 * abs($h)}]
+} -result {-2.33987 1}
+
+# Why: signoff's header at 1.00 V under SIGNOFF_VDD 1.80 stops the verb before any run, exit
+# non-zero, the message naming the header's line; no figure is printed.
+test bench-5.4 {bench iv with the header at .param vdd=1.00 exits non-zero naming the header's line} -body {
+    set h [header e2e100 vdd ".param vdd=1.00"]
+    lassign [bench [sigenv $h SIGNOFF_NETLIST $netfile SIGNOFF_DIR $tmp/run100] bench iv linear_out] rc out err
+    list $rc $out [regexp "^newt-clamp bench: [string range [at $h 3] 1 end]the header sets vdd = 1\\.00" $err] \
+        [file exists $tmp/run100]
+} -result {1 {} 1 0}
+
+file delete -force $tmp
+cleanupTests

@@ -1,0 +1,212 @@
+# Tests of lib/newt/rx.tcl, the receiver checks of bench rx (the review of the first landing, case 5): the trip levels of
+# a DC transfer (::newt::rx::trips) and the gaps of Vinl and Vinh to them (::newt::rx::gaps),
+# each worked by hand; then in_pad at typ run fresh: the product's transfer and trips against a
+# second simulation of our own (op points bisected, tests/fixtures/rx_bisect.sp), and the read
+# at hand-set Vinl and Vinh, the case of the review of the first landing among them. Runs ngspice with the kit from
+# $PDK_ROOT; every run folder is in a temporary folder.
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib newt newt.tcl]
+
+close [file tempfile tmp newt_rx]; file delete $tmp; file mkdir $tmp
+# Figures to 6 decimals, so the hand values below compare as written.
+proc f6 {l} { lmap x $l { format %.6f $x } }
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::rx::trips. Vcc 1.8 V, share 0.1: LO where Y first rises past 0.18 V, HI where it last
+# rises past 1.62 V. The pad steps are unequal, so a crossing is off the grid in V and in Y.
+set V {0.0 0.1 0.25 0.3 0.45 0.5}
+
+# Why: LO lies between 0.1 V (Y 0.1 V) and 0.25 V (Y 0.3 V): 0.1 + 0.15 * 0.08 / 0.2 = 0.16 V;
+# HI between 0.3 V (Y 1.2 V) and 0.45 V (Y 1.7 V): 0.3 + 0.15 * 0.42 / 0.5 = 0.426 V.
+test trips-1.1 {both levels interpolated between unequal points} -body {
+    f6 [::newt::rx::trips $V {0.0 0.1 0.3 1.2 1.7 1.8} 1.8 0.1 here]
+} -result {0.160000 0.426000}
+
+# Why: a crossing in the last interval (0.45..0.5 V, Y 1.5 V to 1.8 V) is found, not run past:
+# HI = 0.45 + 0.05 * 0.12 / 0.3 = 0.47 V. Both levels in the one interval of a two-point
+# transfer: LO 0.1 V, HI 0.9 V on 0..1 V with Y 0..1.8 V.
+test trips-1.2 {crossings in the last interval} -body {
+    list [f6 [::newt::rx::trips $V {0.0 0.1 0.3 1.2 1.5 1.8} 1.8 0.1 here]] \
+         [f6 [::newt::rx::trips {0.0 1.0} {0.0 1.8} 1.8 0.1 here]]
+} -result {{0.160000 0.470000} {0.100000 0.900000}}
+
+# Why: HI is where Y stays high. Y past 90 % at 0.3 V (1.7 V), back to 1.5 V at 0.45 V, high
+# again at 0.5 V: HI moves to the last rise, 0.45 + 0.05 * 0.12 / 0.3 = 0.47 V, not 0.3 V or
+# before it (0.25 + 0.05 * 1.32 / 1.4 = 0.297143 V).
+test trips-1.3 {a Y that dips back below 90 % moves HI later} -body {
+    f6 [::newt::rx::trips $V {0.0 0.1 0.3 1.7 1.5 1.8} 1.8 0.1 here]
+} -result {0.160000 0.470000}
+
+# Why: LO is the first rise past 10 %: a Y that falls back under 10 % later does not move it
+# (Y 0.3 V at 0.25 V, 0.1 V at 0.3 V: LO stays 0.16 V; HI 0.3 + 0.15 * 1.52 / 1.6 = 0.4425 V).
+test trips-1.4 {a Y that dips back below 10 % does not move LO} -body {
+    f6 [::newt::rx::trips $V {0.0 0.1 0.3 0.1 1.7 1.8} 1.8 0.1 here]
+} -result {0.160000 0.442500}
+
+# Why: the limits at the ends, just inside and just past: Y at the first point 0.1799 V is low,
+# 0.1801 V is not; Y at the last point 1.6201 V is high, 1.6199 V is not.
+test trips-2.1 {the ends: 0.1799 V and 1.6201 V inside, 0.1801 V and 1.6199 V past} -body {
+    list [catch {::newt::rx::trips {0 1} {0.1799 1.8} 1.8 0.1 here}] \
+         [catch {::newt::rx::trips {0 1} {0.1801 1.8} 1.8 0.1 here}] \
+         [catch {::newt::rx::trips {0 1} {0.0 1.6201} 1.8 0.1 here}] \
+         [catch {::newt::rx::trips {0 1} {0.0 1.6199} 1.8 0.1 here}]
+} -result {0 1 0 1}
+
+# Why: a Y not low at the first point has no LO; the message names WHERE (the run's table).
+test trips-2.2 {Y not low at the first point fails naming WHERE} -body {
+    ::newt::rx::trips $V {0.9 0.1 0.3 1.2 1.7 1.8} 1.8 0.1 rx/in_x/typ/rx_transfer/out.txt
+} -returnCodes error -match regexp \
+    -result {^rx/in_x/typ/rx_transfer/out\.txt:0: Y is not low at 0\.0 V and high at 0\.5 V$}
+
+# Why: a Y not high at the last point has no HI (an inverting receiver, too).
+test trips-2.3 {Y not high at the last point fails naming WHERE} -body {
+    list [catch {::newt::rx::trips $V {0.0 0.1 0.3 1.2 1.7 1.0} 1.8 0.1 w1} e1] \
+         [regexp {^w1:0: Y is not low at 0\.0 V and high at 0\.5 V$} $e1] \
+         [catch {::newt::rx::trips $V {1.8 1.7 1.2 0.3 0.1 0.0} 1.8 0.1 w2} e2] \
+         [regexp {^w2:0: Y is not low} $e2]
+} -result {1 1 1 1}
+
+# Why: V and Y of unequal lengths are no transfer: a point would pair with nothing. Both orders.
+test trips-2.4 {unequal lengths fail naming WHERE and both counts} -body {
+    list [catch {::newt::rx::trips $V {0.0 0.1 0.3 1.7 1.8} 1.8 0.1 here} e1] $e1 \
+         [catch {::newt::rx::trips {0.0 0.1} {0.0 0.1 1.8} 1.8 0.1 here} e2] $e2
+} -result {1 {here:0: a transfer of 6 and 5 points} 1 {here:0: a transfer of 2 and 3 points}}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::rx::gaps: (LO - Vinl) / Vcc and (Vinh - HI) / Vcc.
+
+# Why: by hand, Vcc 1.8 V, trips 0.69 V and 0.74 V: Vinl 0.60 V lies 0.09 V below LO, 0.05 of Vcc;
+# Vinh 0.80 V lies 0.06 V above HI, 0.033333 of Vcc.
+test gaps-1.1 {Vinl below LO and Vinh above HI: positive gaps} -body {
+    f6 [::newt::rx::gaps 0.60 0.80 0.69 0.74 1.8]
+} -result {0.050000 0.033333}
+
+# Why: a Vinl above its trip (0.70 V over 0.69 V) or a Vinh below its trip (0.72 V under 0.74 V)
+# is on the wrong side: the gap is negative (-0.01 / 1.8 and -0.02 / 1.8), each alone.
+test gaps-1.2 {a Vinl above LO or a Vinh below HI gives a negative gap} -body {
+    list [f6 [::newt::rx::gaps 0.70 0.80 0.69 0.74 1.8]] [f6 [::newt::rx::gaps 0.60 0.72 0.69 0.74 1.8]]
+} -result {{-0.005556 0.033333} {0.050000 -0.011111}}
+
+# ---------------------------------------------------------------------------------------------
+# in_pad at typ (tt, 25 C, Vdd 1.80 V from the spec copy), run fresh.
+set spec [file join $::newt::root signoff newt_clamp.limits.toml]
+set typ [::newt::spec::corner $spec typ]
+set cellfile [file join $::newt::root tests cases in_pad.sp]
+set cell [::newt::cells::read $cellfile]
+set vcc [::newt::spec::supply $typ vdd]
+set netlist ".include \"$cellfile\""
+
+# Why: the product's own transfer runs (pad 0..1.8 V, 1 mV, 1,801 points) and its trips read at
+# the product's own share (the bench's: ::newt::rx::share), so a wrong share fails bisect-1.1.
+test transfer-1.0 {in_pad typ: the product's transfer and trips} -body {
+    set hdr [::newt::deck::header $typ]
+    set ::tr [::newt::rx::transfer $cell $typ $vcc $hdr $netlist $tmp/run]
+    set ::trips [::newt::rx::trips [dict get $::tr v] [dict get $::tr y] $vcc $::newt::rx::share rx_transfer]
+    puts "rx transfer: in_pad typ (tt, 25 C, Vcc $vcc V), run in_pad/typ/rx_transfer:\
+        LO [format %.7f [lindex $::trips 0]] V, HI [format %.7f [lindex $::trips 1]] V"
+    list [llength [dict get $::tr v]] [format %.3f [lindex [dict get $::tr v] end]] \
+        [expr {[lindex $::trips 0] > 0 && [lindex $::trips 0] < [lindex $::trips 1] && [lindex $::trips 1] < $vcc}]
+} -result {1801 1.800 1}
+
+# The second simulation: tests/fixtures/rx_bisect.sp halves the bracket 0..Vcc 30 times, each
+# point a fresh op of the netlist; 1.8 V / 2^30 is 1.7 nV. Returns {pad V, Y V} at the end.
+proc bisect {level name} {
+    set d $::tmp/bisect/$name
+    file mkdir $d
+    ::newt::util::write_atomic $d/deck.sp [::newt::deck::fill \
+        [file join $::newt::root tests fixtures rx_bisect.sp] [dict create \
+        HEADER [::newt::deck::header $::typ] NETLIST $::netlist \
+        INSTANCE [::newt::deck::instance $::cell] SUPPLY $::vcc \
+        STATE [::newt::sweep::state_lines $::cell off] \
+        LEVEL [format %.6g $level] LO 0 HI $::vcc COUNT 30 OUT out.raw]]
+    ::newt::ngspice::run $d deck.sp
+    set t [::newt::ngspice::read_table $d/out.raw {v(pad) v(y)} 1]
+    return [list [dict get $t v(pad)] [dict get $t v(y)]]
+}
+
+# The tolerance, 0.2 mV: the product's trip is linear between 1 mV points. Around LO the transfer
+# is convex (Y 0.098, 0.133, 0.209, 0.351 V at 0.715..0.718 V: secant slopes 35, 76 and 142 mV/mV,
+# so Y'' is about 54 mV/mV^2), and the chord from 0.716 V to 0.717 V lies above the curve where it
+# crosses 0.18 V by (Y''/2) h^2 x (1 - x) = 27 mV/mV^2 x (1 mV)^2 x 0.62 x 0.38 = 6.4 mV of Y
+# (x = 0.62, the crossing's place in the step); Y rises about 82 mV/mV there, so the chord crosses
+# early by 6.4 / 82 = 0.08 mV. Seen on this machine: 0.096 mV at LO, 0.086 mV at HI. 0.2 mV is
+# twice that and a fifth of the step. The wrong levels lie far past it: 20 % (a factor of 2)
+# 1.3 mV, 5 % 2.1 mV, and the 90 % level taken for the 10 % one 8.6 mV (test bisect-1.3).
+set tol 0.2e-3
+
+# Why: the bisection ends on the level asked (Y within 0.1 mV of 0.18 V: the bracket held Y low at
+# 0 V and high at Vcc all through), and there its pad voltage agrees with the product's LO.
+test bisect-1.1 {Y = 10 % of Vcc: bisected op points and the product's LO within 0.2 mV} -body {
+    set ::b10 [bisect [expr {0.1 * $vcc}] lo]
+    lassign $::b10 vp y
+    puts "rx bisect: in_pad typ, Y = [expr {0.1 * $vcc}] V at pad [format %.7f $vp] V (Y [format %.7f $y] V);\
+        product's LO [format %.7f [lindex $::trips 0]] V, off by [format %.4f [expr {([lindex $::trips 0] - $vp) * 1e3}]] mV"
+    list [expr {abs($y - 0.1 * $vcc) < 1e-4}] [expr {abs([lindex $::trips 0] - $vp) < $tol}]
+} -result {1 1}
+
+# Why: the same for the 90 % level and HI, so both levels of trips are checked by a second
+# simulation.
+test bisect-1.2 {Y = 90 % of Vcc: bisected op points and the product's HI within 0.2 mV} -body {
+    set ::b90 [bisect [expr {0.9 * $vcc}] hi]
+    lassign $::b90 vp y
+    puts "rx bisect: in_pad typ, Y = [expr {0.9 * $vcc}] V at pad [format %.7f $vp] V (Y [format %.7f $y] V);\
+        product's HI [format %.7f [lindex $::trips 1]] V, off by [format %.4f [expr {([lindex $::trips 1] - $vp) * 1e3}]] mV"
+    list [expr {abs($y - 0.9 * $vcc) < 1e-4}] [expr {abs([lindex $::trips 1] - $vp) < $tol}]
+} -result {1 1}
+
+# Why: the tolerance is tight enough to catch a wrong level: the product's trips at 20 % and at
+# 5 % of Vcc (a factor of 2 either way) and its 90 % trip each miss the 10 % bisection by more
+# than 0.2 mV.
+test bisect-1.3 {a factor of 2 in the level, or the 90 % trip for the 10 % one, fails the tolerance} -body {
+    set vp [lindex $::b10 0]
+    set v [dict get $::tr v]; set y [dict get $::tr y]
+    list [expr {abs([lindex [::newt::rx::trips $v $y $vcc 0.2 x] 0] - $vp) > $tol}] \
+         [expr {abs([lindex [::newt::rx::trips $v $y $vcc 0.05 x] 0] - $vp) > $tol}] \
+         [expr {abs([lindex $::trips 1] - $vp) > $tol}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::rx::read_check: the netlist with the pad at the written Vinl and Vinh, Y / Vcc at each.
+proc model {vinl vinh} { dict create name in_pad vinl $vinl vinh $vinh }
+proc read_at {vinl vinh name} {
+    ::newt::rx::read_check $::cell [model $vinl $vinh] $::typ $::vcc [::newt::deck::header $::typ] \
+        $::netlist $::tmp/read_$name
+}
+
+# Why: Vinl 0.60 V and Vinh 0.80 V, set by hand either side of the trips (about 0.717 V and 0.725 V):
+# Y reads low (under 10 % of Vcc) at Vinl and high (over 90 %) at Vinh.
+test read-1.1 {in_pad typ, Vinl 0.60 V and Vinh 0.80 V: Y low, then high} -body {
+    lassign [read_at 0.60 0.80 hand] a b
+    puts "rx read: in_pad typ, Y/Vcc [format %.3g $a] at 0.60 V, [format %.6f $b] at 0.80 V"
+    list [expr {$a < 0.1}] [expr {$b > 0.9}]
+} -result {1 1}
+
+# Why: the case of the review of the first landing. The model's Vinl and Vinh are about 0.682 V and 0.726 V; Vinl halved
+# (0.41 V) and Vinh doubled (1.83 V) still read correctly, so the read alone passes them; the gaps
+# to this corner's trips catch them: (0.717 - 0.41) / 1.8 = 0.17 and (1.83 - 0.725) / 1.8 = 0.61,
+# each over the rows' 0.05 (rx_vinl_gap, rx_vinh_gap).
+test read-1.2 {review of the first landing: Vinl 0.41 V and Vinh 1.83 V read correctly, and their gaps are over 0.05} -body {
+    lassign [read_at 0.41 1.83 halved_doubled] a b
+    lassign [::newt::rx::gaps 0.41 1.83 {*}$::trips $vcc] g1 g2
+    puts "rx read: in_pad typ, review case: Y/Vcc [format %.3g $a] at 0.41 V, [format %.6f $b] at 1.83 V;\
+        gaps [format %.4f $g1] and [format %.4f $g2] of Vcc"
+    list [expr {$a < 0.1}] [expr {$b > 0.9}] [expr {$g1 > 0.05}] [expr {$g2 > 0.05}] \
+        [format %.2f $g1] [format %.2f $g2]
+} -result {1 1 1 1 0.17 0.61}
+
+# Why: the model's own Vinl and Vinh (about 0.682 V and 0.726 V) pass both ways at typ: read
+# correctly, and each within 0.05 of Vcc of its trip, on the right side (gaps above 0).
+test read-1.3 {the model's Vinl 0.682 V and Vinh 0.726 V: read correctly, gaps 0..0.05} -body {
+    lassign [read_at 0.682 0.726 model] a b
+    lassign [::newt::rx::gaps 0.682 0.726 {*}$::trips $vcc] g1 g2
+    list [expr {$a < 0.1}] [expr {$b > 0.9}] [expr {$g1 > 0 && $g1 < 0.05}] [expr {$g2 > 0 && $g2 < 0.05}]
+} -result {1 1 1 1}
+
+# Why: a model without Vinh has nothing to read: it fails naming the model, before any run.
+test read-2.1 {a model without Vinh fails naming it} -body {
+    ::newt::rx::read_check $cell [dict create name in_pad vinl 0.6] $typ $vcc {} $netlist $tmp/none
+} -returnCodes error -result {ibis:0: [Model] in_pad has no Vinh}
+
+file delete -force $tmp
+cleanupTests

@@ -6,23 +6,27 @@ user who writes an IBIS reader can check it against our files and repeat any num
 
 What is built so far: the I-V tables ([Pulldown], [Pullup], [GND Clamp], [POWER Clamp]) of
 `in_pad` and `out18_4ma` at typ, min and max, written to `build/ibis/newt_io.ibs` and played back
-against the transistor netlists at unseen bias points. What is not built yet stands, a row each with
-its reason, in `signoff/pending`. The plan is the project's architecture (shared with the project,
-not in this repository); the method is in `lib/newt/`, the deck templates in `decks/`, the cells in
-`tests/cases/`.
+against the transistor netlists at unseen bias points; in_pad's Vinl and Vinh, its receiver's DC
+trip levels over the corners; and the checks signoff's benches make at each corner (the corner's
+supply and temperature against the file's ranges, each table's span, tables left out, each
+driver's settled levels by the file's Polarity, its drive strength, the receiver's thresholds
+both ways). What is not built yet stands, a row each with its reason, in `signoff/pending`. The
+plan is the project's architecture (shared with the project, not in this repository); the method is
+in `lib/newt/`, the deck templates in `decks/`, the cells in `tests/cases/`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job: runs every I-V sweep (one ngspice run a cell, corner and state, in parallel), writes `build/ibis/newt_io.ibs` and `build/report/iv.md` |
+| `make` | the main job: runs every I-V sweep in parallel, writes `build/ibis/newt_io.ibs`, plays the file back against fresh netlist runs and writes `build/report/iv.md`. One sweep is one ngspice run of one cell at one corner in one driver state (off, low or high), the pad swept on the table axis in one frame (ground-relative, pad = V, or Vcc-relative, pad = Vcc - V): its run id is `cell/corner/iv_STATE_FRAME`, such as `in_pad/typ/iv_off_gnd` or `out18_4ma/max/iv_high_vcc` |
 | `make test` | the tests (tcltest); the last line reads `N passed, N failed` |
 | `make reports` | copies `build/report/iv.md` to the committed `reports/iv.md`, naming the run |
 
 Tools the project needs: Tcl 8.6 with tcllib (`tcl`, `tcllib`), Python 3.11 or newer (the second TOML
 reader of the tests), GNU make, ngspice 45, the sky130A kit in `$PDK_ROOT`, and `signoff`, the
 machine's sign-off command. `.ci/run` installs the packages, checks the rest, and runs `make test`,
-`make` and `signoff run signoff/newt_clamp.toml`.
+`make` and `signoff run signoff/newt_clamp.toml`; it takes the accuracy rows (those whose `about`
+starts with `accuracy:`) from the spec files and fails if one stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -39,9 +43,10 @@ no release is cut while that list holds a row.
 | `signoff/newt_clamp.toml` | signoff's configuration: cells, benches, own rows, faults |
 | `signoff/pending` | what is not met or not built yet, with the reason |
 | `bin/newt-clamp` | the flow's command line, one verb a step |
-| `lib/newt/` | the Tcl package, one file a step |
+| `lib/newt/` | the Tcl package, one file a step (`bench.tcl`, `rx.tcl` and `drive.tcl`: what signoff's benches check) |
 | `decks/` | ngspice deck templates, one job each |
 | `tests/cases/` | the cells (one `.subckt` each, with `* ibis:` header lines) |
 | `tests/faults/` | deliberate test bugs that signoff applies to a copy |
-| `reports/` | short committed reports, each naming the run that made it |
-| `docs/review.md` | the design review's findings and what guards each |
+| `reports/` | short committed reports, each naming the run that made it; written by `make reports`, never edited |
+| `doc/review.md` | the design reviews' findings and the review of the first landing: what guards each |
+| `doc/design_review.rst` | the second review of the plan: its cases that held |

@@ -1,0 +1,44 @@
+# Reviews: what guards each finding
+
+The findings R1-R9 are those of the design review of the architecture (round 1), which the
+architecture now carries. Each row names the test or run in this repository that guards it, or the
+issue it comes with where its part is not built yet. "Test" means a tcltest file run by `make test`;
+"run" means a figure that `signoff run signoff/newt_clamp.toml` prints at every corner.
+
+| # | finding | guarded by | state |
+|---|---|---|---|
+| R1 | kit diodes' rs_int breaks pad currents and sweeps | `tests/r1_diode.test`: the pad current of in_pad's off-state sweep equals the sum of its two clamp paths at every point, and pw2nd_05v5 at 0.45 V forward equals the diode equation worked from the card (1 %; twice or half fails); `tests/ngspice.test`: a deck that can't converge fails within its count bounds; `tests/cells.test`: a kit diode without `rs_int=0` is refused; `lib/newt/sweep.tcl` checks the clamp split on every fine point of every run | built |
+| R2 | diode cards without TNOM are rescaled to 27 C | comes with the diode cards (pending row `unbuilt:card:diode_cards`, fault row `unbuilt:fault:card_without_tnom`) | not built |
+| R3 | ISR/NR from a low-bias plateau count the current twice | comes with the diode cards (pending row `unbuilt:card:diode_cards`) | not built |
+| R4 | Vcc-relative tables don't share one axis over corners | `tests/r4_axis.test`: every run's deck sweeps the pad so that its first row is V = -Vmax and its last V = 2Vmax in the table's own frame, at every corner of every cell, and a run whose pad column leaves the axis fails; `tests/pullup_sense.test`: a [Pullup] point equals the netlist at pad = Vcc - V; each table in the file names the run of each column (`lib/newt/ibis_read.tcl` refuses a table without them) | built |
+| R5 | clamp split by voltage counts current twice | in_pad: the split is by clamp path (`* ibis: gnd_clamp`, `power_clamp`), checked at every fine point (`lib/newt/sweep.tcl`) and by the locked row `iv_clamp_split` at every corner, which compares each clamp table's current on its own rail in the playback deck (`i(vgnd)`, `i(vsup)`) with its path's current in the netlist; the 1 %-or-1 nA test at min and its fault come with bidir18 (pending row `unbuilt:fault:clamp_split_by_voltage`) | partly built |
+| R6 | unseen midpoints land on the fine grid | `tests/playback_points.test`: no playback point lies within an eighth of a step of the fine grid, in the ground frame and, for Vcc-relative tables, in the pad frame at min; all lie inside the table; the list is the same on a second call | built |
+| R7 | figures with no row | run: every figure the benches print is bound by a row: `iv.worst_ratio`, `iv.tables`, `iv.split_ratio`, `rx.y_at_vinl`, `rx.y_at_vinh` by the locked rows; `iv.left_out`, `iv.level_low`, `iv.level_high`, `iv.strength`, `rx.vinl_gap`, `rx.vinh_gap` by own rows in `signoff/newt_clamp.toml`; `vt` rows come with the V-t waveforms | built for I-V |
+| R8 | thresholds as fractions of Vcc fail on terminated loads | comes with the V-t playback (pending row `unbuilt:vt:switching_coefficients`) | not built |
+| R9 | V-t points placed without a rule | comes with the V-t waveforms (pending row `unbuilt:vt:waveforms`) | not built |
+
+The cases of the second review of the plan are in `doc/design_review.rst`.
+
+## Review of the first landing
+
+An audit of the first landing (I-V tables of in_pad and out18_4ma) found cases that passed when they
+should fail. Each is fixed at its cause; the test named fails on the case and passes on the fix.
+Signoff's faults (`[[fault]]` in `signoff/newt_clamp.toml`) are named where a bench figure catches
+the case; a bench that stops with an error is no catch for signoff, so those cases are guarded by
+tests alone.
+
+| # | case | fix | guarded by |
+|---|---|---|---|
+| 1 | the lock grew rows iv_clamp_split, rx_vinl, rx_vinh | `signoff/newt_clamp.limits.toml` is the locked copy; the three rows left `signoff/newt_clamp.toml`; `.ci/run` takes the accuracy rows from the spec files by the word `accuracy:` | run: `signoff lock` passes; `.ci/run` prints the accuracy rows it read |
+| 2 | the playback deck was under no test: its frame changed to `V(pad)-V(vcc)`, or a Vcc-relative source tied to ground, passed | the B source line is one proc (`::newt::playback::bsource`); each table returns through its own rail, and the clamp split reads the rails | `tests/playback_linear.test` linear-1.2, linear-1.3 (a cell of two kit resistors, tables by hand, played back through `cell_corner` at typ and max: near 0) and linear-2.1 ([Pullup] in the wrong frame: 185); `tests/interp.test` interp-0.1 (each kind's frame and rail), interp-1.2, interp-1.3 (each table's current on its own rail); `tests/bench.test` bench-5.0 to 5.3 (the bench verb end to end); `tests/tables.test` model-*; `tests/report.test` |
+| 3 | the bench ignored signoff's corner: `.param vdd=1.00` in the header, or [Voltage Range] typ 3.30, passed | the corner comes from SIGNOFF_VDD, _VDDIO, _TEMP and the header, checked against the spec copy; the file's [Voltage Range] and [Temperature Range] column must equal it (`lib/newt/bench.tcl`) | `tests/bench.test` bench-1.1 to 1.8, bench-2.1 to 2.3, bench-5.4 |
+| 4 | a [Pulldown] cut to -0.429..0.732 V passed | every table must span -Vcc..2Vcc of the corner in its own frame (`::newt::playback::check_span`), an error naming the table's line | `tests/span.test` span-1.1 to 1.5 (just inside and just past at min; the case at every corner) |
+| 5 | Vinl halved (0.41 V) and Vinh doubled (1.83 V) passed | bench rx measures the trip levels of a fresh DC transfer; rows `rx_vinl_gap`, `rx_vinh_gap` (at most 5 % of Vcc); [Notes] says what Vinl and Vinh are. in_pad's first receiver inverter is now ratioed (nfet 5 um, pfet 1 um): with 1 um to 2 um its high trip moved 95 mV over the corners, 5.9 % of Vcc at min | fault `vinl_halved` (fails `rx_vinl_gap`); `tests/rx.test` trips-*, gaps-*, read-1.2, and bisect-1.1 to 1.3 (the product's trip against op points bisected, within 0.2 mV) |
+| 6 | out18_4ma made inverting with its polarity line deleted passed; `* IBIS: polarity`, `* ibis :` and `*ibis polarity` were plain comments | a comment that starts like a header line and doesn't parse is an error; Polarity is required for Output and I/O cells and by the writer; bench iv drives each state by the file's Polarity with the pad open (rows `iv_level_low`, `iv_level_high`) | fault `polarity_flipped` (fails `iv_level_low`); `tests/cells.test` cells-6.*; `tests/drive.test` levels-1.1, 1.2; `tests/ibis.test` write-polarity-1 |
+| 7 | NA in 23 middle rows of [Pullup] I(min) was skipped silently; a sampler miss went only to misses.tsv | bench iv prints `left_out` (row `iv_left_out`, at most 0); `make` fails when a table left out has no `newt_clamp:spec:iv_left_out` row in `signoff/pending` naming it | fault `pullup_min_na` (fails `iv_left_out`); `tests/span.test` left-1.1 to 1.4; `tests/report.test` unlisted-1.1 to 1.4 |
+| 8 | the strength (5.519 mA at 0.4 V) was judged by nothing | header `strength_ma`; bench iv prints the pulldown current at 0.4 V over it from a fresh run; row `iv_strength` (at least 1, typ) | `tests/drive.test` strength-1.2 (against an op deck of its own, 0.1 %); `tests/bench.test` bench-5.3 (hand value) |
+| 9 | tests passed on Tcl's own errors | the product checks with its own messages; the tests match them | `tests/tables.test` split-2.1, split-2.2, state-2.3; `tests/spec_second_reader.test` second-2.4 (fails without python3) |
+| 10 | limits without a case just past them | cases added | `tests/bench.test` bench-4.1 to 4.4 (worst picks, both orders); `tests/ibis.test` names-1.*, names-2.* (5 and 20 characters); `tests/playback_points.test` points-2.3 (dv/8), pads-1.1 to 1.4 (1 uV); `tests/r4_axis.test` r4-3.1, r4-3.2 (dv/100); `tests/limits.test` package-1.* (a missing file of the package) |
+| 11 | pending keys and reasons | `unbuilt:` and `blocked:` keys; each reason true | `signoff/pending` |
+| 12 | two doc folders | this file moved to `doc/`; `reports/iv.md` is written by `make reports` only | - |
+| 13 | every DC point at max (ff, -40 C) needs dynamic gmin stepping | found, not changed (nothing that loosens a tolerance): under the kit's start-up setting `ngbehavior=hsa` ngspice starts every DC point of a sweep as a fresh operating point, and at ff, -40 C plain Newton from that cold start falls into a two-value loop on a node held low by an on nfet_01v8 of W of 1 um or more (a lone nfet, w=2, gate at 1.95 V, drain fed 1 nA, shows it); `.nodeset` of that node to 0 V, or leaving out `hs`, ends it. The resistors' `tref` warnings and the diodes' "IKR too small" are not the cause | - |
