@@ -264,5 +264,32 @@ test bench-5.4 {bench iv with the header at .param vdd=1.00 exits non-zero namin
         [file exists $tmp/run100]
 } -result {1 {} 1 0}
 
+# Why: the file is checked against the corner for every cell before any run, so a bad model of
+# the second cell stops the bench with nothing run for the first (nothing half-done): a project
+# of two cells, linear_out and its copy linear_two, whose [Voltage Range] typ reads 3.30 V.
+test bench-5.5 {a bad [Voltage Range] of the second cell stops the bench before any run} -body {
+    set p2 $tmp/project2
+    file mkdir $p2/signoff $p2/tests/cases $p2/build/ibis
+    file copy $spec $p2/signoff/newt_clamp.limits.toml
+    file copy $fixture $p2/tests/cases/linear_out.sp
+    put $p2/tests/cases/linear_two.sp [string map {linear_out linear_two} [::newt::util::slurp $fixture]]
+    set m1 [::linear::model $rows $corners]
+    set m2 [dict replace $m1 name linear_two voltage_range [lreplace [dict get $m1 voltage_range] 0 0 3.30]]
+    ::newt::ibis::write [dict create file_name newt_io.ibs file_rev 0.1 date 2026-01-01 \
+        source "hand tables, tests/fixtures/linear_out_hand.tcl" \
+        notes [list "A test fixture: two kit resistors, tables worked by hand."] \
+        component linear_fixture manufacturer newt-clamp \
+        package_note [list "No package parasitics are modelled: R_pkg, L_pkg and C_pkg are 0."] \
+        pins [list {1 LINEAR_OUT_PAD linear_out} {2 LINEAR_TWO_PAD linear_two} {3 VDD POWER} {4 VSS GND}] \
+        models [list $m1 $m2]] $p2/build/ibis/newt_io.ibs
+    set n2 [put $tmp/netlist2.sp ".include \"$p2/tests/cases/linear_out.sp\"\n.include \"$p2/tests/cases/linear_two.sp\"\n"]
+    set keep $::prj; set ::prj $p2
+    set r [bench [sigenv $good SIGNOFF_NETLIST $n2 SIGNOFF_DIR $tmp/run2] bench iv linear_out linear_two]
+    set ::prj $keep
+    lassign $r rc out err
+    list $rc $out [regexp {build/ibis/newt_io\.ibs:[0-9]+: \[Voltage Range\] of model linear_two reads 3\.3 in its typ column} $err] \
+        [file exists $tmp/run2]
+} -result {1 {} 1 0}
+
 file delete -force $tmp
 cleanupTests

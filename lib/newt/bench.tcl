@@ -110,6 +110,15 @@ proc ::newt::bench::model_of {comp name ibs} {
 proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
     set cn [dict get $corner name]
     set results {}; set left {}; set low {}; set high {}; set strength {}; set notes {}
+    # The file against the corner first, for every cell: a bad file stops the bench before any run.
+    foreach cell $cells {
+        set m [model_of $comp [dict get $cell name] $ibs]
+        ::newt::playback::check_span $m [ranges $m $cell $corner $ibs] $cn $ibs
+        if {[dict get $cell header Model_type] ne "Input" && [dict get $m polarity] eq ""} {
+            error "$ibs:[::newt::ibis::table_line $ibs [dict get $m name] Model]: \[Model\] [dict get $m name]\
+                is a driver and has no Polarity"
+        }
+    }
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
@@ -124,7 +133,6 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
                 [dict get $r worst] [dict get $r at]]
         }
         if {[dict get $cell header Model_type] ne "Input"} {
-            if {[dict get $m polarity] eq ""} { error "$ibs:0: \[Model\] $name has no Polarity" }
             set lv [::newt::drive::levels $cell [dict get $m polarity] $corner $vcc $header $netlist $dir]
             lappend low [list [dict get $lv low] $name]
             lappend high [list [dict get $lv high] $name]
@@ -157,6 +165,7 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
 proc ::newt::bench::rx {cells corner comp ibs header netlist dir} {
     set cn [dict get $corner name]
     set ylo {}; set yhi {}; set gl {}; set gh {}; set notes {}
+    foreach cell $cells { ranges [model_of $comp [dict get $cell name] $ibs] $cell $corner $ibs }
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]

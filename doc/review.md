@@ -31,7 +31,7 @@ tests alone.
 |---|---|---|---|
 | 1 | the lock grew rows iv_clamp_split, rx_vinl, rx_vinh | `signoff/newt_clamp.limits.toml` is the locked copy; the three rows left `signoff/newt_clamp.toml`; `.ci/run` takes the accuracy rows from the spec files by the word `accuracy:` | run: `signoff lock` passes; `.ci/run` prints the accuracy rows it read |
 | 2 | the playback deck was under no test: its frame changed to `V(pad)-V(vcc)`, or a Vcc-relative source tied to ground, passed | the B source line is one proc (`::newt::playback::bsource`); each table returns through its own rail, and the clamp split reads the rails | `tests/playback_linear.test` linear-1.2, linear-1.3 (a cell of two kit resistors, tables by hand, played back through `cell_corner` at typ and max: near 0) and linear-2.1 ([Pullup] in the wrong frame: 185); `tests/interp.test` interp-0.1 (each kind's frame and rail), interp-1.2, interp-1.3 (each table's current on its own rail); `tests/bench.test` bench-5.0 to 5.3 (the bench verb end to end); `tests/tables.test` model-*; `tests/report.test` |
-| 3 | the bench ignored signoff's corner: `.param vdd=1.00` in the header, or [Voltage Range] typ 3.30, passed | the corner comes from SIGNOFF_VDD, _VDDIO, _TEMP and the header, checked against the spec copy; the file's [Voltage Range] and [Temperature Range] column must equal it (`lib/newt/bench.tcl`) | `tests/bench.test` bench-1.1 to 1.8, bench-2.1 to 2.3, bench-5.4 |
+| 3 | the bench ignored signoff's corner: `.param vdd=1.00` in the header, or [Voltage Range] typ 3.30, passed | the corner comes from SIGNOFF_VDD, _VDDIO, _TEMP and the header, checked against the spec copy; the file's [Voltage Range] and [Temperature Range] column must equal it (`lib/newt/bench.tcl`) | `tests/bench.test` bench-1.1 to 1.8, bench-2.1 to 2.3, bench-5.4, bench-5.5 (a bad file stops the bench before any run) |
 | 4 | a [Pulldown] cut to -0.429..0.732 V passed | every table must span -Vcc..2Vcc of the corner in its own frame (`::newt::playback::check_span`), an error naming the table's line | `tests/span.test` span-1.1 to 1.5 (just inside and just past at min; the case at every corner) |
 | 5 | Vinl halved (0.41 V) and Vinh doubled (1.83 V) passed | bench rx measures the trip levels of a fresh DC transfer; rows `rx_vinl_gap`, `rx_vinh_gap` (at most 5 % of Vcc); [Notes] says what Vinl and Vinh are. in_pad's first receiver inverter is now ratioed (nfet 5 um, pfet 1 um): with 1 um to 2 um its high trip moved 95 mV over the corners, 5.9 % of Vcc at min | fault `vinl_halved` (fails `rx_vinl_gap`); `tests/rx.test` trips-*, gaps-*, read-1.2, and bisect-1.1 to 1.3 (the product's trip against op points bisected, within 0.2 mV) |
 | 6 | out18_4ma made inverting with its polarity line deleted passed; `* IBIS: polarity`, `* ibis :` and `*ibis polarity` were plain comments | a comment that starts like a header line and doesn't parse is an error; Polarity is required for Output and I/O cells and by the writer; bench iv drives each state by the file's Polarity with the pad open (rows `iv_level_low`, `iv_level_high`) | fault `polarity_flipped` (fails `iv_level_low`); `tests/cells.test` cells-6.*; `tests/drive.test` levels-1.1, 1.2; `tests/ibis.test` write-polarity-1 |
