@@ -37,7 +37,8 @@ proc ::newt::drive::nominal {cell} {
 }
 
 # The pulldown current of CELL at 0.4 V in the low state (IBIS sign: into the pad), fresh, over
-# its nominal. The cell's own clamps, if any, carry nothing at 0.4 V worth a share of milliamperes.
+# its nominal: {ratio current_A}. It is the whole pad current of that state; for a cell with clamps
+# it includes their current at 0.4 V, which [Pulldown] subtracts (architecture part 6.2).
 proc ::newt::drive::strength {cell corner vcc header netlist dir} {
     variable strength_v
     set t [::newt::playback::netlist_points $cell low $vcc [list $strength_v $strength_v] {} \
