@@ -162,33 +162,33 @@ test bench-3.3 {same: equal in 6 digits, unequal one digit past} -body {
 } -result {1 0 1 1 0}
 
 # ---------------------------------------------------------------------------------------------
-# ::newt::bench::pick: the worst of unequal values in both orders; the first of equal ones.
+# ::newt::sample::pick: the worst of unequal values in both orders; the first of equal ones.
 
 # Why: the greatest is found first, last and in the middle.
 test bench-4.1 {pick max: the worst first, in the middle and last} -body {
-    list [::newt::bench::pick max {{0.9 a} {0.2 b} {0.5 c}}] \
-         [::newt::bench::pick max {{0.2 a} {0.9 b} {0.5 c}}] \
-         [::newt::bench::pick max {{0.2 a} {0.5 b} {0.9 c}}]
+    list [::newt::sample::pick max {{0.9 a} {0.2 b} {0.5 c}}] \
+         [::newt::sample::pick max {{0.2 a} {0.9 b} {0.5 c}}] \
+         [::newt::sample::pick max {{0.2 a} {0.5 b} {0.9 c}}]
 } -result {{0.9 a} {0.9 b} {0.9 c}}
 
 # Why: the least likewise (levels high and strength are judged by their least).
 test bench-4.2 {pick min: the worst first, in the middle and last} -body {
-    list [::newt::bench::pick min {{0.1 a} {0.8 b} {0.5 c}}] \
-         [::newt::bench::pick min {{0.8 a} {0.1 b} {0.5 c}}] \
-         [::newt::bench::pick min {{0.8 a} {0.5 b} {0.1 c}}]
+    list [::newt::sample::pick min {{0.1 a} {0.8 b} {0.5 c}}] \
+         [::newt::sample::pick min {{0.8 a} {0.1 b} {0.5 c}}] \
+         [::newt::sample::pick min {{0.8 a} {0.5 b} {0.1 c}}]
 } -result {{0.1 a} {0.1 b} {0.1 c}}
 
 # Why: of equal figures the first is kept (the note names the first cell), in both senses; a
 # figure 1e-9 worse later is still picked.
 test bench-4.3 {pick: equal values keep the first, a slightly worse later one wins} -body {
-    list [::newt::bench::pick max {{0.5 a} {0.5 b}}] [::newt::bench::pick min {{0.5 a} {0.5 b}}] \
-         [::newt::bench::pick max {{0.5 a} {0.500000001 b}}] [::newt::bench::pick min {{0.5 a} {0.499999999 b}}]
+    list [::newt::sample::pick max {{0.5 a} {0.5 b}}] [::newt::sample::pick min {{0.5 a} {0.5 b}}] \
+         [::newt::sample::pick max {{0.5 a} {0.500000001 b}}] [::newt::sample::pick min {{0.5 a} {0.499999999 b}}]
 } -result {{0.5 a} {0.5 a} {0.500000001 b} {0.499999999 b}}
 
 # Why: a bench with nothing to judge must fail, never print a figure.
 test bench-4.4 {pick: an empty list fails} -body {
-    list [msg { ::newt::bench::pick max {} }] [msg { ::newt::bench::pick min {} }]
-} -result {{bench:0: nothing to pick the max of} {bench:0: nothing to pick the min of}}
+    list [msg { ::newt::sample::pick max {} }] [msg { ::newt::sample::pick min {} }]
+} -result {{sample:0: nothing to pick the max of} {sample:0: nothing to pick the min of}}
 
 # ---------------------------------------------------------------------------------------------
 # `bin/newt-clamp bench iv linear_out` end to end, at typ, in a temporary project folder holding

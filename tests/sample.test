@@ -122,4 +122,9 @@ test sample-5.1 {interval_worst: interpolated value inside the last interval, of
     list $at [expr {abs($r / (1.375 / 0.6) - 1) < 1e-9}]
 } -result {4 1}
 
+# Why: a pick is max or min; any other word is an error, never read as one of them.
+test pick-2.1 {an unknown sense fails} -body {
+    ::newt::sample::pick worst {{0.2 a} {0.9 b}}
+} -returnCodes error -result {sample:0: no pick 'worst' (max, min)}
+
 cleanupTests

@@ -86,18 +86,6 @@ proc ::newt::bench::ranges {model cell corner ibs} {
     return $vcc
 }
 
-# The worst of ITEMS {figure name ...}: the greatest figure when SENSE is max, the least when min.
-# The first of equal ones is kept. No items is an error: a bench with nothing to judge must fail.
-proc ::newt::bench::pick {sense items} {
-    if {![llength $items]} { error "bench:0: nothing to pick the $sense of" }
-    set best [lindex $items 0]
-    foreach it [lrange $items 1 end] {
-        set f [lindex $it 0]; set b [lindex $best 0]
-        if {($sense eq "max" && $f > $b) || ($sense eq "min" && $f < $b)} { set best $it }
-    }
-    return $best
-}
-
 # The model of NAME in component COMP (read back from IBS).
 proc ::newt::bench::model_of {comp name ibs} {
     foreach m [dict get $comp models] { if {[dict get $m name] eq $name} { return $m } }
@@ -143,19 +131,19 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
                 [dict get $m polarity] [expr {$i * 1e3}] $ratio]
         }
     }
-    set figs [list [list worst_ratio [lindex [pick max [lmap r $results {list [dict get $r worst]}]] 0]]]
+    set figs [list [list worst_ratio [lindex [::newt::sample::pick max [lmap r $results {list [dict get $r worst]}]] 0]]]
     # The split is a figure of clamp tables alone: Output cells carry none (architecture part 6.2),
     # so a set of Output cells has no split to print, and picking over nothing would fail the bench.
     set splits [lmap r $results {expr {[dict exists $r split] ? [list [dict get $r split]] : [continue]}}]
     if {[llength $splits]} {
-        lappend figs [list split_ratio [lindex [pick max $splits] 0]]
+        lappend figs [list split_ratio [lindex [::newt::sample::pick max $splits] 0]]
     } else {
         lappend notes "$cn: no clamp table played back, so no split_ratio"
     }
     lappend figs [list tables [llength $results]] [list left_out [llength $left]]
     if {[llength $low]} {
-        lappend figs [list level_low [lindex [pick max $low] 0]] [list level_high [lindex [pick min $high] 0]] \
-            [list strength [lindex [pick min $strength] 0]]
+        lappend figs [list level_low [lindex [::newt::sample::pick max $low] 0]] [list level_high [lindex [::newt::sample::pick min $high] 0]] \
+            [list strength [lindex [::newt::sample::pick min $strength] 0]]
     }
     return [list $figs $notes]
 }
@@ -181,7 +169,7 @@ proc ::newt::bench::rx {cells corner comp ibs header netlist dir} {
             gap %.4f Vcc" $name $cn [dict get $m vinl] $lo $g1 [dict get $m vinh] $hi $g2]
     }
     set figs [list \
-        [list y_at_vinl [lindex [pick max $ylo] 0]] [list y_at_vinh [lindex [pick min $yhi] 0]] \
-        [list vinl_gap [lindex [pick max $gl] 0]] [list vinh_gap [lindex [pick max $gh] 0]]]
+        [list y_at_vinl [lindex [::newt::sample::pick max $ylo] 0]] [list y_at_vinh [lindex [::newt::sample::pick min $yhi] 0]] \
+        [list vinl_gap [lindex [::newt::sample::pick max $gl] 0]] [list vinh_gap [lindex [::newt::sample::pick max $gh] 0]]]
     return [list $figs $notes]
 }

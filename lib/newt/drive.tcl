@@ -14,15 +14,11 @@ proc ::newt::drive::levels {cell polarity corner vcc header netlist dir} {
     set out {}
     foreach state {low high} {
         set rd $dir/[dict get $cell name]/[dict get $corner name]/iv_level_$state
-        file delete -force $rd
-        file mkdir $rd
-        ::newt::util::write_atomic $rd/deck.sp [::newt::deck::fill \
+        set t [::newt::ngspice::run_deck $rd [::newt::deck::fill \
             [file join [::newt::util::root] decks iv_level.sp] [dict create \
             HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
             INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
-            STATE [::newt::sweep::state_lines $cell $state $polarity] OUT out.raw]]
-        ::newt::ngspice::run $rd deck.sp
-        set t [::newt::ngspice::read_table $rd/out.raw v(pad) 1]
+            STATE [::newt::sweep::state_lines $cell $state $polarity] OUT out.raw]] v(pad) 1]
         file rename -force $rd/out.raw $rd/out.txt
         dict set out $state [expr {[lindex [dict get $t v(pad)] 0] / $vcc}]
     }

@@ -76,6 +76,17 @@ proc ::newt::ngspice::check_log {log deck {rc 0}} {
     if {$rc != 0} { error "$where:0: ngspice exited with an error" }
 }
 
+# A fresh run folder DIR holding the filled deck TEXT, run; returns its table out.raw (NAMES, ROWS
+# rows), read but not yet accepted: the caller checks it and renames it out.txt, so a folder
+# holds an out.txt only for a run that passed every check.
+proc ::newt::ngspice::run_deck {dir text names rows} {
+    file delete -force $dir
+    file mkdir $dir
+    ::newt::util::write_atomic $dir/deck.sp $text
+    run $dir deck.sp
+    return [read_table $dir/out.raw $names $rows]
+}
+
 # Read a wrdata file written with wr_singlescale and wr_vecnames: a header of names, then rows of
 # numbers. Every name in NAMES must be there and every row complete; ROWS, when given, is the
 # exact row count. Returns a dict name -> list of doubles (the scale under its own name).

@@ -146,11 +146,7 @@ proc ::newt::playback::check_pads {got want path} {
 
 # Run one filled deck in DIR and read its table; N rows, the pad at each wanted voltage.
 proc ::newt::playback::run_points {dir text pads names} {
-    file delete -force $dir
-    file mkdir $dir
-    ::newt::util::write_atomic $dir/deck.sp $text
-    ::newt::ngspice::run $dir deck.sp
-    set t [::newt::ngspice::read_table $dir/out.raw [concat v(pad) i(vpad) $names] [llength $pads]]
+    set t [::newt::ngspice::run_deck $dir $text [concat v(pad) i(vpad) $names] [llength $pads]]
     check_pads [dict get $t v(pad)] $pads $dir/out.raw
     file rename -force $dir/out.raw $dir/out.txt
     ::newt::util::write_atomic $dir/meta.tsv \

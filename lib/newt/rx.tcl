@@ -29,18 +29,14 @@ proc ::newt::rx::read_check {cell model corner vcc header netlist dir} {
 proc ::newt::rx::transfer {cell corner vcc header netlist dir} {
     variable step
     set rd $dir/[dict get $cell name]/[dict get $corner name]/rx_transfer
-    file delete -force $rd
-    file mkdir $rd
     set n [expr {int(round($vcc / $step)) + 1}]
-    ::newt::util::write_atomic $rd/deck.sp [::newt::deck::fill \
+    set t [::newt::ngspice::run_deck $rd [::newt::deck::fill \
         [file join [::newt::util::root] decks iv_sweep.sp] [dict create \
         HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
         INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
         STATE [::newt::sweep::state_lines $cell off] \
         START 0 STOP [::newt::sweep::fmtv [expr {($n - 1) * $step}]] STEP $step \
-        SAVES v(y) OUT out.raw]]
-    ::newt::ngspice::run $rd deck.sp
-    set t [::newt::ngspice::read_table $rd/out.raw {v-sweep v(y)} $n]
+        SAVES v(y) OUT out.raw]] {v-sweep v(y)} $n]
     file rename -force $rd/out.raw $rd/out.txt
     return [dict create v [dict get $t v-sweep] y [dict get $t v(y)]]
 }

@@ -23,11 +23,20 @@ proc ::newt::sample::ratio {imodel iref} {
 
 # The worst of a list of {ratio where ...} items: the first item of greatest ratio.
 proc ::newt::sample::worst {items} {
-    set best ""
-    foreach it $items {
-        if {$best eq "" || [lindex $it 0] > [lindex $best 0]} { set best $it }
+    if {![llength $items]} { error "sample:0: no items to pick the worst of" }
+    return [pick max $items]
+}
+
+# The item of ITEMS {figure where ...} with the greatest figure when SENSE is max, the least when
+# min; the first of equal ones. No items is an error: nothing to judge must fail, never default.
+proc ::newt::sample::pick {sense items} {
+    if {$sense ni {max min}} { error "sample:0: no pick '$sense' (max, min)" }
+    if {![llength $items]} { error "sample:0: nothing to pick the $sense of" }
+    set best [lindex $items 0]
+    foreach it [lrange $items 1 end] {
+        set f [lindex $it 0]; set b [lindex $best 0]
+        if {($sense eq "max" && $f > $b) || ($sense eq "min" && $f < $b)} { set best $it }
     }
-    if {$best eq ""} { error "sample:0: no items to pick the worst of" }
     return $best
 }
 

@@ -38,7 +38,7 @@ tests alone.
 | 7 | NA in 23 middle rows of [Pullup] I(min) was skipped silently; a sampler miss went only to misses.tsv | bench iv prints `left_out` (row `iv_left_out`, at most 0); `make` fails when a table left out has no `newt_clamp:spec:iv_left_out` row in `signoff/pending` naming it | fault `pullup_min_na` (fails `iv_left_out`); `tests/span.test` left-1.1 to 1.4; `tests/report.test` unlisted-1.1 to 1.4 |
 | 8 | the strength (5.519 mA at 0.4 V) was judged by nothing | header `strength_ma`; bench iv prints the pulldown current at 0.4 V over it from a fresh run; row `iv_strength` (at least 1, typ) | `tests/drive.test` strength-1.2 (against an op deck of its own, 0.1 %); `tests/bench.test` bench-5.3 (hand value) |
 | 9 | tests passed on Tcl's own errors | the product checks with its own messages; the tests match them | `tests/tables.test` split-2.1, split-2.2, state-2.3; `tests/spec_second_reader.test` second-2.4 (fails without python3) |
-| 10 | limits without a case just past them | cases added | `tests/bench.test` bench-4.1 to 4.4 (worst picks, both orders); `tests/ibis.test` names-1.*, names-2.* (5 and 20 characters); `tests/playback_points.test` points-2.3 (dv/8), pads-1.1 to 1.4 (1 uV); `tests/r4_axis.test` r4-3.1, r4-3.2 (dv/100); `tests/limits.test` package-1.* (a missing file of the package) |
+| 10 | limits without a case just past them | cases added | `tests/bench.test` bench-4.1 to 4.4 (the worst picks of `::newt::sample::pick`, both orders); `tests/ibis.test` names-1.*, names-2.* (5 and 20 characters); `tests/playback_points.test` points-2.3 (dv/8), pads-1.1 to 1.4 (1 uV); `tests/r4_axis.test` r4-3.1, r4-3.2 (dv/100); `tests/limits.test` package-1.* (a missing file of the package) |
 | 11 | pending keys and reasons | `unbuilt:` and `blocked:` keys; each reason true | `signoff/pending` |
 | 12 | two doc folders | this file moved to `doc/`; `reports/iv.md` is written by `make reports` only | - |
 | 13 | every DC point at max (ff, -40 C) needs dynamic gmin stepping | found, not changed (nothing that loosens a tolerance): under the kit's start-up setting `ngbehavior=hsa` ngspice starts every DC point of a sweep as a fresh operating point, and at ff, -40 C plain Newton from that cold start falls into a two-value loop on a node held low by an on nfet_01v8 of W of 1 um or more (a lone nfet, w=2, gate at 1.95 V, drain fed 1 nA, shows it); `.nodeset` of that node to 0 V, or leaving out `hs`, ends it. The resistors' `tref` warnings and the diodes' "IKR too small" are not the cause | - |
