@@ -193,7 +193,7 @@ test cells-5.12 {the good fixtures and the real cells still read} -body {
         lappend r [dict get [::newt::cells::read $f] name]
     }
     set r
-} -result {good_input good_output in_pad out18_4ma}
+} -result {good_input good_output bidir18 in_pad out18_4ma out18_8ma out33_8ma}
 
 test cells-5.13 {in_pad's clamp diodes are read at rs_int=0} -body {
     set e [dict get [::newt::cells::read [file join $::newt::root tests cases in_pad.sp]] elements]
@@ -258,6 +258,81 @@ test cells-6.12 {strength_ma on an Input cell fails at its line} -body {
     set f [after_line 7 {* ibis: strength_ma = 4}]
     ::newt::cells::read $f
 } -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 8]strength_ma on an Input model"
+
+# Stuck pins (issue 3): a port with a role in the header (pad, input, enable, receiver_out) or the
+# supply's port must be a node of some element. unhook writes SRC's cell to the temporary folder (same
+# file name, so its .subckt name still fits) with NODE, on every element card below the .subckt line
+# but those named in KEEP, renamed to n_NODE, an internal node: the port stays on the .subckt line
+# and nothing inside uses it. Comment, .subckt, .ends and `+` lines are left as they are.
+proc unhook {src node {keep {}}} {
+    set out {}; set in 0
+    foreach l [split [string trimright [slurp $src] \n] \n] {
+        set t [string trim $l]
+        if {[string match -nocase .subckt* $t]} { set in 1 }
+        if {$in && [regexp {^[A-Za-z]} $t] && [string tolower [lindex $t 0]] ni $keep} {
+            regsub -all "(^|\\s)${node}(?=\\s|\$)" $l "\\1n_$node" l
+        }
+        lappend out $l
+    }
+    set f [file join $::tmp [file tail $src]]
+    set fh [open $f w]; puts $fh [join $out \n]; close $fh
+    return $f
+}
+set bidir [file join $::newt::root tests cases bidir18.sp]
+
+# Why: the issue's EN stuck: bidir18 with EN on its .subckt line but on no element. A bench would
+# drive EN and switch nothing; the error names the enable line (8) and says the pin is stuck.
+test cells-7.1 {bidir18 with EN on no element fails at its enable line} -body {
+    ::newt::cells::read [unhook $bidir EN]
+} -returnCodes error -match regexp -result "[at [file join $tmp bidir18.sp] 8]enable = EN: port EN of\
+    .subckt bidir18 is a node of no element, so the pin is stuck"
+
+# Why: just inside the limit: one element on EN (xne, the enable's inverter) is enough, and a node
+# spelt en in that element is the port EN, as SPICE's nodes are in any case.
+test cells-7.2 {bidir18 with EN on one element only reads, in any case} -body {
+    set c [::newt::cells::read [unhook $bidir EN xne]]
+    set f [file join $tmp bidir18.sp]
+    set t [string map {"xne enb EN VSS" "xne enb en VSS"} [slurp $f]]
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+    set c2 [::newt::cells::read $f]
+    set on {}
+    dict for {e d} [dict get $c elements] { if {"EN" in [dict get $d nodes]} { lappend on $e } }
+    list [dict get $c header enable] $on [dict get $c2 elements xne nodes]
+} -result {EN xne {enb en VSS VSS}}
+
+# Why: each role's port, unhooked alone, fails at its own header line: pad (line 4) and
+# receiver_out (5) of good_input, input (5) of good_output. The pad check comes before the clamp
+# paths' (whose first node would no longer be the pad), so the message says what is wrong.
+foreach {id src node line key} {
+    7.3 good_input  PAD 4 pad
+    7.4 good_input  Y   5 receiver_out
+    7.5 good_output A   5 input
+} {
+    set f [file join $tmp $src.sp]
+    test cells-$id "$src with $node on no element fails at its $key line" -body {
+        ::newt::cells::read [unhook [cell $src] $node]
+    } -returnCodes error -match regexp -result "[at $f $line]$key = $node: port $node of .subckt $src is a\
+        node of no element, so the pin is stuck"
+}
+
+# Why: the supply's port unused leaves the cell unpowered in every bench: the error names the
+# supply line (3). VDD kept on xdp alone (the power clamp's diode) is just inside and reads.
+test cells-7.6 {good_input with VDD on no element fails at its supply line} -body {
+    ::newt::cells::read [unhook [cell good_input] VDD]
+} -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 3]supply = vdd: port VDD of\
+    .subckt good_input is a node of no element, so the pin is stuck"
+
+test cells-7.7 {good_input with VDD on xdp only reads} -body {
+    dict get [::newt::cells::read [unhook [cell good_input] VDD xdp]] elements xdp nodes
+} -result {np VDD}
+
+# Why: a supply that names no port at all (supply = vdd, the port renamed VCC) has no pin to be
+# powered through: it fails at the supply line too, naming the ports.
+test cells-7.8 {supply naming no port fails at the supply line} -body {
+    set f [write [string map {VDD VCC} $good]]
+    ::newt::cells::read $f
+} -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 3]supply = vdd: .subckt\
+    good_input has no port vdd \\(in any case\\) to carry it \\(ports: PAD Y VCC VSS\\)\$"
 
 file delete -force $tmp
 cleanupTests

@@ -88,5 +88,85 @@ test cli-1.5 {a garbled .ibs fails with its line, and no playback file is writte
     list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/playback/in_pad/typ.txt]
 } -result {1 1 0}
 
+# Bad input for the new cells (issue 3): each made in a copy of the project by bad_cell, which
+# returns the cell file it wrote (relative to the copy), the line it must be named at, and the
+# message. The bad cell is read first (bidir18 is the first real cell; bad_* sorts before it), so
+# the run list prints no run id of another cell before it fails.
+#   enable_not_a_port  bidir18 with EN taken off its .subckt line (the header still says enable = EN)
+#   enable_stuck       bidir18 with EN on its .subckt line but on no element (renamed n_EN inside)
+#   supply_not_in_spec out33_8ma as bad_vddq on a supply vddq that the spec's corners lack
+#   two_subckt         in_pad as bad_two with a second .subckt after its .ends
+proc bad_cell {d what} {
+    set cases $d/tests/cases
+    switch -- $what {
+        enable_not_a_port {
+            set f tests/cases/bidir18.sp
+            set t [::newt::util::slurp $d/$f]
+            if {![regsub {\n\.subckt bidir18 A EN } $t "\n.subckt bidir18 A " t]} { error "bidir18.sp: no .subckt line with EN" }
+            set at {* ibis: enable = EN}; set msg {enable = EN is not a port of \.subckt bidir18}
+        }
+        enable_stuck {
+            set f tests/cases/bidir18.sp
+            set t [join [lmap l [split [::newt::util::slurp $d/$f] \n] {
+                expr {[string match x* $l] ? [regsub -all {(\s)EN(?=\s)} $l {\1n_EN}] : $l}
+            }] \n]
+            if {[regexp -line {^x.*\sEN\s} $t] || ![regexp -line {^\.subckt bidir18 .* EN } $t]} { error "bidir18.sp: EN not unhooked" }
+            set at {* ibis: enable = EN}
+            set msg {enable = EN: port EN of \.subckt bidir18 is a node of no element, so the pin is stuck}
+        }
+        supply_not_in_spec {
+            set f tests/cases/bad_vddq.sp
+            set t [string map {out33_8ma bad_vddq VDDIO VDDQ vddio vddq} [::newt::util::slurp $cases/out33_8ma.sp]]
+            set at {* ibis: supply = vddq}; set msg {supply 'vddq' is not a parameter of corner typ}
+        }
+        two_subckt {
+            set f tests/cases/bad_two.sp
+            set t [string map {in_pad bad_two} [::newt::util::slurp $cases/in_pad.sp]]
+            append t ".subckt bad_two_b PAD VSS\nrb PAD VSS sky130_fd_pr__res_generic_m1 w=4 l=80\n.ends bad_two_b\n"
+            set first [expr {[lsearch [split $t \n] {.subckt bad_two *}] + 1}]
+            set at {.subckt bad_two_b PAD VSS}; set msg "a second \\.subckt \\(the first is at line $first\\)"
+        }
+    }
+    ::newt::util::write_atomic $d/$f $t
+    set line [expr {[lsearch -exact [split $t \n] $at] + 1}]
+    if {!$line} { error "$f: no line '$at'" }
+    return [list $f $line $msg]
+}
+# OUT of cli without the line exec adds when the command exits non-zero: what the command printed.
+proc printed {out} { return [join [lsearch -all -inline -not -exact [split $out \n] {child process exited abnormally}] \n] }
+
+# Why: just inside: the copy as it is lists its runs, so each failure below is its bad cell's.
+test cli-2.0 {the unchanged copy's run list exits 0 and starts with bidir18} -body {
+    set d [copy_project]
+    lassign [cli $d {} runlist] rc out
+    list $rc [lindex [split $out \n] 0]
+} -result {0 bidir18/typ/iv_off_gnd}
+
+# Why: each bad cell stops the run list with one line, FILE:LINE naming the cell file and the line
+# at fault (the header's enable, its supply, the second .subckt), and prints no run id.
+foreach {id what} {2.1 enable_not_a_port  2.2 enable_stuck  2.3 supply_not_in_spec  2.4 two_subckt} {
+    test cli-$id "runlist: $what fails naming its file and line" -body {
+        set d [copy_project]
+        lassign [bad_cell $d $what] f line msg
+        lassign [cli $d {} runlist] rc out
+        set out [printed $out]
+        set rx "^newt-clamp runlist: [regsub -all {\W} $f {\\&}]:$line: $msg"
+        list $rc [llength [split $out \n]] [regexp $rx $out] [file exists $d/build]
+    } -result {1 1 1 0}
+}
+
+# Why: the ibis verb after no runs must fail on the bad cell too and leave no newt_io.ibs. With no
+# runs it would fail anyway, so the message must be the bad cell's: FILE:LINE, as runlist gives it.
+foreach {id what} {2.5 enable_not_a_port  2.6 enable_stuck  2.7 supply_not_in_spec  2.8 two_subckt} {
+    test cli-$id "ibis: $what fails and writes no newt_io.ibs" -body {
+        set d [copy_project]
+        lassign [bad_cell $d $what] f line msg
+        lassign [cli $d {} ibis] rc out
+        set out [printed $out]
+        set rx "^newt-clamp ibis: [regsub -all {\W} $f {\\&}]:$line: $msg"
+        list $rc [regexp $rx $out] [file exists $d/build/ibis/newt_io.ibs]
+    } -result {1 1 0}
+}
+
 foreach d $made { file delete -force $d }
 cleanupTests

@@ -310,7 +310,8 @@ rgnd PAD ng sky130_fd_pr__res_generic_m1 w=4 l=80
 xdg VSS ng sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26 rs_int=0
 rpwr PAD np sky130_fd_pr__res_generic_m1 w=4 l=80
 xdp np VDD sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=26 rs_int=0
-xmn PAD A VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
+xmn PAD A ns VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
+xen ns EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 xmp PAD A VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15
 xrn Y PAD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xrp Y PAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -507,6 +508,112 @@ test model-2.2 {a run file one row short fails naming it} -body {
     unset env(NEWT_ROOT)
     list $rc [regexp {^build/runs/good_output/min/iv_high_vcc/out\.txt:\d+: 5850 rows, not 5851$} $e]
 } -result {1 1}
+
+# ---------------------------------------------------------------------------------------------
+# ::newt::tables::model on an I/O cell (issue 3, architecture part 6.2): [Pulldown] = I_low - I_off
+# and [Pullup] = I_high - I_off, point by point in the same frame and corner; [GND Clamp] and
+# [POWER Clamp] are the clamp path currents of the off runs. Fabricated runs, as above, in a
+# temporary NEWT_ROOT, for io_en (the I/O cell of the state tests) on vdd and a copy of it on
+# vddio. Every current is a straight line through 0 in the table's V, with a slope of its own for
+# each table, path and corner, so the sampler keeps only -Vmax, 0 V and 2Vmax and each row's value
+# is known by hand: I = S * V.
+set iroot [file join $tmp io_root]
+file mkdir $iroot/signoff $iroot/cells
+file copy [file join $::newt::root signoff newt_clamp.limits.toml] $iroot/signoff/
+set ispec $iroot/signoff/newt_clamp.limits.toml
+set iocell [::newt::cells::read [put $iroot/cells/io_en.sp [string map {SENSE Active-High} $io_text]]]
+set io33 [::newt::cells::read [put $iroot/cells/io_en33.sp [string map {SENSE Active-High VDD VDDIO
+    {supply = vdd} {supply = vddio} io_en io_en33} $io_text]]]
+# Slopes (A/V): the off-state paths gnd and power, and the driver's own part in low and high.
+set islopes {
+    gnd   {typ 1e-3 min 2e-3 max 3e-3}
+    power {typ 4e-3 min 5e-3 max 6e-3}
+    low   {typ 20e-3 min 15e-3 max 25e-3}
+    high  {typ -18e-3 min -13e-3 max -23e-3}
+}
+# One fabricated run of CELL: ANALYSIS at corner CN, with the columns wrdata writes for it
+# (v-sweep, i(vpad), the two clamp paths, v(y)). The off-state pad current is gnd + power; a
+# driving state adds its own part. Y is low below Vcc/2 and high above (a receiver of the pad).
+proc io_run {cell cn analysis} {
+    set c [::newt::spec::corner $::ispec $cn]
+    set vcc [::newt::spec::supply $c [dict get $cell header supply]]
+    set ax [::newt::sweep::axis $cell [::newt::spec::corners $::ispec]]
+    regexp {^iv_(off|low|high)_(gnd|vcc)$} $analysis -> state frame
+    set g [dict get $::islopes gnd $cn]; set p [dict get $::islopes power $cn]
+    set d [expr {$state eq "off" ? 0.0 : [dict get $::islopes $state $cn]}]
+    set lines [list " v-sweep  i(vpad) @r.xdut.rgnd\[i\] @r.xdut.rpwr\[i\] v(y)"]
+    foreach v [::newt::sweep::axis_v $ax] {
+        set pad [::newt::sweep::pad $frame $vcc $v]
+        set ig [expr {$g * $v}]; set ip [expr {$p * $v}]
+        set ipad [expr {$ig + $ip + $d * $v}]
+        set y [expr {$pad < $vcc / 2.0 ? 0.0 : $vcc}]
+        lappend lines [format "% .10e % .10e % .10e % .10e % .10e" $pad [expr {-$ipad}] $ig $ip $y]
+    }
+    put [file join $::iroot build runs [dict get $cell name] $cn $analysis out.txt] [join $lines \n]\n
+}
+proc io_model {cell} {
+    file delete -force [file join $::iroot build]
+    foreach cn {typ min max} { foreach a [::newt::sweep::analyses $cell] { io_run $cell $cn $a } }
+    set ::env(NEWT_ROOT) $::iroot
+    set rc [catch {::newt::tables::model $cell $::ispec} res opts]
+    unset ::env(NEWT_ROOT)
+    if {$rc} { return -options $opts $res }
+    return [dict get $res model]
+}
+# The rows of table KW of model M, as {V I(typ) I(min) I(max)} at six decimals (mA scale: x1e3).
+proc io_rows {m kw} {
+    foreach t [dict get $m tables] {
+        if {[dict get $t keyword] ne $kw} continue
+        return [list [f6 [dict get $t v]] {*}[lmap c {typ min max} {
+            lmap x [dict get $t i $c] { format %.6f [expr {$x * 1e3 + 0.0}] } }]]
+    }
+    error "no \[$kw\]"
+}
+
+# Why (part 6.2): the driver tables hold the driver alone. At 3.9 V, [Pulldown] typ is 20 mA/V x
+# 3.9 V = 78 mA, min 58.5 mA, max 97.5 mA: not 98 mA, 85.8 mA, 132.6 mA, which keep the off-state
+# current (gnd + power: 5, 7 and 9 mA/V) that the clamp tables carry again. [Pullup] at -1.95 V
+# (pad = Vcc + 1.95 V): -18 mA/V x -1.95 V = 35.1 mA typ, 25.35 mA min, 44.85 mA max.
+test model-3.1 {I/O: [Pulldown] = I_low - I_off and [Pullup] = I_high - I_off, each corner} -body {
+    set ::iom [io_model $iocell]
+    list [io_rows $::iom Pulldown] [io_rows $::iom Pullup]
+} -result {{{-1.950000 0.000000 3.900000} {-39.000000 0.000000 78.000000} {-29.250000 0.000000 58.500000} {-48.750000 0.000000 97.500000}} {{-1.950000 0.000000 3.900000} {35.100000 0.000000 -70.200000} {25.350000 0.000000 -50.700000} {44.850000 0.000000 -89.700000}}}
+
+# Why: each clamp table is its own path's current (1, 2, 3 mA/V to ground; 4, 5, 6 mA/V to the
+# supply), so the four tables summed in the low state give the low run's pad current back.
+test model-3.2 {I/O: [GND Clamp] and [POWER Clamp] are the clamp paths of the off runs} -body {
+    list [io_rows $::iom {GND Clamp}] [io_rows $::iom {POWER Clamp}]
+} -result {{{-1.950000 0.000000 3.900000} {-1.950000 0.000000 3.900000} {-3.900000 0.000000 7.800000} {-5.850000 0.000000 11.700000}} {{-1.950000 0.000000 3.900000} {-7.800000 0.000000 15.600000} {-9.750000 0.000000 19.500000} {-11.700000 0.000000 23.400000}}}
+
+# Why: a driver column names both runs it comes from, so a reader can repeat the subtraction; the
+# model says I/O, its Polarity and its Enable.
+test model-3.3 {I/O: run ids A-B, Model_type, Polarity, Enable, all four tables} -body {
+    list [dict get $::iom model_type] [dict get $::iom polarity] [dict get $::iom enable] \
+        [lmap t [dict get $::iom tables] { dict get $t keyword }] \
+        [lmap t [dict get $::iom tables] { dict get $t runs typ }]
+} -result {I/O Non-Inverting Active-High {Pulldown Pullup {GND Clamp} {POWER Clamp}} {io_en/typ/iv_low_gnd-iv_off_gnd io_en/typ/iv_high_vcc-iv_off_vcc io_en/typ/iv_off_gnd io_en/typ/iv_off_vcc}}
+
+# Why (issue 3, corners with two supplies): a cell on vddio takes [Voltage Range] and its axis from
+# vddio (3.30, 3.00, 3.60 V; -3.6..7.2 V in 2 mV steps), never from vdd; its Vcc-relative runs use
+# pad = vddio - V, so [Pullup] at -3.6 V is -18 mA/V x -3.6 V = 64.8 mA at typ.
+test model-3.4 {a vddio cell: [Voltage Range] and axis from vddio} -body {
+    set m [io_model $io33]
+    set pu [io_rows $m Pullup]
+    list [dict get $m voltage_range] [lindex $pu 0] [lindex $pu 1 0] [lrange [::newt::sweep::axis $io33 [::newt::spec::corners $ispec]] 0 3]
+} -result {{3.30 3.00 3.60} {-3.600000 0.000000 7.200000} 64.800000 {vmax 3.60 dv 0.002}}
+
+# Why: the subtraction takes the off run of the same frame: a table source that would subtract a
+# run of the other frame (pad = V from pad = Vcc - V) fails rather than mix two pads.
+test model-3.5 {a driver table whose off run is of the other frame fails} -body {
+    set ::env(NEWT_ROOT) $iroot
+    rename ::newt::sweep::sources ::newt::sweep::sources_saved
+    proc ::newt::sweep::sources {cell} { return {Pulldown {iv_low_gnd ipad iv_off_vcc}} }
+    set rc [catch {::newt::sweep::table $iocell Pulldown $ispec} e]
+    rename ::newt::sweep::sources {}
+    rename ::newt::sweep::sources_saved ::newt::sweep::sources
+    unset ::env(NEWT_ROOT)
+    list $rc $e
+} -result {1 {sweep:0: [Pulldown] would subtract iv_off_vcc from iv_low_gnd, runs of two frames}}
 
 file delete -force $tmp
 cleanupTests

@@ -120,7 +120,7 @@ proc ::newt::cells::read {file} {
     return $cell
 }
 
-# The header's meaning against the .subckt: required keys, ports, clamp paths.
+# The header's meaning against the .subckt: required keys, ports, stuck pins, clamp paths.
 proc ::newt::cells::CheckHeader {cell} {
     variable portkeys
     dict with cell {}
@@ -162,6 +162,30 @@ proc ::newt::cells::CheckHeader {cell} {
         if {[dict exists $header $k] && [dict get $header $k] ni $ports} {
             error "$file:[dict get $header_lines $k]: $k = [dict get $header $k] is not a port\
                 of .subckt $name (ports: $ports)"
+        }
+    }
+    # Each port with a role, and the supply's port (the parameter's name in any case: vdd -> VDD),
+    # must be a node of at least one element: a port that no element uses is a pin stuck, the
+    # netlist lacks it in effect (issue 3, EN stuck), and a bench would drive or sweep nothing.
+    # Nodes compare in any case, as SPICE's do.
+    set used {}
+    dict for {e d} $elements {
+        foreach nd [dict get $d nodes] { dict set used [string tolower $nd] 1 }
+    }
+    set sp [lsearch -exact -nocase -inline $ports $sup]
+    if {$sp eq ""} {
+        error "$file:[dict get $header_lines supply]: supply = $sup: .subckt $name has no port $sup\
+            (in any case) to carry it (ports: $ports)"
+    }
+    set roles {}
+    foreach k $portkeys {
+        if {[dict exists $header $k]} { lappend roles $k [dict get $header $k] }
+    }
+    lappend roles supply $sp
+    foreach {k p} $roles {
+        if {![dict exists $used [string tolower $p]]} {
+            error "$file:[dict get $header_lines $k]: $k = [dict get $header $k]: port $p of .subckt $name\
+                is a node of no element, so the pin is stuck (the netlist lacks it in effect)"
         }
     }
     # Clamp paths: an R element from the pad, so its current node 1 -> node 2 is

@@ -44,14 +44,22 @@ proc ::newt::sweep::analyses {cell} {
     error "[dict get $cell file]:0: unknown Model_type [dict get $cell header Model_type]"
 }
 
-# Which run and which current make each table: keyword -> {analysis column}.
+# Which runs and which current make each table: keyword -> {analysis column ?off?}.
 #   ipad: the pad current, IBIS sign; gnd/power: the clamp path element's current.
+#   off: a run of the same frame with the driver off, whose pad current is subtracted point by
+#   point (architecture part 6.2): an I/O model's [Pulldown] is I_low - I_off and its [Pullup]
+#   I_high - I_off, since its clamp tables carry I_off and a simulator sums all four. An Output
+#   model has no clamp tables, so its driver tables hold the whole pad current.
 proc ::newt::sweep::sources {cell} {
     switch -- [dict get $cell header Model_type] {
         Input  { return {{GND Clamp} {iv_off_gnd gnd} {POWER Clamp} {iv_off_vcc power}} }
         Output { return {Pulldown {iv_low_gnd ipad} Pullup {iv_high_vcc ipad}} }
+        I/O    {
+            return {Pulldown {iv_low_gnd ipad iv_off_gnd} Pullup {iv_high_vcc ipad iv_off_vcc}
+                {GND Clamp} {iv_off_gnd gnd} {POWER Clamp} {iv_off_vcc power}}
+        }
     }
-    error "[dict get $cell file]:0: Model_type [dict get $cell header Model_type] is not built yet"
+    error "[dict get $cell file]:0: unknown Model_type [dict get $cell header Model_type]"
 }
 
 # Sources that hold the cell's input and enable for STATE (off, low, high). POLARITY, when given,
@@ -185,11 +193,17 @@ proc ::newt::sweep::read_out {path cell corner analysis ax} {
 
 # The columns of one table: dict v, runs {corner id ...}, i {corner {...}}. For clamp tables the
 # split is checked against the pad current of the same run: the two clamp paths must carry the
-# whole pad current (1 % or 1 nA), so a path left out or counted twice fails here.
+# whole pad current (1 % or 1 nA), so a path left out or counted twice fails here. A driver table
+# of an I/O model is its state's run minus the off run of the same frame and corner, so both rows
+# of a point are at the same pad voltage and the same supply; its run id reads `A-B` (A minus B).
 proc ::newt::sweep::table {cell keyword spec} {
     set corners [::newt::spec::corners $spec]
     set ax [axis $cell $corners]
-    lassign [dict get [sources $cell] $keyword] analysis col
+    set src [dict get [sources $cell] $keyword]
+    lassign $src analysis col off
+    if {$off ne "" && [frame $off] ne [frame $analysis]} {
+        error "sweep:0: \[$keyword\] would subtract $off from $analysis, runs of two frames"
+    }
     set tab [dict create keyword $keyword v [axis_v $ax] runs {} i {}]
     foreach c $corners {
         set cn [dict get $c name]
@@ -197,8 +211,14 @@ proc ::newt::sweep::table {cell keyword spec} {
         set dir [rundir $id]
         set r [read_out $dir/out.txt $cell $c $analysis $ax]
         if {$col ne "ipad"} { check_split $r $id }
+        set i [dict get $r $col]
+        if {$off ne ""} {
+            set o [read_out [rundir [dict get $cell name]/$cn/$off]/out.txt $cell $c $off $ax]
+            set i [lmap a $i b [dict get $o ipad] {expr {$a - $b}}]
+            append id -$off
+        }
         dict set tab runs $cn $id
-        dict set tab i $cn [dict get $r $col]
+        dict set tab i $cn $i
     }
     return $tab
 }

@@ -1,0 +1,117 @@
+# An I/O model's [Pulldown] is I_low - I_off, point by point, same frame and corner
+# (lib/newt/sweep.tcl, `sources` and `table`): its clamp tables carry the off-state current and a
+# simulator sums all four tables, so the whole low-state pad current would count I_off twice.
+# Here one point of bidir18's [Pulldown] at typ (tt, 25 C, vdd 1.80 V), as ::newt::sweep::table
+# gives it from the product's runs, is checked against a second simulation: two instances of
+# bidir18 in one deck of our own (tests/fixtures/io_subtract_pair.sp), one driving low
+# (EN = Vcc, A = 0), one with its driver off (EN = 0), both pads held at the same voltage by
+# their own sources; the difference of their pad currents must equal [Pulldown] within 1e-4 of
+# its value. Points: V = 0.8 V, where the nfet pulls down and I_off is leakage, and V = -0.5 V,
+# where the ground clamp conducts and I_off is far from negligible, so a missing subtraction shows.
+# The runs are fresh, in a copy of the project; sweep::table reads all three corners' runs.
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join $::newt::root tests fixtures project_copy.tcl]
+
+set copy [::project_copy::make $::newt::root newt_io]
+set ::env(NEWT_ROOT) $copy
+set spec $copy/signoff/newt_clamp.limits.toml
+set corners [::newt::spec::corners $spec]
+set typ [::newt::spec::corner $spec typ]
+set cellfile $copy/tests/cases/bidir18.sp
+set cell [::newt::cells::read $cellfile]
+set ax [::newt::sweep::axis $cell $corners]
+# The points (V, on the fine grid; gnd frame, so pad = V) and the tolerance, relative to [Pulldown].
+set vs {-0.5 0.8}
+set tol 1e-4
+
+# |I - [Pulldown]| within tol of [Pulldown].
+proc within {i pd} { expr {abs($i - $pd) <= $::tol * abs($pd)} }
+
+# Why: the [Pulldown] column comes from fresh runs of the product's own command, never the
+# checkout's build/; a run that fails fails here, and the cases after it error.
+test io-0.1 {the six ground-relative sweeps of bidir18 (low and off, three corners) run in a copy} -body {
+    set ids {}
+    # max first: its runs take longest (dynamic gmin stepping at every point).
+    foreach cn {max min typ} { foreach a {iv_low_gnd iv_off_gnd} { lappend ids bidir18/$cn/$a } }
+    ::project_copy::runs $copy $ids
+} -result 6
+
+# Why: the column under test is the product's: sweep::table names its typ run as the low-state
+# run minus the off-state run of the same frame and corner.
+test io-0.2 {[Pulldown] of bidir18 at typ is bidir18/typ/iv_low_gnd minus iv_off_gnd} -body {
+    set ::pd [::newt::sweep::table $cell Pulldown $spec]
+    dict get $::pd runs typ
+} -result bidir18/typ/iv_low_gnd-iv_off_gnd
+
+# Why: the second simulation must reach the two points: both pads at -0.5 V and at 0.8 V (1 uV).
+test io-1.0 {the pair deck runs at typ with both pads at -0.5 V and 0.8 V} -body {
+    set text [::newt::deck::fill [file join $::newt::root tests fixtures io_subtract_pair.sp] [dict create \
+        HEADER [::newt::deck::header $typ] NETLIST ".include \"$cellfile\"" \
+        SUPPLY [::newt::spec::supply $typ vdd] START -0.5 STOP 0.8 STEP 1.3 OUT out.raw]]
+    set t [::newt::ngspice::run_deck $copy/build/io_subtract/typ $text {v(padlow) v(padoff) i(vplow) i(vpoff)} 2]
+    ::newt::playback::check_pads [dict get $t v(padlow)] $vs $copy/build/io_subtract/typ/out.raw
+    ::newt::playback::check_pads [dict get $t v(padoff)] $vs $copy/build/io_subtract/typ/out.raw
+    # Currents into the cell (A), by V.
+    foreach v $vs a [dict get $t i(vplow)] b [dict get $t i(vpoff)] {
+        dict set ::ilow $v [expr {-$a}]; dict set ::ioff $v [expr {-$b}]
+    }
+    dict keys $::ilow
+} -result {-0.5 0.8}
+
+# [Pulldown] at typ at V, from the column: the fine point at V (checked on the axis).
+proc pulldown {v} {
+    set k [expr {[dict get $::ax i0] + round($v / [dict get $::ax dv])}]
+    set x [lindex [dict get $::pd v] $k]
+    if {abs($x - $v) > 1e-9} { error "axis point $k is $x V, not $v V" }
+    return [lindex [dict get $::pd i typ] $k]
+}
+proc show {v} {
+    set p [pulldown $v]; set l [dict get $::ilow $v]; set o [dict get $::ioff $v]
+    puts [format "io bidir18 typ (tt, 25 C, Vcc 1.80 V) V = %.1f V: \[Pulldown\] %.10e A\
+        (bidir18/typ/iv_low_gnd-iv_off_gnd); pair deck I_low %.10e A, I_off %.10e A,\
+        I_low - I_off %.10e A, off by %.2e of \[Pulldown\]" $v $p $l $o [expr {$l - $o}] \
+        [expr {abs($l - $o - $p) / abs($p)}]]
+}
+
+# Why: [Pulldown] at 0.8 V is the driver's own current: I_low - I_off of the second simulation
+# within 1e-4 (a factor of 2 or a swapped sign is far outside).
+test io-1.1 {typ, V = 0.8 V: [Pulldown] = I_low - I_off of the pair deck within 1e-4} -body {
+    show 0.8
+    within [expr {[dict get $ilow 0.8] - [dict get $ioff 0.8]}] [pulldown 0.8]
+} -result 1
+
+# Why: the same at -0.5 V, where the off-state current is the ground clamp's and not negligible.
+test io-1.2 {typ, V = -0.5 V: [Pulldown] = I_low - I_off of the pair deck within 1e-4} -body {
+    show -0.5
+    within [expr {[dict get $ilow -0.5] - [dict get $ioff -0.5]}] [pulldown -0.5]
+} -result 1
+
+# Why: the subtraction matters where I_off is not negligible. At -0.5 V the whole low-state pad
+# current fails the same check; at 0.8 V, where I_off is leakage, it would pass, which is why the
+# -0.5 V point is here.
+test io-2.1 {the whole low-state current fails the 1e-4 check at -0.5 V, not at 0.8 V} -body {
+    lmap v $vs { list $v [within [dict get $ilow $v] [pulldown $v]] }
+} -result {{-0.5 0} {0.8 1}}
+
+# Why: at -0.5 V the whole low-state current differs from [Pulldown] by the off-state current
+# (within 1 % of I_off): the difference is I_off, not some other error.
+test io-2.2 {at -0.5 V, I_low - [Pulldown] = I_off within 1 % of I_off} -body {
+    set d [expr {[dict get $ilow -0.5] - [pulldown -0.5]}]
+    set o [dict get $ioff -0.5]
+    puts [format "io bidir18 typ V = -0.5 V: I_low - \[Pulldown\] %.5e A, I_off %.5e A" $d $o]
+    expr {abs($d - $o) <= 0.01 * abs($o)}
+} -result 1
+
+# Why: the 1e-4 check has teeth: [Pulldown] doubled, or of the other sign, fails at both points.
+test io-2.3 {twice [Pulldown], or minus [Pulldown], fails the 1e-4 check} -body {
+    lmap v $vs {
+        set i [expr {[dict get $ilow $v] - [dict get $ioff $v]}]
+        list [within $i [expr {2 * [pulldown $v]}]] [within $i [expr {-[pulldown $v]}]]
+    }
+} -result {{0 0} {0 0}}
+
+unset ::env(NEWT_ROOT)
+file delete -force $copy
+cleanupTests

@@ -4,13 +4,16 @@ Reference IBIS 3.2 models and SPICE diode cards for a small sky130 I/O cell set,
 with ngspice 45. Every table in the IBIS file names the ngspice run of each of its columns, so a
 user who writes an IBIS reader can check it against our files and repeat any number.
 
-What is built so far: the I-V tables ([Pulldown], [Pullup], [GND Clamp], [POWER Clamp]) of
-`in_pad` and `out18_4ma` at typ, min and max, written to `build/ibis/newt_io.ibs` and played back
-against the transistor netlists at unseen bias points; in_pad's Vinl and Vinh, its receiver's DC
-trip levels over the corners; and the checks signoff's benches make at each corner (the corner's
-supply and temperature against the file's ranges, each table's span, tables left out, each
-driver's settled levels by the file's Polarity, its drive strength, the receiver's thresholds
-both ways). What is not built yet stands, a row each with its reason, in `signoff/pending`. The
+What is built so far: the I-V tables ([Pulldown], [Pullup], [GND Clamp], [POWER Clamp]) of all
+five cells of the set at typ, min and max, written to `build/ibis/newt_io.ibs` and played back
+against the transistor netlists at unseen bias points: `in_pad` (Input, clamps), `out18_4ma` and
+`out18_8ma` (1.8 V outputs), `out33_8ma` (a 3.3 V output on the spec's `vddio` supply, its axis
+-3.6..7.2 V) and `bidir18` (I/O with an enable, clamps and a receiver; its [Pulldown] is I_low -
+I_off and its [Pullup] I_high - I_off, as its clamp tables carry I_off); the receivers' Vinl and
+Vinh, their DC trip levels over the corners; and the checks signoff's benches make at each corner
+(the corner's supply and temperature against the file's ranges, each table's span, tables left
+out, each driver's settled levels by the file's Polarity, its drive strength, the receiver's
+thresholds both ways). What is not built yet stands, a row each with its reason, in `signoff/pending`. The
 plan is the project's architecture (shared with the project, not in this repository); the method is
 in `lib/newt/`, the deck templates in `decks/`, the cells in `tests/cases/`.
 
@@ -18,9 +21,10 @@ in `lib/newt/`, the deck templates in `decks/`, the cells in `tests/cases/`.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: runs every I-V sweep in parallel, writes `build/ibis/newt_io.ibs`, plays the file back against fresh netlist runs and writes `build/report/iv.md`. One sweep is one ngspice run of one cell at one corner in one driver state (off, low or high), the pad swept on the table axis in one frame (ground-relative, pad = V, or Vcc-relative, pad = Vcc - V): its run id is `cell/corner/iv_STATE_FRAME`, such as `in_pad/typ/iv_off_gnd` or `out18_4ma/max/iv_high_vcc` |
+| `make` | the main job: runs every I-V sweep in parallel, writes `build/ibis/newt_io.ibs`, plays the file back against fresh netlist runs and writes `build/report/iv.md`. One sweep is one ngspice run of one cell at one corner in one driver state (off, low or high), the pad swept on the table axis in one frame (ground-relative, pad = V, or Vcc-relative, pad = Vcc - V): its run id is `cell/corner/iv_STATE_FRAME`, such as `in_pad/typ/iv_off_gnd` or `out18_4ma/max/iv_high_vcc`; a table column named `bidir18/typ/iv_low_gnd-iv_off_gnd` is the first run minus the second |
 | `make test` | the tests (tcltest); the last line reads `N passed, N failed` |
-| `make reports` | copies `build/report/iv.md` to the committed `reports/iv.md`, naming the run |
+| `make bench` | the benchmark (not a timed test): the I-V stage from an empty `build/runs`, its wall time and ngspice starts, and for each table the adaptive points against the least uniform grid that reaches the same worst error; writes `build/report/bench.md` |
+| `make reports` | after `make bench` and `make`: copies `build/report/iv.md` and `build/report/bench.md` to the committed `reports/iv.md`, naming the run |
 
 Tools the project needs: Tcl 8.6 with tcllib (`tcl`, `tcllib`), Python 3.11 or newer (the second TOML
 reader of the tests), GNU make, ngspice 45, the sky130A kit in `$PDK_ROOT`, and `signoff`, the

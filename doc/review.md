@@ -11,7 +11,7 @@ issue it comes with where its part is not built yet. "Test" means a tcltest file
 | R2 | diode cards without TNOM are rescaled to 27 C | comes with the diode cards (pending row `unbuilt:card:diode_cards`, fault row `unbuilt:fault:card_without_tnom`) | not built |
 | R3 | ISR/NR from a low-bias plateau count the current twice | comes with the diode cards (pending row `unbuilt:card:diode_cards`) | not built |
 | R4 | Vcc-relative tables don't share one axis over corners | `tests/r4_axis.test`: every run's deck sweeps the pad so that its first row is V = -Vmax and its last V = 2Vmax in the table's own frame, at every corner of every cell, and a run whose pad column leaves the axis fails; `tests/pullup_sense.test`: a [Pullup] point equals the netlist at pad = Vcc - V; each table in the file names the run of each column (`lib/newt/ibis_read.tcl` refuses a table without them) | built |
-| R5 | clamp split by voltage counts current twice | in_pad: the split is by clamp path (`* ibis: gnd_clamp`, `power_clamp`), checked at every fine point (`lib/newt/sweep.tcl`) and by the locked row `iv_clamp_split` at every corner, which compares each clamp table's current on its own rail in the playback deck (`i(vgnd)`, `i(vsup)`) with its path's current in the netlist; the 1 %-or-1 nA test at min and its fault come with bidir18 (pending row `unbuilt:fault:clamp_split_by_voltage`) | partly built |
+| R5 | clamp split by voltage counts current twice | the split is by clamp path (`* ibis: gnd_clamp`, `power_clamp`), checked at every fine point (`lib/newt/sweep.tcl`) and by the locked row `iv_clamp_split` at every corner, which compares each clamp table's current on its own rail in the playback deck (`i(vgnd)`, `i(vsup)`) with its path's current in the netlist; `tests/r5_clamp_sum.test`: at min, pad 1.6-2.1 V, the written [GND Clamp] + [POWER Clamp] of bidir18 and of in_pad, read back and summed by ngspice B sources, equal the off-state netlist within 1 % or 1 nA at every row of either table in that range, and the same tables split by voltage fail it; fault `clamp_split_by_voltage` (fails `iv_playback` at min) | built |
 | R6 | unseen midpoints land on the fine grid | `tests/playback_points.test`: no playback point lies within an eighth of a step of the fine grid, in the ground frame and, for Vcc-relative tables, in the pad frame at min; all lie inside the table; the list is the same on a second call | built |
 | R7 | figures with no row | run: every figure the benches print is bound by a row: `iv.worst_ratio`, `iv.tables`, `iv.split_ratio`, `rx.y_at_vinl`, `rx.y_at_vinh` by the locked rows; `iv.left_out`, `iv.level_low`, `iv.level_high`, `iv.strength`, `rx.vinl_gap`, `rx.vinh_gap` by own rows in `signoff/newt_clamp.toml`; `vt` rows come with the V-t waveforms | built for I-V |
 | R8 | thresholds as fractions of Vcc fail on terminated loads | comes with the V-t playback (pending row `unbuilt:vt:switching_coefficients`) | not built |
@@ -42,3 +42,15 @@ tests alone.
 | 11 | pending keys and reasons | `unbuilt:` and `blocked:` keys; each reason true | `signoff/pending` |
 | 12 | two doc folders | this file moved to `doc/`; `reports/iv.md` is written by `make reports` only | - |
 | 13 | every DC point at max (ff, -40 C) needs dynamic gmin stepping | found, not changed (nothing that loosens a tolerance): under the kit's start-up setting `ngbehavior=hsa` ngspice starts every DC point of a sweep as a fresh operating point, and at ff, -40 C plain Newton from that cold start falls into a two-value loop on a node held low by an on nfet_01v8 of W of 1 um or more (a lone nfet, w=2, gate at 1.95 V, drain fed 1 nA, shows it); `.nodeset` of that node to 0 V, or leaving out `hs`, ends it. The resistors' `tref` warnings and the diodes' "IKR too small" are not the cause | - |
+
+## The rest of the set: clamp subtraction and two supplies
+
+What guards each part that came with out18_8ma, out33_8ma and bidir18.
+
+| part | guarded by |
+|---|---|
+| bidir18's [Pulldown] = I_low - I_off and [Pullup] = I_high - I_off (architecture part 6.2), each from runs of the same frame and corner | `tests/tables.test` model-3.1 to 3.3 (fabricated runs, rows by hand), model-3.5 (runs of two frames refused); `tests/io_subtract.test` (one [Pulldown] point at 0.8 V and at -0.5 V against a second deck of two bidir18 instances, EN active minus EN inactive, 1e-4); fault `clamps_not_subtracted` (fails `iv_playback`) |
+| each column written from its own corner | fault `typ_min_swapped` (fails `iv_playback`) |
+| the 3.3 V cell on `vddio`: axis -3.6..7.2 V, [Voltage Range] 3.30/3.00/3.60 V | `tests/tables.test` model-3.4; `tests/vcc_relative_33.test` (out33_8ma's [Pullup] at V = 1.0 V equals the netlist at pad = vddio - 1.0 V, typ and min; pad = vdd - 1.0 V is 44-48 % off); `tests/r4_axis.test` (every run's sweep in its own frame and supply) |
+| a [Pullup] run swept ground-relative | fault `pullup_ground_relative`: `make ibis` refuses bidir18's subtraction of runs of two frames |
+| bad cells: an enable the netlist lacks or leaves unconnected, a supply the spec lacks, two .subckt | `tests/cells.test` cells-7.*; `tests/cli.test` cli-2.0 to 2.8 (`runlist` and `ibis` exit non-zero naming the file and line, and write nothing) |
