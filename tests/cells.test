@@ -259,7 +259,7 @@ test cells-6.12 {strength_ma on an Input cell fails at its line} -body {
     ::newt::cells::read $f
 } -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 8]strength_ma on an Input model"
 
-# Stuck pins (issue 3): a port with a role in the header (pad, input, enable, receiver_out) or the
+# Stuck pins: a port with a role in the header (pad, input, enable, receiver_out) or the
 # supply's port must be a node of some element. unhook writes SRC's cell to the temporary folder (same
 # file name, so its .subckt name still fits) with NODE, on every element card below the .subckt line
 # but those named in KEEP, renamed to n_NODE, an internal node: the port stays on the .subckt line

@@ -7,14 +7,11 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 set root $::newt::root
 
+source [file join $root tests fixtures project_copy.tcl]
 set made {}
 proc copy_project {} {
-    close [file tempfile d newt_cli]; file delete $d; file mkdir $d
+    set d [::project_copy::make $::root newt_cli]
     lappend ::made $d
-    foreach p {bin lib decks signoff tests/cases} {
-        file mkdir [file dirname $d/$p]
-        file copy $::root/$p $d/$p
-    }
     return $d
 }
 # Run the command line in DIR with env changes ENV (name value, value "" unsets); returns
@@ -88,7 +85,7 @@ test cli-1.5 {a garbled .ibs fails with its line, and no playback file is writte
     list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/playback/in_pad/typ.txt]
 } -result {1 1 0}
 
-# Bad input for the new cells (issue 3): each made in a copy of the project by bad_cell, which
+# Bad input for the new cells: each made in a copy of the project by bad_cell, which
 # returns the cell file it wrote (relative to the copy), the line it must be named at, and the
 # message. The bad cell is read first (bidir18 is the first real cell; bad_* sorts before it), so
 # the run list prints no run id of another cell before it fails.

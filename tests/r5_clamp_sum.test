@@ -44,14 +44,12 @@ proc cellfile {name} { return $::copy/tests/cases/$name.sp }
 proc ratio {imod inet} { expr {abs($imod - $inet) / max($::rel * abs($inet), $::floor)} }
 
 # A table as the writer takes it: the fine columns COLS {typ {...} min {...} max {...}} on axis V
-# sampled as tables.tcl samples them (0 V kept), or an error when the sampler misses.
+# sampled by the product's ::newt::tables::sampled (0 V kept), or an error when the sampler misses.
+# The sampler's worst (fit) is not a key of the writer's, as bin/newt-clamp's ibis drops it too.
 proc sampled {keyword runs v cols ax} {
-    set res [::newt::sample::greedy $v [lmap c {typ min max} {dict get $cols $c}] [list [dict get $ax i0]]]
+    set res [::newt::tables::sampled [dict create keyword $keyword runs $runs v $v i $cols] {typ min max} $ax]
     if {[lindex $res 0] ne "ok"} { error "sample: \[$keyword\] missed: $res" }
-    set idx [lindex $res 1]
-    set t [dict create keyword $keyword runs $runs v [lmap i $idx {lindex $v $i}] i {}]
-    foreach c {typ min max} { dict set t i $c [lmap i $idx {lindex [dict get $cols $c] $i}] }
-    return $t
+    return [dict remove [lindex $res 1] fit]
 }
 
 # The clamp tables of cell NAME as the product makes them: sweep::table (with its split check),

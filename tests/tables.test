@@ -510,7 +510,7 @@ test model-2.2 {a run file one row short fails naming it} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------------------------------------
-# ::newt::tables::model on an I/O cell (issue 3, architecture part 6.2): [Pulldown] = I_low - I_off
+# ::newt::tables::model on an I/O cell (architecture part 6.2): [Pulldown] = I_low - I_off
 # and [Pullup] = I_high - I_off, point by point in the same frame and corner; [GND Clamp] and
 # [POWER Clamp] are the clamp path currents of the off runs. Fabricated runs, as above, in a
 # temporary NEWT_ROOT, for io_en (the I/O cell of the state tests) on vdd and a copy of it on
@@ -593,7 +593,7 @@ test model-3.3 {I/O: run ids A-B, Model_type, Polarity, Enable, all four tables}
         [lmap t [dict get $::iom tables] { dict get $t runs typ }]
 } -result {I/O Non-Inverting Active-High {Pulldown Pullup {GND Clamp} {POWER Clamp}} {io_en/typ/iv_low_gnd-iv_off_gnd io_en/typ/iv_high_vcc-iv_off_vcc io_en/typ/iv_off_gnd io_en/typ/iv_off_vcc}}
 
-# Why (issue 3, corners with two supplies): a cell on vddio takes [Voltage Range] and its axis from
+# Why (corners with two supplies): a cell on vddio takes [Voltage Range] and its axis from
 # vddio (3.30, 3.00, 3.60 V; -3.6..7.2 V in 2 mV steps), never from vdd; its Vcc-relative runs use
 # pad = vddio - V, so [Pullup] at -3.6 V is -18 mA/V x -3.6 V = 64.8 mA at typ.
 test model-3.4 {a vddio cell: [Voltage Range] and axis from vddio} -body {

@@ -166,7 +166,7 @@ proc ::newt::cells::CheckHeader {cell} {
     }
     # Each port with a role, and the supply's port (the parameter's name in any case: vdd -> VDD),
     # must be a node of at least one element: a port that no element uses is a pin stuck, the
-    # netlist lacks it in effect (issue 3, EN stuck), and a bench would drive or sweep nothing.
+    # netlist lacks it in effect (an enable stuck), and a bench would drive or sweep nothing.
     # Nodes compare in any case, as SPICE's do.
     set used {}
     dict for {e d} $elements {

@@ -23,26 +23,33 @@ proc ::newt::tables::model {cell spec} {
     set ax [::newt::sweep::axis $cell $corners]
     foreach k {Pulldown Pullup {GND Clamp} {POWER Clamp}} {
         if {![dict exists [::newt::sweep::sources $cell] $k]} continue
-        set t [::newt::sweep::table $cell $k $spec]
-        set v [dict get $t v]
-        set cols [lmap c $names {dict get $t i $c}]
-        set res [::newt::sample::greedy $v $cols [list [dict get $ax i0]]]
+        set res [sampled [::newt::sweep::table $cell $k $spec] $names $ax]
         if {[lindex $res 0] ne "ok"} {
             lappend misses [dict create cell [dict get $cell name] table $k \
                 points [lindex $res 1] worst [lindex $res 2] at [lindex $res 3]]
             continue
         }
-        set idx [lindex $res 1]
-        set out [dict create keyword $k runs [dict get $t runs] \
-            v [lmap i $idx {lindex $v $i}] i {} fit [lindex $res 2]]
-        foreach c $names { dict set out i $c [lmap i $idx {lindex [dict get $t i $c] $i}] }
-        dict lappend m tables $out
+        dict lappend m tables [lindex $res 1]
     }
     if {[dict exists $h receiver_out]} {
         lassign [thresholds $cell $spec] vinl vinh runs
         dict set m vinl $vinl; dict set m vinh $vinh; dict set m vin_runs $runs
     }
     return [dict create model $m misses $misses]
+}
+
+# The table T of fine columns (sweep::table: keyword, runs, v, i {corner {...}}) at the points the
+# sampler chooses over the columns of corners NAMES, 0 V of axis AX always kept: {ok TABLE} with
+# TABLE as the writer takes it (and its worst as fit), or the sampler's {miss POINTS WORST V}.
+proc ::newt::tables::sampled {t names ax} {
+    set v [dict get $t v]
+    set res [::newt::sample::greedy $v [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]]
+    if {[lindex $res 0] ne "ok"} { return $res }
+    set idx [lindex $res 1]
+    set out [dict create keyword [dict get $t keyword] runs [dict get $t runs] \
+        v [lmap i $idx {lindex $v $i}] i {} fit [lindex $res 2]]
+    foreach c $names { dict set out i $c [lmap i $idx {lindex [dict get $t i $c] $i}] }
+    return [list ok $out]
 }
 
 # Vinl and Vinh from the receiver's transfer PAD -> Y in the off-state ground-relative runs (the
