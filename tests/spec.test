@@ -56,12 +56,12 @@ test spec-1.4 {corner order follows the file (max before typ)} -body {
     lmap c [::newt::spec::corners $f] { dict get $c name }
 } -result {max typ}
 
-test spec-1.5 {read: the whole file (five locked rows); numbers stay as written; tables and arrays} -body {
+test spec-1.5 {read: the whole file (sixteen locked rows); numbers stay as written; tables and arrays} -body {
     set d [::newt::spec::read $real]
     list [dict get $d kind] [dict get [lindex [dict get $d corner] 1] vdd] \
         [llength [dict get $d spec]] [dict get [lindex [dict get $d spec] 0] max] \
         [string range [dict get $d models no_liberty] 0 9]
-} -result {models 1.60 5 1 {the models}}
+} -result {models 1.60 16 1 {the models}}
 
 test spec-1.6 {a corner with no params gets params {}} -body {
     dict get [::newt::spec::corner [variant 1 {# no change}] min] params
@@ -94,7 +94,7 @@ test spec-3.1 {a missing file fails} -body {
 foreach {id n text what} {
     3.2  6 {process = "tt}          {unterminated string}
     3.3  6 {process = tt}           {value outside the subset}
-    3.4  7 {vdd = [1.80, 1.60]}     {arrays are outside}
+    3.4  7 {vdd = [1.80, 1.60}      {a multi-line array}
     3.5  13 {name = "x"}            {key 'name' given twice}
     3.6  7 {corner.vdd = 1.80}      {dotted keys}
     3.7  6 {process = """tt"""}     {multi-line strings}
@@ -107,6 +107,8 @@ foreach {id n text what} {
     3.14 6 {process = 'tt'}         {literal strings}
     3.15 10 {[corner.x]}            {table header outside}
     3.16 7 {vdd = true}             {value outside the subset}
+    3.18 7 {vdd = [1.80, [1.60]]}   {nested arrays}
+    3.19 7 {vdd = [1.80, 1.60,]}    {trailing comma}
 } {
     set f [variant $n $text]
     test spec-$id "garbled: $what, line $n" -body {
@@ -140,6 +142,15 @@ test spec-4.4 {vdd given as a string fails with its line} -body {
 } -returnCodes error -match regexp -result "[at $f 7]corner 'vdd' must be a number"
 
 set f [variant 9 {params = {vddio = "3.30"}}]
+test spec-4.6 {vdd given as an array fails with its line} -body {
+    ::newt::spec::corners [variant 7 {vdd = [1.80]}]
+} -returnCodes error -match regexp -result {:7: corner 'vdd' must be a number}
+
+test spec-4.7 {a one-line array of strings reads as a list} -body {
+    dict get [lindex [dict get [::newt::spec::read [variant 15 {temp = 100
+extra = ["typ", "min"]}]] corner] 1] extra
+} -result {typ min}
+
 test spec-4.5 {a params entry that is not a number fails with its line} -body {
     ::newt::spec::corners $f
 } -returnCodes error -match regexp -result "[at $f 9]params 'vddio' must be a number"

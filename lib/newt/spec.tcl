@@ -1,6 +1,6 @@
 # spec: reads the project's one spec file, signoff/newt_clamp.limits.toml.
 # Only the TOML subset that file uses is read: comments, blank lines,
-# `key = value` (basic strings, integers, floats, inline tables of those),
+# `key = value` (basic strings, integers, floats, one-line arrays and inline tables of those),
 # [table] and [[array-of-tables]] headers. Anything else is an error
 # "FILE:LINE: ...": a value outside the subset must not be read as text.
 namespace eval ::newt::spec {}
@@ -104,6 +104,9 @@ proc ::newt::spec::ParseLine {line} {
     if {[string index $rest 0] eq "\{"} {
         lassign [Inline $rest] val rest
         set type inline
+    } elseif {[string index $rest 0] eq "\["} {
+        lassign [Array $rest] val rest
+        set type array
     } else {
         lassign [Scalar $rest] type val rest
     }
@@ -140,19 +143,39 @@ proc ::newt::spec::Inline {text} {
     }
 }
 
+# A one-line array "[v, ...]" of strings and numbers at the start of TEXT -> {values rest}.
+proc ::newt::spec::Array {text} {
+    set text [string trimleft [string range $text 1 end]]
+    set out {}
+    if {[string index $text 0] eq "\]"} { return [list {} [string range $text 1 end]] }
+    while 1 {
+        if {[string index $text 0] in {\[ \{}} { error "array: nested arrays and tables are outside the subset" }
+        lassign [Scalar $text] type v text
+        lappend out $v
+        set text [string trimleft $text]
+        switch -- [string index $text 0] {
+            , { set text [string trimleft [string range $text 1 end]] }
+            \] { return [list $out [string range $text 1 end]] }
+            "" { error "array: a multi-line array is outside the subset" }
+            default { error "array: expected ',' or '\]' at '$text'" }
+        }
+        if {[string index $text 0] eq "\]"} { error "array: trailing comma" }
+    }
+}
+
 # A basic string, integer or float at the start of TEXT -> {type value rest}.
 proc ::newt::spec::Scalar {text} {
     if {[string range $text 0 2] eq "\"\"\""} { error "multi-line strings are outside the subset" }
     if {[string index $text 0] eq "\""} { return [String $text] }
     switch -- [string index $text 0] {
         ' { error "literal strings ('...') are outside the subset" }
-        \[ { error "arrays are outside the subset" }
+        \[ { error "arrays hold strings and numbers only" }
     }
     if {[regexp {^\d{4}-\d{2}-\d{2}} $text] || [regexp {^\d{2}:\d{2}} $text]} {
         error "dates and times are outside the subset"
     }
     # TOML numbers without underscores, hex, inf or nan; no leading zeros.
-    set num {^([+-]?(?:0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?)(?=[\s,\}#]|$)}
+    set num {^([+-]?(?:0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?)(?=[\s,\}\]#]|$)}
     if {[regexp $num $text -> v frac exp]} {
         set type [expr {$frac eq "" && $exp eq "" ? "integer" : "float"}]
         return [list $type $v [string range $text [string length $v] end]]
