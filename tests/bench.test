@@ -2,14 +2,14 @@
 # bench itself must check"): the corner comes from signoff's variables and header and must agree
 # with the spec copy and the file's [Voltage Range] / [Temperature Range]; the worst picks; and
 # `bench iv` end to end on the fixture linear_out, whose figures are known by hand
-# (tests/fixtures/linear_out_hand.tcl). The end-to-end cases run ngspice with the kit from
+# (tests/cases/inputs/linear_out_hand.tcl). The end-to-end cases run ngspice with the kit from
 # $PDK_ROOT in a temporary project folder; nothing is read from the repository's build/.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join $::newt::root tests fixtures linear_out_hand.tcl]
+source [file join $::newt::root tests cases inputs linear_out_hand.tcl]
 
-set fixture [file join $::newt::root tests fixtures cells linear_out.sp]
+set fixture [file join $::newt::root tests cases inputs cells linear_out.sp]
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 close [file tempfile tmp newt_bench]; file delete $tmp; file mkdir $tmp
 
@@ -276,7 +276,7 @@ test bench-5.5 {a bad [Voltage Range] of the second cell stops the bench before 
     set m1 [::linear::model $rows $corners]
     set m2 [dict replace $m1 name linear_two voltage_range [lreplace [dict get $m1 voltage_range] 0 0 3.30]]
     ::newt::ibis::write [dict create file_name newt_io.ibs file_rev 0.1 date 2026-01-01 \
-        source "hand tables, tests/fixtures/linear_out_hand.tcl" \
+        source "hand tables, tests/cases/inputs/linear_out_hand.tcl" \
         notes [list "A test fixture: two kit resistors, tables worked by hand."] \
         component linear_fixture manufacturer newt-clamp \
         package_note [list "No package parasitics are modelled: R_pkg, L_pkg and C_pkg are 0."] \

@@ -231,7 +231,7 @@ foreach n {in_pad bidir18 out18_4ma out18_8ma out33_8ma} {
 
 # ---------------------------------------------------------------------------------------------
 # The hand check (architecture part 12): in_pad's C_comp at typ against a second simulation,
-# tests/fixtures/ccomp_step.sp: the pad held at Vcc/2 only through 1 Gohm, then 1 uA into it for
+# tests/cases/inputs/ccomp_step.sp: the pad held at Vcc/2 only through 1 Gohm, then 1 uA into it for
 # 10 ns; C = I dt / dV over the 10 ns after the first 1 ns of the step. A transient integrates the
 # devices' charges; AC linearizes them at the operating point: the two share only the netlist.
 # The ramp (about 16 mV) is small beside the swing, so the two see the same bias within 20 mV.
@@ -253,7 +253,7 @@ test hand-1.1 {in_pad typ: AC C_comp within 2 % of I dt / dV from a transient} -
     set rd $tmp/hand
     file mkdir $rd
     set tab [::newt::ngspice::run_deck $rd [::newt::deck::fill \
-        [file join $::newt::root tests fixtures ccomp_step.sp] [dict create \
+        [file join $::newt::root tests cases inputs ccomp_step.sp] [dict create \
         HEADER "[::newt::deck::header $typ]\n.param vsup_v=$v" NETLIST ".include \"[casefile in_pad]\"" \
         INSTANCE [::newt::deck::instance $c] SUPPLY {{vsup_v}} \
         STATE [::newt::sweep::state_lines $c off] BIAS [expr {$v / 2.0}] \

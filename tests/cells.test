@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 
-set fx [file join [file dirname [file normalize [info script]]] fixtures cells]
+set fx [file join [file dirname [file normalize [info script]]] cases inputs cells]
 set real [file join $::newt::root signoff newt_clamp.limits.toml]
 proc cell {name} { file join $::fx $name.sp }
 # The regexp a message must start with: FILE:LINE: (FILE quoted for regexp).

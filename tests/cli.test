@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 set root $::newt::root
 
-source [file join $root tests fixtures project_copy.tcl]
+source [file join $root tests cases inputs project_copy.tcl]
 set made {}
 proc copy_project {} {
     set d [::project_copy::make $::root newt_cli]

@@ -11,11 +11,11 @@ close [file tempfile tmp newt_drive]; file delete $tmp; file mkdir $tmp
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 set typ [::newt::spec::corner $spec typ]
 set vcc [::newt::spec::supply $typ vdd]
-proc cellfile {name} { file join $::newt::root tests fixtures cells $name.sp }
+proc cellfile {name} { file join $::newt::root tests cases inputs cells $name.sp }
 proc casefile {name} { file join $::newt::root tests cases $name.sp }
 
 # ---------------------------------------------------------------------------------------------
-# ::newt::drive::levels on tests/fixtures/cells/inv_out.sp: one inverter from A to PAD, its header
+# ::newt::drive::levels on tests/cases/inputs/cells/inv_out.sp: one inverter from A to PAD, its header
 # Non-Inverting (the case "out18_4ma made inverting" of the review of the first landing). Pad open, typ (tt, 25 C, 1.80 V).
 set inv [::newt::cells::read [cellfile inv_out]]
 proc levels {polarity name} {

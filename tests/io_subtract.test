@@ -3,7 +3,7 @@
 # simulator sums all four tables, so the whole low-state pad current would count I_off twice.
 # Here one point of bidir18's [Pulldown] at typ (tt, 25 C, vdd 1.80 V), as ::newt::sweep::table
 # gives it from the product's runs, is checked against a second simulation: two instances of
-# bidir18 in one deck of our own (tests/fixtures/io_subtract_pair.sp), one driving low
+# bidir18 in one deck of our own (tests/cases/inputs/io_subtract_pair.sp), one driving low
 # (EN = Vcc, A = 0), one with its driver off (EN = 0), both pads held at the same voltage by
 # their own sources; the difference of their pad currents must equal [Pulldown] within 1e-4 of
 # its value. Points: V = 0.8 V, where the nfet pulls down and I_off is leakage, and V = -0.5 V,
@@ -12,7 +12,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join $::newt::root tests fixtures project_copy.tcl]
+source [file join $::newt::root tests cases inputs project_copy.tcl]
 
 set copy [::project_copy::make $::newt::root newt_io]
 set ::env(NEWT_ROOT) $copy
@@ -47,7 +47,7 @@ test io-0.2 {[Pulldown] of bidir18 at typ is bidir18/typ/iv_low_gnd minus iv_off
 
 # Why: the second simulation must reach the two points: both pads at -0.5 V and at 0.8 V (1 uV).
 test io-1.0 {the pair deck runs at typ with both pads at -0.5 V and 0.8 V} -body {
-    set text [::newt::deck::fill [file join $::newt::root tests fixtures io_subtract_pair.sp] [dict create \
+    set text [::newt::deck::fill [file join $::newt::root tests cases inputs io_subtract_pair.sp] [dict create \
         HEADER [::newt::deck::header $typ] NETLIST ".include \"$cellfile\"" \
         SUPPLY [::newt::spec::supply $typ vdd] START -0.5 STOP 0.8 STEP 1.3 OUT out.raw]]
     set t [::newt::ngspice::run_deck $copy/build/io_subtract/typ $text {v(padlow) v(padoff) i(vplow) i(vpoff)} 2]

@@ -1,12 +1,12 @@
 # Tests of lib/newt/kukd.tcl: the I-V table read-back, the waveform slope, and the 2x2 solve for
 # the switching coefficients Ku(t), Kd(t) (architecture part 7.3). No ngspice: the models are
-# made up (tests/fixtures/kukd_models.tcl) and the round trip's waveforms are integrated here
-# (tests/fixtures/kukd_forward.tcl).
+# made up (tests/cases/inputs/kukd_models.tcl) and the round trip's waveforms are integrated here
+# (tests/cases/inputs/kukd_forward.tcl).
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join [file dirname [info script]] fixtures kukd_models.tcl]
-source [file join [file dirname [info script]] fixtures kukd_forward.tcl]
+source [file join [file dirname [info script]] cases inputs kukd_models.tcl]
+source [file join [file dirname [info script]] cases inputs kukd_forward.tcl]
 
 # 1 when A is within REL of B, relative to |B| (or absolute when B is 0).
 proc near {a b rel} {

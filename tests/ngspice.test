@@ -99,7 +99,7 @@ test ngspice-2.9 {check_log: a non-zero exit fails} -body {
 # check, so no timeout is set. The log shows each bounded method gave up.
 test ngspice-3.1 {run: a deck that can't converge fails naming the deck and finishes} -body {
     set d [file join $tmp nc]; file mkdir $d
-    file copy -force [file join $::newt::root tests fixtures nonconverging.sp] $d
+    file copy -force [file join $::newt::root tests cases inputs nonconverging.sp] $d
     set rc [catch {::newt::ngspice::run $d nonconverging.sp} e]
     set log [::newt::util::slurp [file join $d ngspice.log]]
     list $rc [regexp "[at [file join $d nonconverging.sp] 0]ngspice: " $e] \

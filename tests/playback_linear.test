@@ -1,15 +1,15 @@
 # The playback under test on a cell whose tables are known by hand (architecture part 12): the
 # fixture linear_out (two kit resistors), its [Pulldown] and [Pullup] worked from the kit's numbers
-# (tests/fixtures/linear_out_hand.tcl), written and read back by the product's writer and reader,
+# (tests/cases/inputs/linear_out_hand.tcl), written and read back by the product's writer and reader,
 # and played back by ::newt::playback::cell_corner: its B source lines, its decks, its ngspice
 # runs, against the netlist run fresh with the kit from $PDK_ROOT. Straight tables play back
 # exactly, so the figure is the file's rounding alone; a [Pullup] in the wrong frame is far off.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join $::newt::root tests fixtures linear_out_hand.tcl]
+source [file join $::newt::root tests cases inputs linear_out_hand.tcl]
 
-set fixture [file join $::newt::root tests fixtures cells linear_out.sp]
+set fixture [file join $::newt::root tests cases inputs cells linear_out.sp]
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 close [file tempfile tmp newt_linear]; file delete $tmp; file mkdir $tmp
 

@@ -119,7 +119,7 @@ test r4-2.3 {read_out fails naming the line when one row is a step off the axis,
 # fails naming the file and the line of that row (ROW + 2: the header is line 1).
 proc limit_case {name cn a row frac} {
     global spec corners tmp
-    set cell [::newt::cells::read tests/fixtures/cells/$name.sp]
+    set cell [::newt::cells::read tests/cases/inputs/cells/$name.sp]
     set c [::newt::spec::corner $spec $cn]
     set ax [::newt::sweep::axis $cell $corners]
     set f [fabricate $tmp/limit_${name}_$frac.txt $cell $c $a $ax $row [expr {$frac * [dict get $ax dv]}]]

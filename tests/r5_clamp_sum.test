@@ -25,7 +25,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join $::newt::root tests fixtures project_copy.tcl]
+source [file join $::newt::root tests cases inputs project_copy.tcl]
 
 set copy [::project_copy::make $::newt::root newt_r5]
 set ::env(NEWT_ROOT) $copy

@@ -1,7 +1,7 @@
 # Tests of lib/newt/rx.tcl, the receiver checks of bench rx (the review of the first landing, case 5): the trip levels of
 # a DC transfer (::newt::rx::trips) and the gaps of Vinl and Vinh to them (::newt::rx::gaps),
 # each worked by hand; then in_pad at typ run fresh: the product's transfer and trips against a
-# second simulation of our own (op points bisected, tests/fixtures/rx_bisect.sp), and the read
+# second simulation of our own (op points bisected, tests/cases/inputs/rx_bisect.sp), and the read
 # at hand-set Vinl and Vinh, the case of the review of the first landing among them. Runs ngspice with the kit from
 # $PDK_ROOT; every run folder is in a temporary folder.
 package require tcltest 2.5
@@ -109,13 +109,13 @@ test transfer-1.0 {in_pad typ: the product's transfer and trips} -body {
         [expr {[lindex $::trips 0] > 0 && [lindex $::trips 0] < [lindex $::trips 1] && [lindex $::trips 1] < $vcc}]
 } -result {1801 1.800 1}
 
-# The second simulation: tests/fixtures/rx_bisect.sp halves the bracket 0..Vcc 30 times, each
+# The second simulation: tests/cases/inputs/rx_bisect.sp halves the bracket 0..Vcc 30 times, each
 # point a fresh op of the netlist; 1.8 V / 2^30 is 1.7 nV. Returns {pad V, Y V} at the end.
 proc bisect {level name} {
     set d $::tmp/bisect/$name
     file mkdir $d
     ::newt::util::write_atomic $d/deck.sp [::newt::deck::fill \
-        [file join $::newt::root tests fixtures rx_bisect.sp] [dict create \
+        [file join $::newt::root tests cases inputs rx_bisect.sp] [dict create \
         HEADER [::newt::deck::header $::typ] NETLIST $::netlist \
         INSTANCE [::newt::deck::instance $::cell] SUPPLY $::vcc \
         STATE [::newt::sweep::state_lines $::cell off] \

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 
-set fx [file join $::newt::root tests fixtures cells]
+set fx [file join $::newt::root tests cases inputs cells]
 proc cell {name} { file join $::fx $name.sp }
 # The regexp a message must start with: FILE:LINE: (FILE as the project names it, quoted).
 proc at {f line} { return "^[regsub -all {\W} [::newt::util::rel $f] {\\&}]:$line: " }

@@ -1,15 +1,15 @@
 # Tests of lib/newt/vt_playback.tcl: the loads, the IBIS side of the V-t playback on a model known
 # by hand, the levels and thresholds of a terminated load (design review R8), a load that never
 # crosses, a swing under 40 % of Vcc, and the worst pick over loads and edges.
-# The model is made up (tests/fixtures/kukd_models.tcl: [Pullup] and [Pulldown] straight lines,
+# The model is made up (tests/cases/inputs/kukd_models.tcl: [Pullup] and [Pulldown] straight lines,
 # RU 100 ohm and RD 60 ohm at typ) and its waveform tables are integrated from known Ku(t), Kd(t)
-# (tests/fixtures/kukd_forward.tcl), so every settled level is a resistor divider worked by hand.
+# (tests/cases/inputs/kukd_forward.tcl), so every settled level is a resistor divider worked by hand.
 # The IBIS side runs ngspice without the kit (about a second).
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-source [file join [file dirname [info script]] fixtures kukd_models.tcl]
-source [file join [file dirname [info script]] fixtures kukd_forward.tcl]
+source [file join [file dirname [info script]] cases inputs kukd_models.tcl]
+source [file join [file dirname [info script]] cases inputs kukd_forward.tcl]
 
 set vcc 1.8
 set cc 0.5e-12

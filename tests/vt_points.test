@@ -1,6 +1,6 @@
 # Tests of lib/newt/vt_points.tcl: resampling, and the greedy choice of waveform-table time points
 # judged by crossing-time error (architecture part 7.1). The last tests (design review R9) run
-# ngspice with the kit from $PDK_ROOT on tests/fixtures/vt_r9.sp, in a temporary folder, and
+# ngspice with the kit from $PDK_ROOT on tests/cases/inputs/vt_r9.sp, in a temporary folder, and
 # check that the chosen points keep the fine run's 50 % delay and 20-80 % slew within a quarter
 # of the allowance max(5 %, 2 ps).
 package require tcltest 2.5
@@ -186,7 +186,7 @@ test table-1.1 {table: the chosen points by name; a miss as it stands; names mus
 } -result {{t v} {1 1 1} {typ {0.0 0.5 0.0} max {0.0 1.0 0.0}} {miss 100} 1 {vt_points:0: 2 names for 1 columns}}
 
 # ---------------------------------------------------------------------------------------------
-# R9: real waveforms. One driver edge into 50 ohm to ground (tests/fixtures/vt_r9.sp), every 1 ps
+# R9: real waveforms. One driver edge into 50 ohm to ground (tests/cases/inputs/vt_r9.sp), every 1 ps
 # over 2 ns; the greedy's points, resampled back onto the fine axis, keep the fine waveform's 50 %
 # delay (t_in 50 ps, the middle of the 100 ps input ramp) and 20-80 % slew within a quarter of
 # the allowance max(5 %, 2 ps).
@@ -198,7 +198,7 @@ close [file tempfile tmp newt_vt_points]; file delete $tmp; file mkdir $tmp
 proc fine {cell cn v0 v1} {
     set c [::newt::spec::corner $::spec $cn]
     set vcc [::newt::spec::supply $c vdd]
-    set text [::newt::deck::fill [file join $::newt::root tests fixtures vt_r9.sp] [dict create \
+    set text [::newt::deck::fill [file join $::newt::root tests cases inputs vt_r9.sp] [dict create \
         HEADER [::newt::deck::header $c] \
         NETLIST ".include \"[file join $::newt::root tests cases $cell.sp]\"" CELL $cell VCC $vcc \
         V0 [expr {$v0 eq "vcc" ? $vcc : $v0}] V1 [expr {$v1 eq "vcc" ? $vcc : $v1}] OUT out.raw]]
