@@ -380,6 +380,8 @@ proc ::newt::ibis::write {c path} {
     foreach note $notes {
         set ln [expr {[llength $L] + 1}]
         Text $path $ln "a line of \[Notes\]" $note
+        # Parsers of the 3.2 era end [Notes] at a bracket (eda-ibis-parser 0.1.1 refuses the file).
+        if {[regexp {[][]} $note]} { Fail $path $ln "a line of \[Notes\] has a square bracket" }
         lappend L [apply $kv $kw $note]
         set kw ""
     }
