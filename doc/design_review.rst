@@ -1,63 +1,319 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-The second review of the plan found four cases by reading the plan and the specification. Each
-was checked with the shortest run that shows it where its part is built; where it is not built
-yet, its rule stands in the pending row of that part (``signoff/pending``). Figures name their run.
+Every failing case found in review of the design and of its landings is kept in the table below
+with its severity, its fix and the test or run that covers it. Rows R1 to R18 keep their numbers
+from the Design review of the architecture. Rows C1 to C4 are the cases of the second review of
+the plan, L1 to L13 are the cases of the review of the first landing, and P1 to P12 are failing
+cases of the parts that came later (the I/O cell, the 3.3 V cell and the V-t tables).
 
-Case 1: receiver crossover current in the clamp tables
-------------------------------------------------------
+Severity is high where a wrong model or table could pass sign-off, medium where a run fails or
+costs budget, and low otherwise.
 
-Held for the plan. The plan split the off-state current by the two rails' currents. In_pad's
-receiver draws 27.2 uA from VDD to VSS with the pad at 0.9 V at typ (tt, 1.80 V, 25 C), none of
-it through the pad, so a rail split would write about +27 uA into [GND Clamp] and -27 uA into
-[POWER Clamp]; summed, the two cancel and the playback of the sum can't see it.
+A test is named by its file under ``tests/`` and its tcltest name, and runs with ``make test``. A
+row is a ``[[spec]]`` row of ``signoff/newt_clamp.limits.toml`` and a fault is a ``[[fault]]`` of
+``signoff/newt_clamp.toml``. Both are judged at every corner by ``signoff run
+signoff/newt_clamp.toml``, and a fault must fail the row given in parentheses. A fix that is not
+built yet names its row in ``signoff/pending``, or says "not built yet" where the list has none.
 
-Fixed. The cell names its clamp path elements (``* ibis: gnd_clamp = rgnd``, ``power_clamp =
-rpwr``), each table is that element's current, and every fine point checks that the two add up to
-the pad current (1 % or 1 nA). The row ``iv_clamp_split`` in ``signoff/newt_clamp.toml`` plays
-back each clamp table alone against its own path at every corner. The run:
-``tests/review_cases.test`` (case1-1.1 and case1-1.2: the supply current over 10 uA, each clamp
-path under 1 nA at 0.9 V). bidir18 takes the same rule when it is built.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
 
-Since the review of the first landing, in_pad's first receiver inverter is ratioed (nfet 5 um,
-pfet 1 um; see case 3): the same run now reads 20.4 uA from the supply at pad 0.9 V (typ), and
-the case holds as before. The row ``iv_clamp_split`` compares each clamp table's current on its
-own rail in the playback deck with its path's current.
-
-Case 2: a trimmed V-t lead-in loses the pre-driver delay
---------------------------------------------------------
-
-Not built yet (V-t waveforms). Rule, in the pending row ``unbuilt:vt:waveforms``: t = 0 stays at
-the input edge in every rising and falling table and time is never shifted; a flat lead-in costs
-two rows, and playback adds no time offset that is not in the .ibs file.
-
-Case 3: Vinl and Vinh typed in by hand
---------------------------------------
-
-Held for the plan. In_pad's receiver output Y crosses half its swing at pad 0.818 V at min (ss,
-1.60 V, 100 C), 0.872 V at typ and 0.907 V at max (ff, 1.95 V, -40 C), runs
-``in_pad/{min,typ,max}/iv_off_gnd``. A typed Vinh of 0.9 V would be read high by an IBIS
-simulator where the transistor receiver still reads low at max.
-
-Fixed. The cell header may not give Vinl or Vinh (``lib/newt/cells.tcl`` refuses them); they are
-taken from the PAD-to-Y transfer of the same runs: at each corner the last pad voltage from 0 V
-at which Y is within 10 % of VSS and the first from which it stays within 10 % of Vcc; the file
-takes the least Vinl and the greatest Vinh over the corners. The bench ``rx`` runs the netlist
-fresh at every corner with the pad at the written Vinl and Vinh (rows ``rx_vinl``, ``rx_vinh``).
-
-The review of the first landing added the other way: bench ``rx`` also measures this corner's trip
-levels on a fresh DC transfer, and the written Vinl may lie no further below the low trip, nor
-Vinh above the high trip, than 5 % of Vcc (rows ``rx_vinl_gap``, ``rx_vinh_gap``). With the
-receiver above, the high trip moved 95 mV over the corners, 5.9 % of Vcc at min, so in_pad's first
-inverter is now ratioed (nfet 5 um, pfet 1 um) and its trip sits near the nfet's threshold: Y
-crosses half its swing at 0.686 V at min, 0.722 V at typ and 0.713 V at max (the same runs, after
-the change), and the file holds Vinl 0.682 V and Vinh 0.726 V.
-
-Case 4: no check of [Ramp]
---------------------------
-
-Not built yet ([Ramp] comes with the V-t waveforms). Rule, in the pending row ``unbuilt:vt:ramp``:
-the vt bench measures the 20-80 % voltage change and time into 50 ohm from a fresh transistor run
-for each edge and compares both with the [Ramp] values read from the written file, tightly
-enough to catch a factor of 1.67 or swapped edges.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Kit diodes at their default rs_int (981 pohm) give wrong pad currents and stall sweeps
+       (tt, source -3.05e-5 A where the diodes carried -1.20e-5 A)
+     - high
+     - Kit diodes placed with ``rs_int=0``, any other value refused
+     - ``r1_diode.test`` r1-1.1, r1-2.2, r1-2.3, ``ngspice.test`` ngspice-3.1, ``cells.test``
+       cells-5.1 to cells-5.8
+   * - R2
+     - Diode cards without TNOM are rescaled to 27 C (pw2nd card fitted at 25 C is 21 % low at
+       0.3 to 0.7 V, and 1100 times off at 0.35 V at 100 C)
+     - high
+     - TNOM of the corner in every card
+     - Not built yet (``unbuilt:card:diode_cards``, ``unbuilt:fault:card_without_tnom``)
+   * - R3
+     - ISR and NR fitted to a low-bias plateau count the current twice (80 % high at 0.3 V, tt)
+     - high
+     - IS and N first, then ISR, NR, RS and IKF only from a residual over 1 % and 1 nA
+     - Not built yet (``unbuilt:card:diode_cards``)
+   * - R4
+     - Vcc-relative tables share no axis over the corners, so [Pullup] end rows come from no run
+       (typ and min)
+     - high
+     - Every corner swept on the table axis in the table's own frame (pad = Vcc - V)
+     - ``r4_axis.test`` r4-1.2, r4-2.2, r4-2.3, ``pullup_sense.test`` pullup-1.2,
+       ``vcc_relative_33.test`` v33-1.1, v33-1.2
+   * - R5
+     - Clamp current split by voltage is counted twice (min, pd2nw carries 0.53 uA at pad 1.95 V
+       inside both clamp tables)
+     - high
+     - Off-state current split by clamp path over the whole axis
+     - ``r5_clamp_sum.test`` r5-1.1, r5-1.2, r5-2.1, row ``iv_clamp_split``, fault
+       ``clamp_split_by_voltage`` (``iv_playback``)
+   * - R6
+     - Unseen playback points land on the fine grid the sampler already fitted
+     - high
+     - Midpoints shifted by a quarter of the fine step, off every corner's grid
+     - ``playback_points.test`` points-1.1, points-1.2, points-1.4, points-2.2
+   * - R7
+     - A bench figure with no row passes unbounded (a ``vt.worst_ratio`` of 1.4)
+     - high
+     - Every figure a bench prints is bound by a row
+     - Run: the 16 figures of benches iv, rx and vt, each bound by one of the 16 rows
+   * - R8
+     - Thresholds at fractions of Vcc are never crossed on a terminated load (out18_4ma into
+       100 ohm to Vcc/2 settles at 0.45 V and 1.35 V)
+     - medium
+     - Thresholds from each waveform's own settled swing, and every load's swing at least 40 %
+       of Vcc
+     - ``vt_playback.test`` vtplay-1.1, vtplay-1.2, vtplay-2.2, ``vt_measure.test`` edge-1.2,
+       swing-1.1
+   * - R9
+     - V-t points placed without a rule (100 uniform points lose 3.17 ps of slew at ff against a
+       2 ps allowance)
+     - medium
+     - Greedy placement by crossing-time error, within 100 rows over the three corners
+     - ``vt_points.test`` r9-1.1 to r9-1.3, greedy-2.1, greedy-2.2, ``waveform.test`` waveform-3.1
+   * - R10
+     - Fault copies miss the cache (about 63 kit starts and 33 extra minutes a fault on 2 cores)
+     - medium
+     - Every include outside ``$PDK_ROOT`` written into the deck text before hashing
+     - Not built yet (no job pool)
+   * - R11
+     - Editing one corner re-runs the others (max vdd 1.95 V to 2.00 V changed every typ deck)
+     - medium
+     - Axis bound from the cell's own ``vmax``, and unseen points from the corner's fine grid
+     - Not built yet
+   * - R12
+     - A fault listed against a row that cannot see it ([Pullup] and [Pulldown] swapped leaves
+       ``iv_level_low`` clean)
+     - medium
+     - That fault listed against ``iv_playback`` alone
+     - Not built yet (no swapped-tables fault in ``signoff/newt_clamp.toml``)
+   * - R13
+     - Bench runs take over the flow's run folders (the vt bench's ``vt_rise_gnd`` and
+       ``vt_load`` ids)
+     - medium
+     - Bench runs under ids of their own (``bench/BENCH/...``), sharing results through the key
+     - Not built yet (the benches run in signoff's own folder today)
+   * - R14
+     - The budget rested on an unmeasured start time (9.2 to 9.6 s of user time a kit load, and
+       293.7 s wall time for 36 I-V starts on 8 cores)
+     - medium
+     - Budget measured as CI runs on two pinned cores, each run's seconds in the manifest
+     - Not built yet
+   * - R15
+     - A line crossing is decided by a few mV of level (out18_4ma, min, rising: [Pullup] raised
+       3.0 % reads slew ratio 0.11, raised 3.2 % reads 3.07)
+     - high
+     - Loads well conditioned, so a threshold moved 1 % of the swing moves the transistor
+       crossing by at most half the allowance
+     - Not built yet
+   * - R16
+     - Listed figures printed below their true values fail an unchanged build (1.490 against
+       1.490265)
+     - medium
+     - Listed figures written by the code that reads them, rounded up, and worse only past 0.01
+     - Not built yet
+   * - R17
+     - A typ miss removes passing min and max columns that nothing lists (three edges at max,
+       passing at 0.194, 0.478 and 0.233)
+     - high
+     - A typ miss listed at every corner, matched per corner, and stale rows counted
+     - Not built yet
+   * - R18
+     - The 1 % end-point limit is tighter than the sampler's stop rule (out18_8ma, max, rising
+       into 50 ohm to 1.95 V: end point moved 22.0 mV, 1.13 % of Vcc)
+     - medium
+     - Every I-V table holds a row at each fixture's DC intersection
+     - Not built yet
+   * - C1
+     - Receiver crossover current lands in the clamp tables and cancels in their sum (in_pad
+       draws 20.4 uA from the supply at pad 0.9 V, typ)
+     - high
+     - Each clamp table is its own path element's current, and the paths must sum to the pad
+       current at every fine point
+     - ``review_cases.test`` case1-1.1, case1-1.2, ``tables.test`` split-1.1 to split-1.4, row
+       ``iv_clamp_split``
+   * - C2
+     - A trimmed V-t lead-in loses the pre-driver delay
+     - high
+     - t = 0 kept at the input edge, and only the deck's 10 ps still lead-in dropped (still to
+       0.1 mV)
+     - ``waveform.test`` waveform-2.1, waveform-2.2
+   * - C3
+     - Vinl and Vinh typed in by hand (a 0.9 V Vinh against in_pad's 0.907 V crossing at max)
+     - high
+     - Taken from the PAD-to-Y transfer at every corner, and refused in the cell header
+     - ``cells.test`` cells-3.34, ``tables.test`` thresholds-1.1 to thresholds-1.3, rows
+       ``rx_vinl``, ``rx_vinh``
+   * - C4
+     - No check of [Ramp]
+     - high
+     - Bench vt compares each edge's [Ramp] dV and dt with a fresh run into 50 ohm
+     - ``bench.test`` bench-6.1, row ``vt_ramp``
+   * - L1
+     - The lock grew the rows ``iv_clamp_split``, ``rx_vinl`` and ``rx_vinh``
+     - medium
+     - ``signoff/newt_clamp.limits.toml`` is the locked copy, and ``.ci/run`` reads the accuracy
+       rows from the spec files
+     - Run: ``signoff lock``, and the accuracy rows ``.ci/run`` prints
+   * - L2
+     - The playback deck was under no test (its frame changed to ``V(pad)-V(vcc)``, or a
+       Vcc-relative source tied to ground, passed)
+     - high
+     - One procedure writes the B source line, and each table returns through its own rail
+     - ``playback_linear.test`` linear-1.2, linear-1.3, linear-2.1, ``interp.test`` interp-0.1,
+       interp-1.2, interp-1.3, ``bench.test`` bench-5.0 to bench-5.3
+   * - L3
+     - The bench ignored signoff's corner (``.param vdd=1.00`` in the header, or [Voltage Range]
+       typ 3.30, passed)
+     - high
+     - Corner taken from SIGNOFF_VDD, SIGNOFF_VDDIO, SIGNOFF_TEMP and the header, checked
+       against the spec copy and the file's ranges
+     - ``bench.test`` bench-1.1 to bench-1.8, bench-2.1 to bench-2.3, bench-5.4, bench-5.5
+   * - L4
+     - A [Pulldown] cut to -0.429..0.732 V passed
+     - high
+     - Every table must span -Vcc..2Vcc of the corner in its own frame
+     - ``span.test`` span-1.1 to span-1.5
+   * - L5
+     - Vinl halved (0.41 V) and Vinh doubled (1.83 V) passed
+     - high
+     - Bench rx measures fresh trip levels, and the gaps must stay within 5 % of Vcc. in_pad's
+       first receiver inverter is ratioed (nfet 5 um, pfet 1 um) because its high trip moved
+       95 mV over the corners (5.9 % of Vcc at min)
+     - Fault ``vinl_halved`` (``rx_vinl_gap``), ``rx.test`` trips-1.1 to trips-2.4, gaps-1.1,
+       gaps-1.2, read-1.2, bisect-1.1 to bisect-1.3
+   * - L6
+     - out18_4ma made inverting with its Polarity line deleted passed, and misspelt header lines
+       (``* IBIS: polarity``) read as comments
+     - high
+     - A comment that starts like a header line and does not parse is an error, Polarity is
+       required, and bench iv drives each state by the file's Polarity
+     - Fault ``polarity_flipped`` (``iv_level_low``), ``cells.test`` cells-6.1 to cells-6.5,
+       ``drive.test`` levels-1.1, levels-1.2, ``ibis.test`` write-polarity-1
+   * - L7
+     - NA in 23 middle rows of [Pullup] I(min) was skipped silently
+     - high
+     - Bench iv counts the tables left out, and ``make`` fails on one that ``signoff/pending``
+       does not name
+     - Fault ``pullup_min_na`` (``iv_left_out``), ``span.test`` left-1.1 to left-1.4,
+       ``report.test`` unlisted-1.1 to unlisted-1.4
+   * - L8
+     - The strength (5.519 mA at 0.4 V, typ) was judged by nothing
+     - high
+     - Bench iv measures the pulldown current at 0.4 V against the header's ``strength_ma``
+     - Row ``iv_strength``, ``drive.test`` strength-1.2, ``bench.test`` bench-5.3
+   * - L9
+     - Tests passed on Tcl's own errors
+     - low
+     - The product fails with its own messages, and the tests match them
+     - ``tables.test`` split-2.1, split-2.2, state-2.3, ``spec_second_reader.test`` second-2.4
+   * - L10
+     - Limits with no case just past them
+     - low
+     - Cases added just inside and just past each limit
+     - ``bench.test`` bench-4.1 to bench-4.4, ``ibis.test`` names-1.1 to names-2.5,
+       ``playback_points.test`` points-2.3, pads-1.1 to pads-1.4, ``r4_axis.test`` r4-3.1,
+       r4-3.2, ``limits.test`` package-1.1 to package-1.3
+   * - L11
+     - Pending rows under keys of the wrong form or with reasons that did not hold
+     - low
+     - ``unbuilt:`` and ``blocked:`` keys for the project's own rows, and every reason checked
+     - Run: ``signoff run`` reads ``signoff/pending``, and ``.ci/run`` fails on an accuracy row
+       there
+   * - L12
+     - Two doc folders
+     - low
+     - One ``doc/`` folder, and ``reports/`` written by ``make reports`` alone
+     - None
+   * - L13
+     - Every DC point at max (ff, -40 C) needs dynamic gmin stepping
+     - medium
+     - None. Under the kit's ``ngbehavior=hsa`` each point starts cold, and plain Newton loops on
+       a node held low by an on nfet_01v8 of 1 um or wider. Nothing that loosens a tolerance is
+       changed
+     - None
+   * - P1
+     - bidir18's driver tables written without the clamp subtraction
+     - high
+     - [Pulldown] = I_low - I_off and [Pullup] = I_high - I_off, from runs of one frame and
+       corner
+     - ``tables.test`` model-3.1 to model-3.3, model-3.5, ``io_subtract.test`` io-1.1, io-1.2,
+       io-2.1 to io-2.3, fault ``clamps_not_subtracted`` (``iv_playback``)
+   * - P2
+     - typ and min columns swapped when written
+     - high
+     - Each column written from its own corner's runs
+     - Fault ``typ_min_swapped`` (``iv_playback``), ``tables.test`` model-1.3
+   * - P3
+     - out33_8ma's [Pullup] taken against vdd, not vddio (44 to 48 % off at V = 1.0 V, typ and
+       min)
+     - high
+     - The cell on ``vddio``, with its axis -3.6..7.2 V and [Voltage Range] 3.30, 3.00 and
+       3.60 V
+     - ``vcc_relative_33.test`` v33-1.1, v33-1.2, ``tables.test`` model-3.4, ``r4_axis.test``
+       r4-1.2
+   * - P4
+     - A [Pullup] run swept ground-relative
+     - high
+     - ``make ibis`` refuses bidir18's subtraction of runs of two frames
+     - Fault ``pullup_ground_relative``, ``playback_linear.test`` linear-2.1
+   * - P5
+     - Bad cells (an enable the netlist lacks or leaves unconnected, a supply the spec lacks, two
+       ``.subckt``)
+     - high
+     - ``runlist`` and ``ibis`` exit non-zero naming the file and line, and write nothing
+     - ``cells.test`` cells-7.1 to cells-7.8, ``cli.test`` cli-2.1 to cli-2.8
+   * - P6
+     - A fixture run that does not settle in its window, runs the wrong way, or is garbled or
+       short
+     - high
+     - The run's table refused with its name, and no table written from it
+     - ``waveform.test`` waveform-2.3 to waveform-2.5
+   * - P7
+     - A waveform table over the IBIS 3.2 limit of 100 rows
+     - high
+     - A miss, never written, and the writer and reader refuse a 101st row
+     - ``waveform.test`` waveform-3.1, ``ibis.test`` wrows-2, wrows-3
+   * - P8
+     - A crossing off the grid, in the last interval or never made, read wrong
+     - high
+     - Crossings interpolated, a missing one an error naming its waveform, and the worst picked
+       in both orders
+     - ``vt_measure.test`` at-1.1 to at-1.4, cross-1.1 to cross-2.3, ``vt_playback.test``
+       vtplay-2.1b, vtplay-3.1
+   * - P9
+     - C_comp doubled
+     - high
+     - C_comp by AC at the pad, checked against a fresh AC run (in_pad, typ: 6.1633e-13 F by AC,
+       6.1583e-13 F by a current step)
+     - Fault ``c_comp_doubled`` (``vt_ccomp``), ``ccomp.test`` hand-1.1, table-2.1
+   * - P10
+     - Ku and Kd swapped
+     - high
+     - Ku(t) and Kd(t) solved from the two fixtures, and a near-singular system is an error
+     - Fault ``ku_kd_swapped`` (``vt_delay``), ``kukd.test`` kukd-3.1, kukd-5.1, kukd-6.1,
+       kukd-6.2
+   * - P11
+     - Fixtures exchanged
+     - high
+     - Playback on loads that were never fixtures (10 pF, 100 ohm to Vcc/2, a 50 ohm 500 ps line
+       into 2 pF)
+     - Fault ``fixtures_exchanged`` (``vt_delay``), rows ``vt_delay``, ``vt_slew``,
+       ``vt_playback.test`` vtplay-2.1, vtplay-2.1b
+   * - P12
+     - An edge whose playback misses written into the file
+     - high
+     - The candidate file judged on the loads before writing, and a missed edge left out and
+       listed in ``signoff/pending``
+     - Rows ``vt_delay``, ``vt_slew``, ``vt_waveforms``, and ``make`` fails on a left-out edge
+       that ``signoff/pending`` does not name
