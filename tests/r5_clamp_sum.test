@@ -1,4 +1,4 @@
-# Design review R5, "clamp split by voltage counts current twice" (doc/review.md): at the min
+# Design review R5, "clamp split by voltage counts current twice" (doc/design_review.rst): at the min
 # corner (ss, 100 C, vdd 1.60 V) the power clamp (pd2nw) already conducts at pad 1.6..2.1 V, a
 # range inside both clamp tables, so a split by voltage there would count its current twice. In
 # that range the WRITTEN [GND Clamp] and [POWER Clamp] of bidir18 and of in_pad, summed as a
