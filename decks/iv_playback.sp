@@ -1,22 +1,21 @@
-newt-clamp I-V playback: the IBIS tables of one model, as a simulator sums them, at given pad voltages
-* Fields: SUPPLY (the corner's Vcc, V), PADS (pwl pairs index, pad voltage), LAST (last index),
-* SOURCES (one B source per table: ground-relative ones pwl(V(pad), ...) from pad to the ground
-* return gret, Vcc-relative ones pwl(V(vcc)-V(pad), ...) from pad to vcc; current into the buffer is
-* positive), OUT (the table file).
-* i(vsup) and i(vgnd) are the currents the tables return through Vcc and through ground.
+newt-clamp I-V playback of one model in one driver state, the tables summed as a simulator sums them
 vsup vcc 0 @SUPPLY@
 vgnd gret 0 0
-vidx idx 0 0
-bpadv padd 0 V = pwl(V(idx), @PADS@)
-vpad pad padd 0
+vpad pad 0 0
 @SOURCES@
+
 .control
 set num_threads=1
-save i(vpad) v(pad) i(vsup) i(vgnd)
-dc vidx 0 @LAST@ 1
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ v(pad) i(vpad) i(vsup) i(vgnd)
+save v(pad) i(vpad) i(vsup) i(vgnd)
+dc vpad @RANGE@
+wrdata points.raw v(pad) i(vpad) i(vsup) i(vgnd)
+
+* convergence recheck at a tenth of the reltol
+option reltol=1e-4
+dc vpad @RANGE@
+wrdata recheck_points.raw v(pad) i(vpad) i(vsup) i(vgnd)
 quit
 .endc
 .end

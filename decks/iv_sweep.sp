@@ -1,28 +1,31 @@
-newt-clamp I-V sweep: one cell in one driver state at one corner, the pad swept on one table axis
-* Fields: HEADER (the corner's kit, .temp and supply .params), NETLIST (.include of the cell),
-* INSTANCE (the cell, ports on bench nodes), SUPPLY (the corner's supply of this cell, V),
-* STATE (sources that hold the cell's input and enable in this state), START STOP STEP (the pad
-* sweep, V; in a Vcc-relative frame it runs down from Vcc+Vmax), SAVES (branch currents kept
-* beside the pad's), OUT (the table file).
+newt-clamp DC and AC runs of one cell at one corner, every driver state
 @HEADER@
 @NETLIST@
 @INSTANCE@
 vsup vcc 0 @SUPPLY@
 @STATE@
-* The pad source: its branch current is the pad current (IBIS sign is minus i(vpad)).
-vpad pad 0 0
-* Bounded by counts: Newton iterations per point (itl1 at the first point, itl2 after).
-.options itl1=200 itl2=100
+
+* pad = V(ps) + V(st) * V(idx): the index steps by one every 2^-10 s, a breakpoint at every step
+@INDEX@
+vps ps 0 0
+vst st 0 0
+bpadv padd 0 V = V(ps) + V(st) * V(idx)
+* pad source, its branch current the pad current (IBIS sign is minus i(vpad))
+vpad pad padd dc 0 ac 1
+
+.options itl1=200 itl2=100 itl4=100
 .control
 set num_threads=1
-* Plain Newton, then dynamic gmin stepping, then 10 source steps; the transient-op fallback is
-* off (its step size 0), so a point that does not converge fails the run.
+* transient-op fallback off (step 0), so a point that fails to converge fails the run
 optran 1 1 10 0 1n 0
-save i(vpad) @SAVES@
-dc vpad @START@ @STOP@ @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ i(vpad) @SAVES@
+save v(pad) i(vpad) @SAVES@
+@ANALYSES@
+
+* convergence recheck at a tenth of the reltol
+option reltol=1e-4
+@RECHECK@
 quit
 .endc
 .end

@@ -26,7 +26,7 @@ test cells-1.1 {good Input cell: name, ports, header and its lines} -body {
     set c [::newt::cells::read [cell good_input]]
     list [dict get $c name] [dict get $c ports] [dict get $c header] [dict get $c header_lines] \
         [expr {[dict get $c file] eq [cell good_input]}]
-} -result {good_input {PAD Y VDD VSS} {Model_type Input supply vdd pad PAD receiver_out Y gnd_clamp rgnd power_clamp RPWR} {Model_type 2 supply 3 pad 4 receiver_out 5 gnd_clamp 6 power_clamp 7} 1}
+} -result {good_input {PAD Y VDD VSS} {vmax 1.95 Model_type Input supply vdd pad PAD receiver_out Y gnd_clamp rgnd power_clamp RPWR} {vmax 1 Model_type 2 supply 3 pad 4 receiver_out 5 gnd_clamp 6 power_clamp 7} 1}
 
 test cells-1.2 {good Input cell: elements, names lower-cased, R and X read} -body {
     set e [dict get [::newt::cells::read [cell good_input]] elements]
@@ -41,7 +41,7 @@ test cells-1.3 {a continuation line joins its card; {...} stays one value} -body
 test cells-1.4 {good Output cell: no clamps, four devices} -body {
     set c [::newt::cells::read [cell good_output]]
     list [dict get $c header] [dict keys [dict get $c elements]] [::newt::cells::supply_param $c]
-} -result {{Model_type Output supply vdd pad PAD input A polarity Non-Inverting strength_ma 4} {xpn xpp xmn xmp} vdd}
+} -result {{vmax 1.95 Model_type Output supply vdd pad PAD input A polarity Non-Inverting strength_ma 4} {xpn xpp xmn xmp} vdd}
 
 test cells-1.5 {a missing file fails at line 0} -body {
     ::newt::cells::read [cell no_such_cell]
@@ -86,10 +86,10 @@ foreach {id how n text line what} {
     3.15 rep 2  {* ibis: Model_type = Bidir}              2  {Model_type = Bidir: must be one of Input, Output, I/O}
     3.16 aft 7  {* ibis: enable_sense = High}             8  {enable_sense = High: must be one of}
     3.17 aft 7  {* ibis: polarity = Inverted}             8  {polarity = Inverted: must be one of}
-    3.18 rep 5  {* spare}                                 2  {header has no 'receiver_out'}
-    3.19 rep 4  {* spare}                                 2  {header has no 'pad'}
-    3.20 rep 6  {* spare}                                 2  {Input model has no 'gnd_clamp'}
-    3.21 rep 7  {* spare}                                 2  {Input model has no 'power_clamp'}
+    3.18 rep 5  {* spare}                                 1  {header has no 'receiver_out'}
+    3.19 rep 4  {* spare}                                 1  {header has no 'pad'}
+    3.20 rep 6  {* spare}                                 1  {Input model has no 'gnd_clamp'}
+    3.21 rep 7  {* spare}                                 1  {Input model has no 'power_clamp'}
     3.22 rep 6  {* ibis: gnd_clamp = rnone}               6  {gnd_clamp = rnone: no such element}
     3.23 rep 6  {* ibis: gnd_clamp = xdg}                 6  {gnd_clamp = xdg: not an R element}
     3.24 rep 7  {* ibis: power_clamp = rgnd}              7  {power_clamp and gnd_clamp name the same element}
@@ -127,6 +127,7 @@ test cells-4.1 {check_supply: vdd at typ, vddio at min} -body {
     set c [::newt::cells::read [cell good_input]]
     set v1 [::newt::cells::check_supply $c [::newt::spec::corner $real typ]]
     dict set c header supply vddio
+    dict set c header vmax 3.6
     list $v1 [::newt::cells::check_supply $c [::newt::spec::corner $real min]]
 } -result {1.80 3.00}
 
@@ -230,7 +231,7 @@ test cells-6.4 {'*ibis: polarity = Inverting' (no space) reads} -body {
 } -result {Inverting 6}
 
 # Why: an Output cell must say its Polarity and its nominal strength: no default for either. The
-# message names the first header line (line 2), as for every missing key.
+# message names the first header line (line 1), as for every missing key.
 foreach {id n what} {
     6.5 6 polarity
     6.6 7 strength_ma
@@ -238,8 +239,34 @@ foreach {id n what} {
     set f [out_variant $n {* spare}]
     test cells-$id "an Output cell without $what fails" -body {
         ::newt::cells::read [out_variant $n {* spare}]
-    } -returnCodes error -match regexp -result "[at $f 2]header has no '$what'\$"
+    } -returnCodes error -match regexp -result "[at $f 1]header has no '$what'\$"
 }
+
+# Why (R11): the axis is the cell's own bound, so a corner's supply above it is an error naming
+# both; a bound just above the supply reads; a bound off its grid or not a number fails at its line.
+test cells-8.1 {vmax: a supply above it fails naming both; equal reads} -body {
+    set c [::newt::cells::read [cell good_input]]
+    dict set c header vmax 1.79
+    set a [catch {::newt::cells::check_supply $c [::newt::spec::corner $real typ]} m]
+    dict set c header vmax 1.80
+    list $a $m [::newt::cells::check_supply $c [::newt::spec::corner $real typ]]
+} -result [list 1 "[cell good_input]:1: corner typ sets vdd = 1.80 V, above the cell's vmax = 1.79 V" 1.80]
+
+foreach {id v what} {
+    8.2 1.9505 {not on the 0.001 V grid}
+    8.3 3.601  {not on the 0.002 V grid}
+    8.4 abc    {is not a supply bound}
+    8.5 0      {is not a supply bound}
+} {
+    set f [variant 1 "* ibis: vmax = $v"]
+    test cells-$id "vmax = $v fails at its line" -body {
+        ::newt::cells::read $f
+    } -returnCodes error -match regexp -result "[at $f 1]vmax = $v.*$what"
+}
+
+test cells-8.6 {a cell without vmax fails} -body {
+    ::newt::cells::read [variant 1 {* spare}]
+} -returnCodes error -match regexp -result {header has no 'vmax'}
 
 # Why: strength_ma is a current in mA above 0 (at most 1000): 0, -4, abc and 1001 fail at their
 # line; 1000 and 0.001 (the limits' inside) read.
@@ -284,7 +311,7 @@ set bidir [file join $::newt::root tests cases bidir18.sp]
 # drive EN and switch nothing; the error names the enable line (8) and says the pin is stuck.
 test cells-7.1 {bidir18 with EN on no element fails at its enable line} -body {
     ::newt::cells::read [unhook $bidir EN]
-} -returnCodes error -match regexp -result "[at [file join $tmp bidir18.sp] 8]enable = EN: port EN of\
+} -returnCodes error -match regexp -result "[at [file join $tmp bidir18.sp] 9]enable = EN: port EN of\
     .subckt bidir18 is a node of no element, so the pin is stuck"
 
 # Why: just inside the limit: one element on EN (xne, the enable's inverter) is enough, and a node

@@ -1,12 +1,9 @@
-# Tests of the playback's interpolation: ngspice's pwl as decks/iv_playback.sp uses it (architecture
-# part 6.5), with the B source lines lib/newt/playback.tcl writes, against linear interpolation
-# worked here, and the rail each table's current returns through.
-# No kit: the deck holds only the B sources.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 
-close [file tempfile tmp newt_interp]; file delete $tmp; file mkdir $tmp
+close [file tempfile tmp newt_interp]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit iv_playback.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
 
 # Two tables of 4 points, every voltage and current different, so a swapped pair, a swapped frame
 # or a wrong end segment shows. Vcc = 1.8 V. wrdata writes numdgt digits (9 by default; 11 with
@@ -16,9 +13,10 @@ close [file tempfile tmp newt_interp]; file delete $tmp; file mkdir $tmp
 set vcc 1.8
 set gv {-1.0 0.2 0.9 2.5};   set gi {-0.31 -1.7e-3 2.5e-4 0.40025}    ;# [GND Clamp]-like, pad = V
 set pv {-1.2 0.1 0.7 2.9};   set pi {0.27 4.1e-4 -6.5e-4 -0.44065}    ;# [POWER Clamp]-like, pad = Vcc - V
-# Pad voltages inside the last interval of both tables (pad 0.9..2.5 V; Vcc - pad 0.7..2.9 V) and
-# off the 1 mV grid in both frames (sub-millivolt parts .3125, .6, .3375, .6625, .0625 mV).
-set pads {0.9373125 0.9806 1.0123375 1.0876625 1.0990625}
+# pad voltages inside the last interval of both tables (pad 0.9..2.5 V; Vcc - pad 0.7..2.9 V) and
+# off the 1 mV grid in both frames, the deck's sweep from 0.9373125 V by 37.5 mV
+set grid {start 0.9373125 stop 1.0873125 step 0.0375 n 5}
+set pads [::newt::playback::pads $grid]
 
 # Linear interpolation inside the tables (every pad here lies inside).
 proc lin {xs ys x} {
@@ -43,21 +41,19 @@ test interp-0.1 {B source lines: frame and rail of each of the four kinds} -body
     }
 } -result {{{bpd pad gret I = pwl(V(pad),}} {{bpu pad vcc I = pwl(V(vcc)-V(pad),}} {{bgc pad gret I = pwl(V(pad),}} {{bpc pad vcc I = pwl(V(vcc)-V(pad),}}}
 
-# Why: the filled deck runs and its table reads (one run, shared by the tests below).
-test interp-1.0 {the filled playback deck runs} -body {
-    set deck [::newt::deck::fill [file join $::newt::root decks iv_playback.sp] [dict create \
-        SUPPLY $vcc PADS [::newt::playback::index_pairs $pads] LAST [expr {[llength $pads] - 1}] \
-        SOURCES [join [list [::newt::playback::bsource $gt typ] [::newt::playback::bsource $pt typ]] \n] \
-        OUT out.raw]]
-    ::newt::util::write_atomic $tmp/deck.sp $deck
-    ::newt::ngspice::run $tmp deck.sp
-    set ::t [::newt::ngspice::read_table $tmp/out.raw {v(pad) i(vpad) i(vsup) i(vgnd)} [llength $pads]]
-    llength [dict get $::t v(pad)]
+# Why: the product's model deck runs through the pool and its table reads (one run, shared below).
+test interp-1.0 {the playback deck of the off state runs} -body {
+    set ::env(NEWT_ROOT) $tmp
+    ::newt::pool::run [list [dict create id interp/off text \
+        [::newt::playback::model_deck [dict create tables [list $gt $pt]] typ $vcc off $grid] outputs {points iv}]]
+    unset ::env(NEWT_ROOT)
+    set ::t [::newt::playback::read_points $tmp/build/runs/interp/off/points.txt $pads {i(vsup) i(vgnd)}]
+    llength [dict get $::t v-sweep]
 } -result 5
 
-# Why: the index pwl must place the pad exactly at each voltage asked, or every point is elsewhere.
-test interp-1.1 {the index pwl places the pad at the voltages asked} -body {
-    lmap got [dict get $t v(pad)] want $pads { expr {abs($got - $want) < 1e-9} }
+# Why: the sweep must place the pad exactly at each voltage asked, or every point is elsewhere.
+test interp-1.1 {the sweep places the pad at the voltages asked} -body {
+    lmap got [dict get $t v-sweep] want $pads { expr {abs($got - $want) < 1e-9} }
 } -result {1 1 1 1 1}
 
 # Why: the ground-relative table is read as pwl(V(pad)), linear inside its last interval, and its

@@ -1,59 +1,77 @@
-# Design review R6: the playback's unseen points (lib/newt/playback.tcl, architecture part 6.5)
-# lie off every fine grid, in the table's own frame and in the pad's. No ngspice.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 
-# The 1.8 V cells' axis: -1.95..3.9 V at 1 mV, V = (i - 1950) * 1 mV.
+# the 1.8 V cells' axis: -1.95..3.9 V at 1 mV, V = (i - 1950) * 1 mV
 set ax {vmax 1.95 dv 0.001 n 5851 i0 1950}
 set dv 0.001
-# A table of 40 grid points with both ends: steps between them of both parities (an even step's
-# plain midpoint is a grid point, R6's failing case) and a one-step interval.
+# a table of 40 grid points with both ends, steps between them of both parities
 set idx {0 1 3 7 12 20 40 77 150 300 500 640 900 1201 1500 1700 1850 1900 1925 1940
          1948 1950 1952 1960 1990 2050 2150 2300 2500 2750 3000 3400 3900 4400 4901 5200
          5500 5700 5849 5850}
 set tv [lmap i $idx {expr {($i - 1950) * $dv}}]
 
-# Distance of V to the nearest point of a grid with step dv through VREF, in steps; worked here,
-# apart from the product's on_grid.
+# distance of V to the nearest point of a grid with step dv through VREF, in steps; worked here,
+# apart from the product's on_grid
 proc off_grid {v vref dv} {
     set s [expr {($v - $vref) / $dv}]
     return [expr {abs($s - round($s))}]
 }
+set corners {typ 1.80 min 1.60 max 1.95}
 
-# Why: the points of this table come back at all (a point on the grid would stop points itself).
-test points-1.0 {points returns for a 40-point table} -body {
-    set ::pts [::newt::playback::points $tv $ax 3]
-    llength $::pts
-} -result 89
-
-# Why (R6): an "unseen" point on the fine grid is one the sampler already fitted.
-test points-1.1 {no point lies within dv/8 of the fine grid} -body {
-    lmap p $pts { expr {[off_grid $p 0.0 $dv] < 0.125 ? $p : [continue]} }
-} -result {}
-
-# Why: ngspice's pwl carries its end segments on, so a point outside the table tests nothing.
-test points-1.2 {every point lies strictly inside the table} -body {
-    lmap p $pts { expr {$p > [lindex $tv 0] && $p < [lindex $tv end] ? [continue] : $p} }
-} -result {}
-
-# Why: one point per interval (39) plus the 50 random ones, and each interval gets its own.
-test points-1.3 {one per interval plus 50} -body {
-    set empty {}
-    foreach a [lrange $tv 0 end-1] b [lrange $tv 1 end] {
-        set in 0
-        foreach p $pts { if {$p > $a && $p < $b} { incr in } }
-        if {!$in} { lappend empty "$a..$b" }
+# Why (R11): the points are the corner's fine grid shifted by half a step over -Vcc..2Vcc.
+test points-1.0 {grid: 3 Vcc / dv points from -Vcc + dv/2 to 2 Vcc - dv/2 at every corner} -body {
+    lmap {cn vcc} $corners {
+        set g [::newt::playback::grid $vcc $ax]
+        set p [::newt::playback::pads $g]
+        list $cn [llength $p] [format %.4f [lindex $p 0]] [format %.4f [lindex $p end]]
     }
-    list [llength $pts] $empty
-} -result {89 {}}
+} -result {{typ 5400 -1.7995 3.5995} {min 4800 -1.5995 3.1995} {max 5850 -1.9495 3.8995}}
 
-# Why: a figure must be repeatable: the fixed seed gives the same points on a second call.
-test points-1.4 {a second call gives the same list} -body {
-    expr {[::newt::playback::points $tv $ax 3] eq $pts}
-} -result 1
+# Why (R6): an "unseen" point on the fine grid is one the sampler already fitted: no point lies
+# within dv/8 of the grid, in the ground frame (pad = V) or the Vcc-relative one (V = Vcc - pad).
+test points-1.1 {no point within dv/8 of the fine grid in either frame, every corner} -body {
+    set bad {}
+    foreach {cn vcc} $corners {
+        foreach p [::newt::playback::pads [::newt::playback::grid $vcc $ax]] {
+            if {[off_grid $p 0.0 $dv] < 0.125 || [off_grid [expr {$vcc - $p}] 0.0 $dv] < 0.125} { lappend bad "$cn $p" }
+        }
+    }
+    set bad
+} -result {}
 
-# Why: on_grid is the guard points uses; it must say 1 on a grid point and 0 a quarter step off.
+# Why (part 6.5): every interval of a table has a point within half a step of its midpoint, in
+# the table's own frame, wherever the interval lies in -Vcc..2Vcc.
+test points-1.2 {every interval's midpoint has a point within half a step, both frames} -body {
+    set bad {}
+    foreach {cn vcc} $corners {
+        set pads [::newt::playback::pads [::newt::playback::grid $vcc $ax]]
+        foreach frame {gnd vcc} {
+            set vs [lsort -real [lmap p $pads {expr {$frame eq "gnd" ? $p : $vcc - $p}}]]
+            foreach a [lrange $tv 0 end-1] b [lrange $tv 1 end] {
+                set m [expr {($a + $b) / 2.0}]
+                if {$m < -$vcc || $m > 2 * $vcc} continue
+                set k [expr {int(floor(($m - [lindex $vs 0]) / $dv))}]
+                set near 1e9
+                foreach j [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+                    if {$j < 0 || $j >= [llength $vs]} continue
+                    set near [expr {min($near, abs([lindex $vs $j] - $m))}]
+                }
+                if {$near > $dv / 2 + 1e-12} { lappend bad "$cn $frame $a..$b" }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# Why (R11): the points depend on the corner alone, so the transistor side is the same deck
+# whatever file is judged; a supply off the grid would put Vcc-relative points on it, and fails.
+test points-1.3 {the same grid on a second call; a supply off the grid fails} -body {
+    list [expr {[::newt::playback::grid 1.80 $ax] eq [::newt::playback::grid 1.80 $ax]}] \
+        [catch {::newt::playback::grid 1.8005 $ax} m] $m
+} -result {1 1 {playback:0: Vcc 1.8005 V is not a whole number of 0.001 V steps}}
+
+# Why: on_grid is the guard of the points; it must say 1 on a grid point and 0 a quarter step off.
 test points-2.1 {on_grid: 1 on a grid point, 0 a quarter step off} -body {
     list [::newt::playback::on_grid 0.437 $ax] [::newt::playback::on_grid -1.95 $ax] \
         [::newt::playback::on_grid [expr {0.437 + $dv / 4}] $ax] \
@@ -105,16 +123,5 @@ test pads-1.4 {check_pads: one pad voltage fewer, or one more, fails} -body {
          [catch {::newt::playback::check_pads [concat $want 2.0] $want $praw} e2] $e2
 } -result [list 1 "build/playback/x/typ/iv_points_off/out.raw:0: 2 pad voltages where 3 were asked" \
                 1 "build/playback/x/typ/iv_points_off/out.raw:0: 4 pad voltages where 3 were asked"]
-
-# Why: a Vcc-relative table's points are played at pad = Vcc - V; at min (Vcc 1.60 V) the pad
-# voltages must be off the pad-frame sweep's grid too (the grid through Vcc + Vmax, step dv).
-test points-2.2 {Vcc-relative: at Vcc 1.60 V the pad voltages are off the pad-frame grid} -body {
-    set vcc 1.60
-    lmap p $pts {
-        set pad [expr {$vcc - $p}]
-        set near [expr {[off_grid $pad [expr {$vcc + 1.95}] $dv] < 0.125}]
-        expr {$near || [::newt::playback::on_grid $pad $ax] ? $p : [continue]}
-    }
-} -result {}
 
 cleanupTests

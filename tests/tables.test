@@ -30,7 +30,7 @@ proc clean {} {
 }
 # The clean Y with the point at pad voltage V set to Y.
 proc with {y v val} { lset y [lsearch -exact $::V $v] $val; return $y }
-set id in_x/typ/iv_off_gnd
+set id in_x/typ/iv
 
 # Why: a clean transfer gives LO = the last point of the low run from 0 V, HI = the first point
 # from which Y stays high up to Vcc.
@@ -70,28 +70,28 @@ test levels-1.5 {points below 0 V and above Vcc are ignored} -body {
 # the run.
 test levels-2.1 {Y never high fails naming the run} -body {
     ::newt::tables::levels $V [lmap y [clean] {expr {$y > 1 ? 1.6 : $y}}] 1.8 0.1 $id
-} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv_off_gnd/out\.txt:0: Y is not low at 0 V and high at Vcc$}
+} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv/off_gnd\.txt:0: Y is not low at 0 V and high at Vcc$}
 
 # Why: Y must be low at 0 V, else there is no low run to read LO from.
 test levels-2.2 {Y not low at 0 V fails naming the run} -body {
     ::newt::tables::levels $V [with [clean] 0.0 0.9] 1.8 0.1 $id
-} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv_off_gnd/out\.txt:0: Y is not low}
+} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv/off_gnd\.txt:0: Y is not low}
 
 # Why: Y high through mid-range but fallen below 90 % at Vcc does not stay high up to Vcc.
 test levels-2.3 {Y not high at Vcc fails} -body {
     ::newt::tables::levels $V [with [clean] 1.8 1.0] 1.8 0.1 $id
-} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv_off_gnd/out\.txt:0: }
+} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv/off_gnd\.txt:0: }
 
 # Why: an inverting receiver (Y high at 0 V) is not a buffer of the pad either.
 test levels-2.4 {an inverted transfer fails} -body {
     ::newt::tables::levels $V [lmap y [clean] {expr {1.8 - $y}}] 1.8 0.1 $id
-} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv_off_gnd/out\.txt:0: }
+} -returnCodes error -match regexp -result {^build/runs/in_x/typ/iv/off_gnd\.txt:0: }
 
 # ---------------------------------------------------------------------------------------------
 # ::newt::tables::thresholds: the least Vinl and the greatest Vinh over the corners.
 # Tested on the product's own proc, with fake run folders (not a wrapper): a temporary NEWT_ROOT
 # holds a copy of the spec file, a copy of good_input.sp and, for each corner, the run file
-# build/runs/good_input/CORNER/iv_off_gnd/out.txt as wrdata writes it (header line, then exactly
+# build/runs/good_input/CORNER/iv/off_gnd.txt as wrdata writes it (header line, then exactly
 # the axis' 5,851 rows). Y is 0 V up to LO, Vcc/2 between, Vcc from HI, so the corner's own
 # levels are LO and HI.
 set troot [file join $tmp root]
@@ -101,7 +101,7 @@ file copy [cell good_input] $troot/cells/
 set tspec $troot/signoff/newt_clamp.limits.toml
 set tcell [::newt::cells::read $troot/cells/good_input.sp]
 set tcorners [::newt::spec::corners $tspec]
-set tax [::newt::sweep::axis $tcell $tcorners]
+set tax [::newt::sweep::axis $tcell]
 
 proc fake_run {cname lo hi} {
     set c [::newt::spec::corner $::tspec $cname]
@@ -114,7 +114,7 @@ proc fake_run {cname lo hi} {
         set y [expr {$k <= $klo ? 0.0 : ($k >= $khi ? $vcc : $vcc / 2.0)}]
         lappend lines [format "% .8e % .8e % .8e % .8e % .8e" [expr {$k * $dv}] 0.0 0.0 0.0 $y]
     }
-    put [file join $::troot build runs good_input $cname iv_off_gnd out.txt] [join $lines \n]\n
+    put [file join $::troot build runs good_input $cname iv off_gnd.txt] [join $lines \n]\n
 }
 # Fake runs at each corner from {corner lo hi ...}, then thresholds with NEWT_ROOT at the copy.
 proc picks {runs} {
@@ -132,7 +132,7 @@ proc picks {runs} {
 # Least Vinl at the first corner and greatest Vinh at the last, then the reverse.
 test thresholds-1.1 {least Vinl first, greatest Vinh last} -body {
     picks {typ 0.50 1.00  min 0.60 1.10  max 0.70 1.20}
-} -result {0.500 1.200 {typ good_input/typ/iv_off_gnd min good_input/min/iv_off_gnd max good_input/max/iv_off_gnd}}
+} -result {0.500 1.200 {typ good_input/typ/iv:off_gnd min good_input/min/iv:off_gnd max good_input/max/iv:off_gnd}}
 
 test thresholds-1.2 {least Vinl last, greatest Vinh first} -body {
     lrange [picks {typ 0.70 1.20  min 0.60 1.10  max 0.50 1.00}] 0 1
@@ -147,24 +147,24 @@ test thresholds-1.3 {Vinl and Vinh from different corners} -body {
 # Why: a corner whose run is missing fails naming its file; no pick from the other two.
 test thresholds-2.1 {a missing run file fails naming it} -body {
     picks {typ 0.50 1.00  max 0.70 1.20}
-} -returnCodes error -match regexp -result {build/runs/good_input/min/iv_off_gnd/out\.txt:0: missing file}
+} -returnCodes error -match regexp -result {build/runs/good_input/min/iv/off_gnd\.txt:0: missing file}
 
 # Why: a corner whose Y never goes high fails naming that run.
 test thresholds-2.2 {a corner whose Y never goes high fails naming its run} -body {
     picks {typ 0.50 1.00  min 0.60 1.10  max 0.70 2.50}
-} -returnCodes error -match regexp -result {^build/runs/good_input/max/iv_off_gnd/out\.txt:0: Y is not low at 0 V and high at Vcc}
+} -returnCodes error -match regexp -result {^build/runs/good_input/max/iv/off_gnd\.txt:0: Y is not low at 0 V and high at Vcc}
 
 # Why: a run file one row short is not read.
 test thresholds-2.3 {a run file one row short fails} -body {
     file delete -force [file join $troot build]
     foreach {c lo hi} {typ 0.50 1.00  min 0.60 1.10  max 0.70 1.20} { fake_run $c $lo $hi }
-    set f [file join $troot build runs good_input typ iv_off_gnd out.txt]
+    set f [file join $troot build runs good_input typ iv off_gnd.txt]
     set lines [split [string trimright [slurp $f] \n] \n]
     put $f [join [lrange $lines 0 end-1] \n]\n
     set env(NEWT_ROOT) $troot
     set rc [catch {::newt::tables::thresholds $tcell $tspec} e]
     unset env(NEWT_ROOT)
-    list $rc [regexp {build/runs/good_input/typ/iv_off_gnd/out\.txt:\d+: 5850 rows, not 5851} $e]
+    list $rc [regexp {build/runs/good_input/typ/iv/off_gnd\.txt:\d+: 5850 rows, not 5851} $e]
 } -result {1 1}
 
 # ---------------------------------------------------------------------------------------------
@@ -172,42 +172,37 @@ test thresholds-2.3 {a run file one row short fails} -body {
 proc corner {name vdd {params {}}} { dict create name $name process tt vdd $vdd temp 25 params $params }
 proc corners {vdds} { set k 0; lmap v $vdds { corner c[incr k] $v } }
 set gi [::newt::cells::read [cell good_input]]
-proc ax {vdds} { ::newt::sweep::axis $::gi [corners $vdds] }
+proc ax {vmax} { set c $::gi; dict set c header vmax $vmax; ::newt::sweep::axis $c }
 
 # Why: Vmax is the greatest supply over the corners wherever it stands in the list.
-test axis-1.1 {Vmax is the greatest vdd, first, middle or last} -body {
-    lmap l {{1.95 1.80 1.60} {1.60 1.80 1.95} {1.80 1.95 1.60}} { ax $l }
-} -result [lrepeat 3 {vmax 1.95 dv 0.001 n 5851 i0 1950}]
+test axis-1.1 {the axis is the header's vmax, not the corners' supplies (R11)} -body {
+    list [ax 1.95] [dict get [::newt::sweep::axis $gi] vmax]
+} -result {{vmax 1.95 dv 0.001 n 5851 i0 1950} 1.95}
 
-# Why: the supply is the one the cell's header names (vddio from params), not vdd.
-test axis-1.2 {Vmax of a vddio cell is the greatest vddio, both orders} -body {
-    set c $gi
-    dict set c header supply vddio
-    lmap l {{3.60 3.30 3.00} {3.00 3.30 3.60}} {
-        set k 0
-        ::newt::sweep::axis $c [lmap v $l { corner c[incr k] 1.80 [list vddio $v] }]
-    }
-} -result [lrepeat 2 {vmax 3.60 dv 0.002 n 5401 i0 1800}]
+# Why: a 3.3 V cell's bound takes the 2 mV step.
+test axis-1.2 {vmax 3.60: 2 mV, 5,401 points} -body {
+    ax 3.60
+} -result {vmax 3.6 dv 0.002 n 5401 i0 1800}
 
-# Why: 1 mV up to Vmax = 2 V, 2 mV above (architecture part 6.1): 2.000 V keeps 1 mV, 2.002 V
-# takes 2 mV; n = 3 Vmax / dv + 1 in each.
+# Why: 1 mV up to vmax = 2 V, 2 mV above (architecture part 6.1): 2.000 V keeps 1 mV, 2.002 V
+# takes 2 mV; n = 3 vmax / dv + 1 in each.
 test axis-1.3 {the step: 1 mV at 2.000 V, 2 mV at 2.002 V} -body {
-    list [ax {2.000}] [ax {2.002}]
-} -result {{vmax 2.000 dv 0.001 n 6001 i0 2000} {vmax 2.002 dv 0.002 n 3004 i0 1001}}
+    list [ax 2.000] [ax 2.002]
+} -result {{vmax 2.0 dv 0.001 n 6001 i0 2000} {vmax 2.002 dv 0.002 n 3004 i0 1001}}
 
-# Why: a Vmax between grid points would put no point at Vmax or at 2 Vmax: it fails.
-test axis-1.4 {a Vmax off the 1 mV grid fails} -body {
-    ax {1.80 1.8005 1.60}
-} -returnCodes error -match regexp -result "[atcell [cell good_input] 0]Vmax 1.8005 V is not on the 0.001 V grid"
+# Why: a vmax between grid points would put no point at vmax or at 2 vmax: it fails.
+test axis-1.4 {a vmax off the 1 mV grid fails} -body {
+    ax 1.8005
+} -returnCodes error -match regexp -result "[atcell [cell good_input] 0]vmax 1.8005 V is not on the 0.001 V grid"
 
-test axis-1.5 {a Vmax off the 2 mV grid fails (2.001 V and 3.301 V)} -body {
-    list [catch {ax {2.001}} e1] [regexp {Vmax 2.001 V is not on the 0.002 V grid} $e1] \
-         [catch {ax {3.301}} e2] [regexp {Vmax 3.301 V is not on the 0.002 V grid} $e2]
+test axis-1.5 {a vmax off the 2 mV grid fails (2.001 V and 3.301 V)} -body {
+    list [catch {ax 2.001} e1] [regexp {vmax 2.001 V is not on the 0.002 V grid} $e1] \
+         [catch {ax 3.301} e2] [regexp {vmax 3.301 V is not on the 0.002 V grid} $e2]
 } -result {1 1 1 1}
 
-# Why: the axis holds 3 Vmax / dv + 1 points, -Vmax first, 0 V at i0, 2 Vmax last.
-test axis-1.6 {axis_v: n points, -Vmax .. 2 Vmax, 0 V at i0} -body {
-    set a [ax {1.60 1.95}]
+# Why: the axis holds 3 vmax / dv + 1 points, -vmax first, 0 V at i0, 2 vmax last.
+test axis-1.6 {axis_v: n points, -vmax .. 2 vmax, 0 V at i0} -body {
+    set a [ax 1.95]
     set v [::newt::sweep::axis_v $a]
     list [llength $v] [expr {round(3 * 1.95 / 0.001) + 1}] [format %.6f [lindex $v 0]] \
         [format %.6f [lindex $v [dict get $a i0]]] [format %.6f [lindex $v end]]
@@ -215,15 +210,15 @@ test axis-1.6 {axis_v: n points, -Vmax .. 2 Vmax, 0 V at i0} -body {
 
 # Why: at least 2,000 fine points (architecture part 6.1): 0.667 V gives 2,002, 0.666 V 1,999.
 test axis-1.7 {fewer than 2000 fine points fails} -body {
-    list [dict get [ax {0.667}] n] [catch {ax {0.666}} e] [regexp {1999 fine points, fewer than 2000} $e]
+    list [dict get [ax 0.667] n] [catch {ax 0.666} e] [regexp {1999 fine points, fewer than 2000} $e]
 } -result {2002 1 1}
 
 # Why: a corner without the cell's supply fails; no axis from the other corners.
 test axis-1.8 {a corner without the cell's supply fails} -body {
     set c $gi
     dict set c header supply vddio
-    ::newt::sweep::axis $c [list [corner typ 1.80 {vddio 3.30}] [corner min 1.60]]
-} -returnCodes error -match glob -result {*corner min has no supply parameter 'vddio'*}
+    ::newt::cells::check_supply $c [corner min 1.60]
+} -returnCodes error -match glob -result {*supply 'vddio' is not a parameter of corner min*}
 
 # ---------------------------------------------------------------------------------------------
 # ::newt::sweep::check_split: the two clamp paths carry the whole pad current, 1 % or 1 nA.
@@ -238,7 +233,7 @@ proc split_run {ipad rel abs} {
     lset p end [expr {0.3 * $ipad * (1 + $rel) + 0.3 * $abs}]
     dict create v $v ipad $ip gnd $g power $p
 }
-set sid in_x/min/iv_off_gnd
+set sid in_x/min/iv:off_gnd
 
 # Why: gnd + power equal to the pad current passes (returns nothing).
 test split-1.1 {paths that sum to the pad current pass} -body {
@@ -250,7 +245,7 @@ test split-1.1 {paths that sum to the pad current pass} -body {
 test split-1.2 {one point 2 % off at 1 mA fails naming the run and the voltage} -body {
     ::newt::sweep::check_split [split_run 1e-3 0.02 0] $sid
 } -returnCodes error -match regexp \
-    -result {^build/runs/in_x/min/iv_off_gnd/out\.txt:0: clamp paths carry \S+ A, the pad \S+ A at V = 1\.0 V$}
+    -result {^build/runs/in_x/min/iv/off_gnd\.txt:0: clamp paths carry \S+ A, the pad \S+ A at V = 1\.0 V$}
 
 # Why: the 1 % limit at 1 mA (the 1 nA floor far below it), both signs: 0.99 % in, 1.01 % out.
 test split-1.3 {1 %: 0.99 % passes, 1.01 % fails, both signs} -body {
@@ -276,7 +271,7 @@ test split-1.4 {1 nA at 10 nA: 0.5 nA and 0.99 nA pass, 1.01 nA fails} -body {
 test split-2.1 {a missing power column fails naming the run and the column} -body {
     ::newt::sweep::check_split [dict remove [split_run 1e-3 0 0] power] $sid
 } -returnCodes error -match regexp \
-    -result {^build/runs/in_x/min/iv_off_gnd/out\.txt:0: no power column: the clamp split can't be checked$}
+    -result {^build/runs/in_x/min/iv/off_gnd\.txt:0: no power column: the clamp split can't be checked$}
 
 # Why: a column one point short would leave foreach reading "" as a current; it fails naming the
 # column and both counts (the run dict has 4 points).
@@ -285,15 +280,15 @@ test split-2.2 {a gnd column one point short fails naming the column and the cou
     dict set r gnd [lrange [dict get $r gnd] 0 end-1]
     ::newt::sweep::check_split $r $sid
 } -returnCodes error -match regexp \
-    -result {^build/runs/in_x/min/iv_off_gnd/out\.txt:0: the gnd column has 3 points, the axis 4$}
+    -result {^build/runs/in_x/min/iv/off_gnd\.txt:0: the gnd column has 3 points, the axis 4$}
 
 # ---------------------------------------------------------------------------------------------
-# ::newt::sweep::state_lines: the sources that hold the input and the enable.
+# ::newt::sweep::levels: the input and enable levels of each state.
 set out [::newt::cells::read [cell good_output]]
 # An inverting copy of good_output, and an I/O cell with an enable, in the temporary folder.
 set inv [::newt::cells::read [put $tmp/inv/good_output.sp \
     [string map {Non-Inverting Inverting} [slurp [cell good_output]]]]]
-set io_text {* io_en: a small I/O cell with an enable, for tests/tables.test (not one of the cell set).
+set io_text {* ibis: vmax = 1.95
 * ibis: Model_type = I/O
 * ibis: supply = vdd
 * ibis: pad = PAD
@@ -320,44 +315,44 @@ xrp Y PAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 set ioh [::newt::cells::read [put $tmp/hi/io_en.sp [string map {SENSE Active-High} $io_text]]]
 set iol [::newt::cells::read [put $tmp/lo/io_en.sp [string map {SENSE Active-Low} $io_text]]]
 # The same I/O cell with its Polarity taken out of the dict (the cell reader refuses a driver without
-# one; state_lines must refuse it too, for a cell dict that did not come through the reader).
+# one; levels must refuse it too, for a cell dict that did not come through the reader).
 set ionp $ioh
 dict unset ionp header polarity
-proc states {c} { lmap s {off low high} { ::newt::sweep::state_lines $c $s } }
+proc states {c} { lmap s {off low high} { ::newt::sweep::levels $c $s 1.8 } }
 
 # Why: a Non-Inverting driver is low with its input low and high with it high.
-test state-1.1 {Output Non-Inverting: off 0, low 0, high vsup_v} -body {
+test state-1.1 {Output Non-Inverting: off 0, low 0, high Vcc} -body {
     states $out
-} -result {{va a 0 0} {va a 0 0} {va a 0 {vsup_v}}}
+} -result {{va 0} {va 0} {va 1.8}}
 
 # Why: an Inverting driver needs the input high to drive low.
 test state-1.2 {Output Inverting: low and high swap} -body {
     states $inv
-} -result {{va a 0 0} {va a 0 {vsup_v}} {va a 0 0}}
+} -result {{va 0} {va 1.8} {va 0}}
 
 # Why: an Input cell has nothing to drive: a low or high run of it is a mistake.
 test state-1.3 {Input cell: off has no sources; low fails} -body {
     set gi [::newt::cells::read [cell good_input]]
-    list [::newt::sweep::state_lines $gi off] [catch {::newt::sweep::state_lines $gi low} e] $e
+    list [::newt::sweep::levels $gi off 1.8] [catch {::newt::sweep::levels $gi low 1.8} e] $e
 } -result [list {} 1 "[cell good_input]:0: state low needs an input port"]
 
 test state-1.4 {Input cell: high fails} -body {
-    ::newt::sweep::state_lines [::newt::cells::read [cell good_input]] high
+    ::newt::sweep::levels [::newt::cells::read [cell good_input]] high 1.8
 } -returnCodes error -match regexp -result "[atcell [cell good_input] 0]state high needs an input port"
 
 # Why: the enable is at Vcc when Active-High and driving, at 0 V when off; Active-Low the reverse.
-test state-2.1 {enable Active-High: ven at vsup_v when driving, 0 when off} -body {
+test state-2.1 {enable Active-High: ven at Vcc when driving, 0 when off} -body {
     states $ioh
-} -result [list "va a 0 0\nven en 0 0" "va a 0 0\nven en 0 {vsup_v}" "va a 0 {vsup_v}\nven en 0 {vsup_v}"]
+} -result {{va 0 ven 0} {va 0 ven 1.8} {va 1.8 ven 1.8}}
 
-test state-2.2 {enable Active-Low: ven at 0 when driving, vsup_v when off} -body {
+test state-2.2 {enable Active-Low: ven at 0 when driving, Vcc when off} -body {
     states $iol
-} -result [list "va a 0 0\nven en 0 {vsup_v}" "va a 0 0\nven en 0 0" "va a 0 {vsup_v}\nven en 0 0"]
+} -result {{va 0 ven 1.8} {va 0 ven 0} {va 1.8 ven 0}}
 
 # Why: a state that is none of off, low, high must not make a deck: it fails with the proc's own
 # message, naming the cell's file and the three states (not Tcl's error on an unset level).
 test state-2.3 {an unknown state fails naming the file and the states} -body {
-    ::newt::sweep::state_lines $out mid
+    ::newt::sweep::levels $out mid 1.8
 } -returnCodes error -match regexp \
     -result "[atcell [cell good_output] 0]no driver state 'mid' \\(off, low, high\\)\$"
 
@@ -366,7 +361,7 @@ test state-2.3 {an unknown state fails naming the file and the states} -body {
 test state-2.4 {an input and no Polarity fails in every state} -body {
     set r {}
     foreach s {off low high} {
-        lappend r [catch {::newt::sweep::state_lines $ionp $s} e] \
+        lappend r [catch {::newt::sweep::levels $ionp $s 1.8} e] \
             [regexp "[atcell $tmp/hi/io_en.sp 0]io_en has an input and no Polarity \\(Non-Inverting or Inverting\\)\$" $e]
     }
     set r
@@ -376,15 +371,15 @@ test state-2.4 {an input and no Polarity fails in every state} -body {
 # header's. Inverting on the Non-Inverting good_output swaps low and high; Non-Inverting on the
 # Inverting copy swaps them back; off is the same either way.
 test state-2.5 {the polarity argument overrides the header's, both ways} -body {
-    list [lmap s {off low high} { ::newt::sweep::state_lines $out $s Inverting }] \
-         [lmap s {off low high} { ::newt::sweep::state_lines $inv $s Non-Inverting }]
-} -result {{{va a 0 0} {va a 0 {vsup_v}} {va a 0 0}} {{va a 0 0} {va a 0 0} {va a 0 {vsup_v}}}}
+    list [lmap s {off low high} { ::newt::sweep::levels $out $s 1.8 Inverting }] \
+         [lmap s {off low high} { ::newt::sweep::levels $inv $s 1.8 Non-Inverting }]
+} -result {{{va 0} {va 1.8} {va 0}} {{va 0} {va 0} {va 1.8}}}
 
 # Why: a cell whose header has no Polarity is driven by the one given (the enable follows the
 # state as in state-2.1).
 test state-2.6 {no Polarity in the header: the argument gives it} -body {
-    ::newt::sweep::state_lines $ionp high Inverting
-} -result "va a 0 0\nven en 0 {vsup_v}"
+    ::newt::sweep::levels $ionp high 1.8 Inverting
+} -result {va 0 ven 1.8}
 
 # ---------------------------------------------------------------------------------------------
 # ::newt::deck::fill: every field filled, or the template's line of the one left over named.
@@ -413,7 +408,7 @@ test fill-1.4 {a missing template fails} -body {
 # ::newt::tables::model (the review of the first landing, case 2): one cell's [Model] from its runs. Tested on the product's
 # own proc with fabricated run files, as thresholds above: a temporary NEWT_ROOT holds a copy of
 # the spec file, a copy of good_output.sp and, for each corner, build/runs/good_output/CORNER/
-# iv_low_gnd/out.txt and iv_high_vcc/out.txt as wrdata writes them (header line, then exactly the
+# iv/low_gnd.txt and iv/high_vcc.txt as wrdata writes them (header line, then exactly the
 # axis' 5,851 rows, the pad in the run's own frame). The currents are straight lines in the
 # table's V, so the sampler keeps only its start points: -1.95 V, 0 V and 3.9 V.
 set mroot [file join $tmp model_root]
@@ -422,14 +417,14 @@ file copy [file join $::newt::root signoff newt_clamp.limits.toml] $mroot/signof
 file copy [cell good_output] $mroot/cells/
 set mspec $mroot/signoff/newt_clamp.limits.toml
 set mcell [::newt::cells::read $mroot/cells/good_output.sp]
-set max_ [::newt::sweep::axis $mcell [::newt::spec::corners $mspec]]
+set max_ [::newt::sweep::axis $mcell]
 # Slopes (S) of each table and corner, all different: I = S * V, V the table's voltage.
 set slopes {Pulldown {typ 10e-3 min 7e-3 max 13e-3} Pullup {typ -9e-3 min -6e-3 max -12e-3}}
 
 # The run file of table KW at corner CN; ZIG, when 1, puts 10 uA on every odd fine point (k odd) of
 # a zero column instead: a zig-zag no 100 points can follow.
 proc model_run {kw cn {zig 0}} {
-    set analysis [expr {$kw eq "Pulldown" ? "iv_low_gnd" : "iv_high_vcc"}]
+    set analysis [expr {$kw eq "Pulldown" ? "low_gnd" : "high_vcc"}]
     set vcc [::newt::spec::supply [::newt::spec::corner $::mspec $cn] vdd]
     set s [dict get $::slopes $kw $cn]
     set dv [dict get $::max_ dv]; set i0 [dict get $::max_ i0]
@@ -442,7 +437,7 @@ proc model_run {kw cn {zig 0}} {
         # wrdata's i(vpad) is the source's branch current: minus the current into the pad.
         lappend lines [format "% .8e % .8e" $pad [expr {-$ipad}]]
     }
-    put [file join $::mroot build runs good_output $cn $analysis out.txt] [join $lines \n]\n
+    put [file join $::mroot build runs good_output $cn iv $analysis.txt] [join $lines \n]\n
 }
 # Fabricated runs (ZIG: {KW CN} of the zig-zag column, or none), then tables::model at the copy.
 proc model_of {{zig {}}} {
@@ -472,7 +467,7 @@ test model-1.1 {good_output: Model_type, Polarity, ranges, no misses} -body {
 # Why: both tables, in IBIS's order, each column named by the run that made it.
 test model-1.2 {both tables, each with the run id of each column} -body {
     lmap t [dict get $::mres model tables] { list [dict get $t keyword] [dict get $t runs] }
-} -result {{Pulldown {typ good_output/typ/iv_low_gnd min good_output/min/iv_low_gnd max good_output/max/iv_low_gnd}} {Pullup {typ good_output/typ/iv_high_vcc min good_output/min/iv_high_vcc max good_output/max/iv_high_vcc}}}
+} -result {{Pulldown {typ good_output/typ/iv:low_gnd min good_output/min/iv:low_gnd max good_output/max/iv:low_gnd}} {Pullup {typ good_output/typ/iv:high_vcc min good_output/min/iv:high_vcc max good_output/max/iv:high_vcc}}}
 
 # Why: straight lines need only the sampler's start points (the ends and 0 V); each column's rows
 # are its own corner's line at those points (Pulldown typ 10 mS: -19.5 mA at -1.95 V, 39 mA at
@@ -500,13 +495,13 @@ test model-2.1 {a zig-zag column: a miss with its worst ratio, not a table} -bod
 test model-2.2 {a run file one row short fails naming it} -body {
     file delete -force [file join $mroot build]
     foreach kw {Pulldown Pullup} { foreach cn {typ min max} { model_run $kw $cn } }
-    set f [file join $mroot build runs good_output min iv_high_vcc out.txt]
+    set f [file join $mroot build runs good_output min iv high_vcc.txt]
     set lines [split [string trimright [slurp $f] \n] \n]
     put $f [join [lrange $lines 0 end-1] \n]\n
     set env(NEWT_ROOT) $mroot
     set rc [catch {::newt::tables::model $mcell $mspec} e]
     unset env(NEWT_ROOT)
-    list $rc [regexp {^build/runs/good_output/min/iv_high_vcc/out\.txt:\d+: 5850 rows, not 5851$} $e]
+    list $rc [regexp {^build/runs/good_output/min/iv/high_vcc\.txt:\d+: 5850 rows, not 5851$} $e]
 } -result {1 1}
 
 # ---------------------------------------------------------------------------------------------
@@ -523,7 +518,7 @@ file copy [file join $::newt::root signoff newt_clamp.limits.toml] $iroot/signof
 set ispec $iroot/signoff/newt_clamp.limits.toml
 set iocell [::newt::cells::read [put $iroot/cells/io_en.sp [string map {SENSE Active-High} $io_text]]]
 set io33 [::newt::cells::read [put $iroot/cells/io_en33.sp [string map {SENSE Active-High VDD VDDIO
-    {supply = vdd} {supply = vddio} io_en io_en33} $io_text]]]
+    {supply = vdd} {supply = vddio} {vmax = 1.95} {vmax = 3.6} io_en io_en33} $io_text]]]
 # Slopes (A/V): the off-state paths gnd and power, and the driver's own part in low and high.
 set islopes {
     gnd   {typ 1e-3 min 2e-3 max 3e-3}
@@ -537,8 +532,8 @@ set islopes {
 proc io_run {cell cn analysis} {
     set c [::newt::spec::corner $::ispec $cn]
     set vcc [::newt::spec::supply $c [dict get $cell header supply]]
-    set ax [::newt::sweep::axis $cell [::newt::spec::corners $::ispec]]
-    regexp {^iv_(off|low|high)_(gnd|vcc)$} $analysis -> state frame
+    set ax [::newt::sweep::axis $cell]
+    regexp {^(off|low|high)_(gnd|vcc)$} $analysis -> state frame
     set g [dict get $::islopes gnd $cn]; set p [dict get $::islopes power $cn]
     set d [expr {$state eq "off" ? 0.0 : [dict get $::islopes $state $cn]}]
     set lines [list " v-sweep  i(vpad) @r.xdut.rgnd\[i\] @r.xdut.rpwr\[i\] v(y)"]
@@ -549,7 +544,7 @@ proc io_run {cell cn analysis} {
         set y [expr {$pad < $vcc / 2.0 ? 0.0 : $vcc}]
         lappend lines [format "% .10e % .10e % .10e % .10e % .10e" $pad [expr {-$ipad}] $ig $ip $y]
     }
-    put [file join $::iroot build runs [dict get $cell name] $cn $analysis out.txt] [join $lines \n]\n
+    put [file join $::iroot build runs [dict get $cell name] $cn iv $analysis.txt] [join $lines \n]\n
 }
 proc io_model {cell} {
     file delete -force [file join $::iroot build]
@@ -591,7 +586,7 @@ test model-3.3 {I/O: run ids A-B, Model_type, Polarity, Enable, all four tables}
     list [dict get $::iom model_type] [dict get $::iom polarity] [dict get $::iom enable] \
         [lmap t [dict get $::iom tables] { dict get $t keyword }] \
         [lmap t [dict get $::iom tables] { dict get $t runs typ }]
-} -result {I/O Non-Inverting Active-High {Pulldown Pullup {GND Clamp} {POWER Clamp}} {io_en/typ/iv_low_gnd-iv_off_gnd io_en/typ/iv_high_vcc-iv_off_vcc io_en/typ/iv_off_gnd io_en/typ/iv_off_vcc}}
+} -result {I/O Non-Inverting Active-High {Pulldown Pullup {GND Clamp} {POWER Clamp}} {io_en/typ/iv:low_gnd-off_gnd io_en/typ/iv:high_vcc-off_vcc io_en/typ/iv:off_gnd io_en/typ/iv:off_vcc}}
 
 # Why (corners with two supplies): a cell on vddio takes [Voltage Range] and its axis from
 # vddio (3.30, 3.00, 3.60 V; -3.6..7.2 V in 2 mV steps), never from vdd; its Vcc-relative runs use
@@ -599,21 +594,21 @@ test model-3.3 {I/O: run ids A-B, Model_type, Polarity, Enable, all four tables}
 test model-3.4 {a vddio cell: [Voltage Range] and axis from vddio} -body {
     set m [io_model $io33]
     set pu [io_rows $m Pullup]
-    list [dict get $m voltage_range] [lindex $pu 0] [lindex $pu 1 0] [lrange [::newt::sweep::axis $io33 [::newt::spec::corners $ispec]] 0 3]
-} -result {{3.30 3.00 3.60} {-3.600000 0.000000 7.200000} 64.800000 {vmax 3.60 dv 0.002}}
+    list [dict get $m voltage_range] [lindex $pu 0] [lindex $pu 1 0] [lrange [::newt::sweep::axis $io33] 0 3]
+} -result {{3.30 3.00 3.60} {-3.600000 0.000000 7.200000} 64.800000 {vmax 3.6 dv 0.002}}
 
 # Why: the subtraction takes the off run of the same frame: a table source that would subtract a
 # run of the other frame (pad = V from pad = Vcc - V) fails rather than mix two pads.
 test model-3.5 {a driver table whose off run is of the other frame fails} -body {
     set ::env(NEWT_ROOT) $iroot
     rename ::newt::sweep::sources ::newt::sweep::sources_saved
-    proc ::newt::sweep::sources {cell} { return {Pulldown {iv_low_gnd ipad iv_off_vcc}} }
+    proc ::newt::sweep::sources {cell} { return {Pulldown {low_gnd ipad off_vcc}} }
     set rc [catch {::newt::sweep::table $iocell Pulldown $ispec} e]
     rename ::newt::sweep::sources {}
     rename ::newt::sweep::sources_saved ::newt::sweep::sources
     unset ::env(NEWT_ROOT)
     list $rc $e
-} -result {1 {sweep:0: [Pulldown] would subtract iv_off_vcc from iv_low_gnd, runs of two frames}}
+} -result {1 {sweep:0: [Pulldown] would subtract off_vcc from low_gnd, sweeps of two frames}}
 
 file delete -force $tmp
 cleanupTests

@@ -1,8 +1,3 @@
-# bench: what signoff's benches (bin/newt-clamp bench iv|rx) run at the corner signoff sets. The
-# corner comes from signoff's own variables and header, never from the project's copy of the
-# spec alone: each supply and the temperature must agree between signoff's variables, the header
-# it includes, the spec copy and the .ibs file's [Voltage Range] and [Temperature Range] column
-# of that corner, else the bench fails naming the value that disagrees.
 namespace eval ::newt::bench {
     # The IBIS column of each corner name (the spec's corners are typ, min, max in that order).
     variable columns {typ 0 min 1 max 2}
@@ -92,13 +87,70 @@ proc ::newt::bench::model_of {comp name ibs} {
     error "$ibs:0: no \[Model\] $name"
 }
 
+# The transistor side of the iv, rx and vt benches of CELL at CORNER, one start (run id ID): the
+# pad swept over the corner's unseen points in each driver state, the pulldown current at 0.4 V,
+# the receiver at the file's Vinl and Vinh, and C_comp by AC. Every state is set by MODEL's
+# Polarity. Each bench runs it under an id of its own; the text is the same, so the pool serves the
+# second from its cache.
+proc ::newt::bench::dc_spec {cell model corner vcc header netlist id} {
+    set ax [::newt::sweep::axis $cell]
+    set g [::newt::playback::grid $vcc $ax]
+    set states [::newt::playback::states $cell]
+    set pol [dict get $model polarity]
+    set driver [expr {[dict get $cell header Model_type] ne "Input"}]
+    set receiver [dict exists $cell header receiver_out]
+    set outputs {}
+    foreach s $states { dict set outputs points_$s iv }
+    if {$driver} { dict set outputs strength iv }
+    if {$receiver} {
+        foreach k {vinl vinh} {
+            if {![dict exists $model $k] || [dict get $model $k] eq ""} {
+                error "ibis:0: \[Model\] [dict get $model name] has no [string totitle $k]"
+            }
+            dict set outputs $k iv
+        }
+    }
+    foreach s [::newt::ccomp::states $cell] { dict set outputs ccomp_$s ac }
+    set blocks {}
+    foreach prefix {"" recheck_} {
+        set b [::newt::playback::points_lines $cell $vcc $g $states $prefix $pol]
+        if {$driver} {
+            lappend b {*}[::newt::sweep::point_lines $cell low $vcc $::newt::drive::strength_v ${prefix}strength.raw {} $pol]
+        }
+        if {$receiver} {
+            foreach k {vinl vinh} {
+                lappend b {*}[::newt::sweep::point_lines $cell off $vcc [dict get $model $k] ${prefix}$k.raw v(y) $pol]
+            }
+        }
+        foreach s [::newt::ccomp::states $cell] { lappend b {*}[::newt::ccomp::ac_lines $cell $s $vcc $prefix $pol] }
+        lappend blocks [join $b \n]
+    }
+    set text [::newt::sweep::deck $cell $vcc $header $netlist [dict get $g n] [lindex $blocks 0] [lindex $blocks 1]]
+    return [dict create id $id text $text outputs $outputs]
+}
+
+# The dc runs of CELLS for bench BENCH at CORNER, through the pool; returns {name {id ID dir DIR}}.
+proc ::newt::bench::dc_runs {bench cells corner comp ibs header netlist} {
+    set runs {}; set out {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set m [model_of $comp $name $ibs]
+        set vcc [ranges $m $cell $corner $ibs]
+        set id bench/$bench/$name/[dict get $corner name]/dc
+        lappend runs [dc_spec $cell $m $corner $vcc $header $netlist $id]
+        dict set out $name [dict create id $id dir [::newt::pool::run_dir $id]]
+    }
+    ::newt::pool::run $runs
+    return $out
+}
+
 # Bench iv at one corner: the I-V playback of each cell's tables, the tables left out, and, for
 # each driver, the settled levels by the file's Polarity and the strength at 0.4 V. Returns the
 # figures as a list of {name value} and the lines to print on stderr.
-proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
+proc ::newt::bench::iv {cells corner comp ibs header netlist} {
     set cn [dict get $corner name]
     set results {}; set left {}; set low {}; set high {}; set strength {}; set notes {}
-    # The file against the corner first, for every cell: a bad file stops the bench before any run.
+    # the file against the corner first, for every cell: a bad file stops the bench before any run
     foreach cell $cells {
         set m [model_of $comp [dict get $cell name] $ibs]
         ::newt::playback::check_span $m [ranges $m $cell $corner $ibs] $cn $ibs
@@ -107,24 +159,26 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
                 is a driver and has no Polarity"
         }
     }
+    set dc [dc_runs iv $cells $corner $comp $ibs $header $netlist]
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
         set vcc [ranges $m $cell $corner $ibs]
+        set dir [dict get $dc $name dir]
         foreach k [::newt::playback::left_out $cell $m $cn] {
             lappend left "$name \[$k\]"
             lappend notes "$name \[$k\] $cn: left out of the file or NA in its $cn column"
         }
-        foreach r [::newt::playback::cell_corner $cell $m $corner [dict get $axes $name] $header $netlist $dir $ibs] {
+        foreach r [::newt::playback::cell_corner $cell $m $corner $dir [dict get $dc $name id] {bench iv} $ibs] {
             lappend results $r
             lappend notes [format "%s \[%s\] %s: worst %.3f at %.4f V" $name [dict get $r table] $cn \
                 [dict get $r worst] [dict get $r at]]
         }
         if {[dict get $cell header Model_type] ne "Input"} {
-            set lv [::newt::drive::levels $cell [dict get $m polarity] $corner $vcc $header $netlist $dir]
+            set lv [::newt::drive::levels $cell $dir $vcc]
             lappend low [list [dict get $lv low] $name]
             lappend high [list [dict get $lv high] $name]
-            lassign [::newt::drive::strength $cell $corner $vcc $header $netlist $dir] ratio i
+            lassign [::newt::drive::strength $cell $dir] ratio i
             lappend strength [list $ratio $name]
             lappend notes [format "%s %s: pad open, low at %.4f Vcc, high at %.4f Vcc (Polarity %s);\
                 %.4f mA at 0.4 V, %.3f of nominal" $name $cn [dict get $lv low] [dict get $lv high] \
@@ -132,8 +186,7 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
         }
     }
     set figs [list [list worst_ratio [lindex [::newt::sample::pick max [lmap r $results {list [dict get $r worst]}]] 0]]]
-    # The split is a figure of clamp tables alone: Output cells carry none (architecture part 6.2),
-    # so a set of Output cells has no split to print, and picking over nothing would fail the bench.
+    # Output cells carry no clamp tables, so a set of Output cells has no split to print
     set splits [lmap r $results {expr {[dict exists $r split] ? [list [dict get $r split]] : [continue]}}]
     if {[llength $splits]} {
         lappend figs [list split_ratio [lindex [::newt::sample::pick max $splits] 0]]
@@ -150,18 +203,20 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist dir axes} {
 
 # Bench rx at one corner: each receiver read at the written Vinl and Vinh, and the gaps of Vinl
 # and Vinh to this corner's trip levels of a fresh DC transfer.
-proc ::newt::bench::rx {cells corner comp ibs header netlist dir} {
+proc ::newt::bench::rx {cells corner comp ibs header netlist} {
     set cn [dict get $corner name]
     set ylo {}; set yhi {}; set gl {}; set gh {}; set notes {}
     foreach cell $cells { ranges [model_of $comp [dict get $cell name] $ibs] $cell $corner $ibs }
+    set dc [dc_runs rx $cells $corner $comp $ibs $header $netlist]
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
         set vcc [ranges $m $cell $corner $ibs]
-        lassign [::newt::rx::read_check $cell $m $corner $vcc $header $netlist $dir] a b
-        set t [::newt::rx::transfer $cell $corner $vcc $header $netlist $dir]
+        set dir [dict get $dc $name dir]
+        lassign [::newt::rx::read_check $dir $m $vcc] a b
+        set t [::newt::rx::transfer $cell $dir $vcc]
         lassign [::newt::rx::trips [dict get $t v] [dict get $t y] $vcc $::newt::rx::share \
-            [file join $dir $name $cn rx_transfer out.txt]] lo hi
+            [::newt::util::rel $dir/points_off.txt]] lo hi
         lassign [::newt::rx::gaps [dict get $m vinl] [dict get $m vinh] $lo $hi $vcc] g1 g2
         lappend ylo [list $a $name]; lappend yhi [list $b $name]
         lappend gl [list $g1 $name]; lappend gh [list $g2 $name]
@@ -191,36 +246,33 @@ proc ::newt::bench::ramp_ratio {fdv fdt dv dt} {
 # this corner, the V-t playback on the loads against the transistor netlist run fresh on the same
 # loads. The fresh runs are independent, so they run side by side (ngspice::run_many). Returns the
 # figures {name value} and the lines to print on stderr.
-proc ::newt::bench::vt {cells corner comp ibs header netlist dir} {
+proc ::newt::bench::vt {cells corner comp ibs header netlist} {
     variable columns
     set cn [dict get $corner name]
     set col [dict get $columns $cn]
     set delay {}; set slew {}; set ramp {}; set cc {}; set nwave 0; set notes {}
-    # The file against the corner first, for every cell: a bad file stops the bench before any run.
-    set jobs {}
+    # the file against the corner first, for every cell: a bad file stops the bench before any run
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
-        set vcc [ranges $m $cell $corner $ibs]
+        ranges $m $cell $corner $ibs
         if {![dict exists $m c_comp]} {
             error "$ibs:[::newt::ibis::table_line $ibs $name Model]: \[Model\] $name has no C_comp"
         }
-        foreach s [::newt::ccomp::states $cell] {
-            lappend jobs [list $dir/$name/$cn/ccomp_$s [::newt::ccomp::deck $cell $s $vcc $header $netlist]]
-        }
-        if {[dict get $cell header Model_type] eq "Input"} continue
-        if {![dict exists $m ramp]} {
+        if {[dict get $cell header Model_type] ne "Input" && ![dict exists $m ramp]} {
             error "$ibs:[::newt::ibis::table_line $ibs $name Model]: \[Model\] $name is a driver and has no \[Ramp\]"
         }
-        foreach a {vt_rise_gnd vt_fall_vcc} {
-            lappend jobs [list $dir/$name/$cn/$a [::newt::waveform::deck $cell $corner $a $header $netlist [dict get $m polarity]]]
-        }
-        if {[llength [::newt::vtplay::edges_present $m $cn]]} {
-            lappend jobs [list $dir/$name/$cn/vt_load [::newt::vtplay::transistor_deck $cell $vcc $header $netlist [dict get $m polarity]]]
-        }
     }
-    ::newt::ngspice::run_many $jobs
-    # The IBIS sides, from the file alone, side by side too.
+    set dc [dc_runs vt $cells $corner $comp $ibs $header $netlist]
+    set runs {}
+    foreach cell $cells {
+        if {[dict get $cell header Model_type] eq "Input"} continue
+        set name [dict get $cell name]
+        set m [model_of $comp $name $ibs]
+        lappend runs [::newt::waveform::run_spec $cell $corner $header $netlist bench/vt/$name/$cn/vt [dict get $m polarity]]
+    }
+    ::newt::pool::run $runs
+    # the IBIS sides, from the file alone
     set items {}
     foreach cell $cells {
         set m [model_of $comp [dict get $cell name] $ibs]
@@ -229,17 +281,13 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist dir} {
         if {![llength $edges]} continue
         lappend items [list [dict get $cell name] $m $cn [::newt::spec::supply $corner [dict get $cell header supply]] $edges]
     }
-    set sides [::newt::vtplay::ibis_batch $items $dir $ibs]
+    set sides [::newt::vtplay::ibis_batch $items {bench vt} vt_playback $ibs]
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
         set vcc [ranges $m $cell $corner $ibs]
-        # C_comp: the file's column against the fresh AC runs (the mean of two, for an Output).
-        set cs {}
-        foreach s [::newt::ccomp::states $cell] {
-            dict set cs $s [::newt::ccomp::from_table $dir/$name/$cn/ccomp_$s/out.raw $name/$cn/ccomp_$s]
-        }
-        set fresh [::newt::ccomp::combine $cell $cn $cs]
+        # C_comp: the file's column against the fresh AC runs (the mean of two, for an Output)
+        set fresh [::newt::ccomp::of_run $cell [dict get $dc $name id] [dict get $dc $name dir]]
         set written [lindex [dict get $m c_comp] $col]
         if {$written eq "NA"} { error "$ibs:[::newt::ibis::table_line $ibs $name Model]: C_comp of model $name is NA at $cn" }
         set r [expr {abs($written - [dict get $fresh c]) / (0.05 * [dict get $fresh c])}]
@@ -247,13 +295,14 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist dir} {
         lappend notes [format "%s %s: C_comp %.5e F written, %.5e F fresh (%s), ratio %.3f" $name $cn \
             $written [dict get $fresh c] [dict get $fresh id] $r]
         if {[dict get $cell header Model_type] eq "Input"} continue
-        # [Ramp]: dV and dt of each edge against its fresh fixture run into 50 ohm.
+        # [Ramp]: dV and dt of each edge against its fresh fixture run into 50 ohm
         set rp [dict get $m ramp]
+        set vtid bench/vt/$name/$cn/vt
         foreach edge {rise fall} k {r f} fixture {gnd vcc} {
-            set a vt_${edge}_$fixture
-            set w [::newt::waveform::read_out $dir/$name/$cn/$a/out.raw $a $vcc]
+            set a ${edge}_$fixture
+            set w [::newt::waveform::read_out [::newt::pool::run_dir $vtid]/$a.txt $a $vcc]
             set e [::newt::vtm::edge [dict get $w t] [dict get $w v] $edge \
-                [expr {$::newt::waveform::t_ramp / 2.0}] "$name/$cn/$a (fresh)"]
+                [expr {$::newt::waveform::t_ramp / 2.0}] "$vtid:$a (fresh)"]
             set dv [expr {0.6 * [dict get $e swing]}]; set dt [dict get $e slew]
             set fdv [lindex [dict get $rp dv_$k] $col]; set fdt [lindex [dict get $rp dt_$k] $col]
             if {$fdv eq "NA" || $fdt eq "NA"} {
@@ -262,7 +311,7 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist dir} {
             set r [ramp_ratio $fdv $fdt $dv $dt]
             lappend ramp [list $r $name $edge]
             lappend notes [format "%s %s: dV/dt_%s written %.4g V / %.4g ps, fresh %.4g V / %.4g ps (%s), ratio %.3f" \
-                $name $cn $k $fdv [expr {$fdt * 1e12}] $dv [expr {$dt * 1e12}] "$name/$cn/$a" $r]
+                $name $cn $k $fdv [expr {$fdt * 1e12}] $dv [expr {$dt * 1e12}] "$vtid:$a" $r]
         }
         # The waveform tables with data at this corner, and their playback on the loads.
         set have 0
@@ -273,7 +322,7 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist dir} {
         set edges [::newt::vtplay::edges_present $m $cn]
         if {$have < 4} { lappend notes "$name $cn: $have of 4 waveform tables with data at $cn" }
         if {![llength $edges]} continue
-        set net [::newt::vtplay::keep $dir/$name/$cn/vt_load 1]
+        set net [::newt::vtplay::read_transistor $vtid]
         set ibis [dict get $sides $name]
         foreach r [::newt::vtplay::compare $name $cn $vcc $net $ibis [expr {$::newt::waveform::t_ramp / 2.0}] $edges] {
             set what [list [dict get $r cell] [dict get $r edge] [dict get $r load]]

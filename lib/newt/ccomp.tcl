@@ -1,9 +1,3 @@
-# ccomp: C_comp of a cell from its transistor netlist by small-signal AC at the pad (architecture
-# part 7.2): driver off for Input and I/O, the mean of the low and the high state for Output. One
-# run is one cell in one state at one corner, in DIR/<cell>/<corner>/ccomp_<state>.
-# C_comp is IBIS's die capacitance, one lumped capacitor from the die pad to ground that a
-# simulator places beside the I-V tables (IBIS (I/O Buffer Information Specification) Version 3.2,
-# [Model], C_comp), so the figure is the pad's admittance Im(Y) / (2 pi f) where it is flat in f.
 namespace eval ::newt::ccomp {
     # The run's frequencies: one a decade from fstart to fstop (Hz), so 1 MHz, 10 MHz, 100 MHz
     # and 1 GHz.
@@ -64,6 +58,8 @@ proc ::newt::ccomp::freqs {} {
     return $out
 }
 
+# C_comp is the die capacitance from the pad to ground that a simulator places beside the I-V
+# tables (IBIS Version 3.2, [Model], C_comp), so C is Im(Y) / (2 pi f) where that is flat in f.
 # C (F) from one run's table PATH (wrdata columns f_hz, ipad_re, ipad_im: the branch current of
 # the pad source vpad, A at vac volts). ID names the run in errors. Every frequency of the run
 # must be there; C at each is Im(I_into) / (2 pi f vac) with I_into = -i(vpad), since ngspice
@@ -105,46 +101,29 @@ proc ::newt::ccomp::from_table {path id} {
     return $c
 }
 
-# The filled deck of CELL in STATE at supply VCC.
-proc ::newt::ccomp::deck {cell state vcc header netlist} {
-    variable fstart; variable fstop; variable vac
-    return [::newt::deck::fill [file join [::newt::util::root] decks ccomp_ac.sp] [dict create \
-        HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
-        INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
-        STATE [::newt::sweep::state_lines $cell $state] \
-        BIAS [format %.9g [bias $cell $state $vcc]] VAC $vac \
-        FSTART [format %g $fstart] FSTOP [format %g $fstop] OUT out.raw]]
+# The control lines of the AC run of CELL in STATE at supply VCC, written as PREFIX ccomp_STATE.raw.
+# The deck's pad source carries the AC magnitude vac.
+proc ::newt::ccomp::ac_lines {cell state vcc prefix {polarity ""}} {
+    variable fstart; variable fstop
+    set out [::newt::sweep::set_state $cell $state $vcc $polarity]
+    lappend out "alter vst dc=0" "alter vps dc=[format %.10g [bias $cell $state $vcc]]" \
+        "ac dec 1 [format %g $fstart] [format %g $fstop]" \
+        "let f_hz = real(frequency)" "let ipad_re = real(i(vpad))" "let ipad_im = imag(i(vpad))" \
+        "wrdata ${prefix}ccomp_$state.raw f_hz ipad_re ipad_im"
+    return $out
 }
 
-# One run: CELL in STATE at CORNER (its dict) and supply VCC, in DIR/<cell>/<corner>/ccomp_<state>
-# (deck.sp, ngspice.log, out.txt, meta.tsv as playback::run_points writes them). HEADER and
-# NETLIST: deck text for the corner's kit and for the cell. Returns C_comp (F). The table is read
-# as out.raw and renamed out.txt only when every check passed.
-proc ::newt::ccomp::measure {cell state corner vcc header netlist dir} {
-    set id [dict get $cell name]/[dict get $corner name]/ccomp_$state
-    set rd [file join $dir {*}[split $id /]]
-    set text [deck $cell $state $vcc $header $netlist]
-    ::newt::ngspice::run_deck $rd $text {f_hz ipad_re ipad_im} [llength [freqs]]
-    set c [from_table $rd/out.raw $id]
-    file rename -force $rd/out.raw $rd/out.txt
-    ::newt::util::write_atomic $rd/meta.tsv \
-        "$id\t[::newt::util::sha1file $rd/deck.sp]\t[::newt::ngspice::version]\n"
-    return $c
-}
-
-# C_comp of CELL from its states' values CS (dict state -> F) at the corner named CN: the off
-# value, or for an Output the mean of low and high (architecture part 7.2). Returns
-#   {c F id ID runs {ID ...} states {state F ...}}
-# with ID the run (or for an Output the pair, `<cell>/<cn>/ccomp_low+ccomp_high`) that made c.
-proc ::newt::ccomp::combine {cell cn cs} {
+# C_comp of CELL from its states' values CS (dict state -> F) of run RUN: the off value, or for an
+# Output the mean of low and high (architecture part 7.2). Returns
+#   {c F id ID states {state F ...}}
+# with ID the column that made c (RUN:ccomp_off, or for an Output RUN:ccomp_low+ccomp_high).
+proc ::newt::ccomp::combine {cell run cs} {
     set want [states $cell]
     if {[lsort [dict keys $cs]] ne [lsort $want]} {
         error "[dict get $cell file]:0: C_comp of [dict get $cell name] needs the states\
             [join $want {, }]; got [join [dict keys $cs] {, }]"
     }
-    set base [dict get $cell name]/$cn
-    set runs [lmap s $want {string cat $base/ccomp_ $s}]
-    set id $base/[join [lmap s $want {string cat ccomp_ $s}] +]
+    set id $run:[join [lmap s $want {string cat ccomp_ $s}] +]
     set st {}
     foreach s $want {
         set x [dict get $cs $s]
@@ -157,14 +136,12 @@ proc ::newt::ccomp::combine {cell cn cs} {
     set c 0.0
     foreach s $want { set c [expr {$c + [dict get $st $s]}] }
     set c [expr {$c / [llength $want]}]
-    return [dict create c $c id $id runs $runs states $st]
+    return [dict create c $c id $id states $st]
 }
 
-# C_comp of CELL at CORNER (its dict) and supply VCC, each state run fresh under DIR.
-proc ::newt::ccomp::value {cell corner vcc header netlist dir} {
+# C_comp of CELL from the AC tables of run RUN (its folder DIR).
+proc ::newt::ccomp::of_run {cell run dir} {
     set cs {}
-    foreach s [states $cell] {
-        dict set cs $s [measure $cell $s $corner $vcc $header $netlist $dir]
-    }
-    return [combine $cell [dict get $corner name] $cs]
+    foreach s [states $cell] { dict set cs $s [from_table $dir/ccomp_$s.txt $run:ccomp_$s] }
+    return [combine $cell $run $cs]
 }

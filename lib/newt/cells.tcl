@@ -10,6 +10,7 @@ set ::newt::cells::keys {
     Model_type {Input Output I/O}  supply {}  pad {}  receiver_out {}
     input {}  enable {}  enable_sense {Active-High Active-Low}
     polarity {Non-Inverting Inverting}  gnd_clamp {}  power_clamp {}  strength_ma {}
+    vmax {}
 }
 # Keys whose value must be a port of the .subckt.
 set ::newt::cells::portkeys {pad receiver_out input enable}
@@ -125,7 +126,7 @@ proc ::newt::cells::CheckHeader {cell} {
     variable portkeys
     dict with cell {}
     set at [lindex $header_lines 1]; # the first header line, for keys that are missing
-    set need {Model_type supply pad}
+    set need {Model_type supply pad vmax}
     if {[dict exists $header Model_type]} {
         # A receiver's output for Input; a driver's input for Output and I/O; I/O has an enable.
         switch -- [dict get $header Model_type] {
@@ -153,6 +154,16 @@ proc ::newt::cells::CheckHeader {cell} {
         if {$type eq "Input"} {
             error "$file:[dict get $header_lines strength_ma]: strength_ma on an Input model: it has no driver"
         }
+    }
+    # the table axis runs -vmax..2vmax on a 1 mV grid up to 2 V, 2 mV above
+    set vm [dict get $header vmax]
+    set vl [dict get $header_lines vmax]
+    if {![string is double -strict $vm] || !($vm > 0) || $vm > 20} {
+        error "$file:$vl: vmax = $vm is not a supply bound in V above 0"
+    }
+    set dv [expr {$vm <= 2.0 ? 0.001 : 0.002}]
+    if {abs(round($vm / $dv) * $dv - $vm) > 1e-9} {
+        error "$file:$vl: vmax = $vm V is not on the $dv V grid of its axis"
     }
     set sup [dict get $header supply]
     if {![regexp {^[a-z][a-z0-9_]*$} $sup]} {
@@ -300,6 +311,11 @@ proc ::newt::cells::check_supply {cell corner} {
     if {[catch {::newt::spec::supply $corner $p} v]} {
         error "[dict get $cell file]:[dict get $cell header_lines supply]: supply '$p'\
             is not a parameter of corner [dict get $corner name]"
+    }
+    set vm [dict get $cell header vmax]
+    if {$v > $vm + 1e-12} {
+        error "[dict get $cell file]:[dict get $cell header_lines vmax]: corner [dict get $corner name]\
+            sets $p = $v V, above the cell's vmax = $vm V"
     }
     return $v
 }

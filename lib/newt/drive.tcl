@@ -1,28 +1,40 @@
-# drive: the driver checks of a bench, each from a fresh run of the transistor netlist at the
-# bench's corner. The settled pad level of each driving state with the pad open, the input driven
-# as the file's Polarity says (a Polarity that disagrees with the netlist drives the wrong rail);
-# and the drive strength, the pulldown current at 0.4 V over the cell's nominal (architecture
-# part 2: strength is named by the pulldown current at 0.4 V, typ corner).
 namespace eval ::newt::drive {
-    # The pad voltage (V) at which strength is named.
+    # pad voltage (V) at which strength is named (architecture part 2)
     variable strength_v 0.4
 }
 
-# The settled pad level of CELL in the low and in the high state, its pad open, the input set by
-# POLARITY (the file's); returns {low V_pad/Vcc high V_pad/Vcc}.
-proc ::newt::drive::levels {cell polarity corner vcc header netlist dir} {
+# The settled pad level of CELL in the low and in the high state with its pad open, from the bench's
+# dc run in DIR: where the pad current of that state's sweep crosses zero rising (a pad pulled
+# above it draws current in and falls back). Returns {low V_pad/Vcc high V_pad/Vcc}.
+proc ::newt::drive::levels {cell dir vcc} {
+    set g [::newt::playback::grid $vcc [::newt::sweep::axis $cell]]
+    set pads [::newt::playback::pads $g]
     set out {}
     foreach state {low high} {
-        set rd $dir/[dict get $cell name]/[dict get $corner name]/iv_level_$state
-        set t [::newt::ngspice::run_deck $rd [::newt::deck::fill \
-            [file join [::newt::util::root] decks iv_level.sp] [dict create \
-            HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
-            INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
-            STATE [::newt::sweep::state_lines $cell $state $polarity] OUT out.raw]] v(pad) 1]
-        file rename -force $rd/out.raw $rd/out.txt
-        dict set out $state [expr {[lindex [dict get $t v(pad)] 0] / $vcc}]
+        set path $dir/points_$state.txt
+        set t [::newt::playback::read_points $path $pads [::newt::sweep::saves $cell]]
+        set i [lmap x [dict get $t i(vpad)] {expr {-$x}}]
+        dict set out $state [expr {[open_level $pads $i $path] / $vcc}]
     }
     return $out
+}
+
+# The one pad voltage of V (rising) where the current into the pad I crosses zero from below,
+# linear between points; none, or more than one, is an error naming PATH.
+proc ::newt::drive::open_level {v i path} {
+    set found {}
+    for {set k 1} {$k < [llength $v]} {incr k} {
+        set a [lindex $i [expr {$k - 1}]]; set b [lindex $i $k]
+        if {$a < 0 && $b >= 0} {
+            set va [lindex $v [expr {$k - 1}]]; set vb [lindex $v $k]
+            lappend found [expr {$va + ($vb - $va) * (0 - $a) / ($b - $a)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[::newt::util::rel $path]:0: the pad current crosses zero rising [llength $found] times,\
+            so the open pad has no one level"
+    }
+    return [lindex $found 0]
 }
 
 # The nominal strength of CELL from its header (`* ibis: strength_ma = 4`), in A.
@@ -32,13 +44,12 @@ proc ::newt::drive::nominal {cell} {
     return [expr {[dict get $h strength_ma] * 1e-3}]
 }
 
-# The pulldown current of CELL at 0.4 V in the low state (IBIS sign: into the pad), fresh, over
-# its nominal: {ratio current_A}. It is the whole pad current of that state; for a cell with clamps
-# it includes their current at 0.4 V, which [Pulldown] subtracts (architecture part 6.2).
-proc ::newt::drive::strength {cell corner vcc header netlist dir} {
+# The pulldown current of CELL at 0.4 V in the low state (into the pad), from the bench's dc run in
+# DIR, over its nominal: {ratio current_A}. It is the whole pad current of that state; for a cell
+# with clamps it includes their current at 0.4 V, which [Pulldown] subtracts.
+proc ::newt::drive::strength {cell dir} {
     variable strength_v
-    set t [::newt::playback::netlist_points $cell low $vcc [list $strength_v $strength_v] {} \
-        $header $netlist $dir/[dict get $cell name]/[dict get $corner name]/iv_strength]
+    set t [::newt::playback::read_points $dir/strength.txt [list $strength_v] {}]
     set i [expr {-[lindex [dict get $t i(vpad)] 0]}]
     return [list [expr {$i / [nominal $cell]}] $i]
 }

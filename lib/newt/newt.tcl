@@ -1,13 +1,11 @@
-# newt: the Tcl package of newt-clamp. One file a step; this file only sources them.
 package require Tcl 8.6
 namespace eval ::newt {
     variable libdir [file dirname [file normalize [info script]]]
-    # The project's root: lib/newt/.. /..
     variable root [file dirname [file dirname $libdir]]
 }
-foreach step {util spec cells deck ngspice sweep sample tables ibis_write ibis_read playback rx drive bench report benchmark ccomp vt_measure vt_points kukd waveform vt_playback} {
+foreach step {util spec cells deck ngspice pool sweep sample tables ibis_write ibis_read playback rx drive bench report benchmark ccomp vt_measure vt_points kukd waveform vt_playback} {
     set f [file join $::newt::libdir $step.tcl]
-    # A step that is missing is an error, never skipped: the package would load half its method.
+    # a missing step is an error, never skipped: the package would load half its method
     if {![file isfile $f]} { error "[file join lib newt $step.tcl]:0: missing file of package newt" }
     source $f
 }

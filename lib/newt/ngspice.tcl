@@ -1,7 +1,3 @@
-# ngspice: runs one deck in its run folder and reads its tables. ngspice -b exits 0 even when an
-# analysis failed, so the log is read: any error, any failed solution or stepping method, a
-# singular matrix, a time step too small or an iteration limit fails the run, naming its deck.
-# No value is ever defaulted: a run that fails gives no table.
 namespace eval ::newt::ngspice {
     variable version ""
     # Log lines that void a run (matched case-insensitively). Model-card warnings such as
@@ -36,30 +32,8 @@ proc ::newt::ngspice::version {} {
     error "ngspice:0: no version line from 'ngspice --version'"
 }
 
-# Run DECK (a file in DIR) with ngspice -b, one thread (the deck sets num_threads=1), the log
-# to DIR/ngspice.log. Returns nothing; fails with the deck's path and the offending log line.
-proc ::newt::ngspice::run {dir deck} {
-    version
-    set log [file join $dir ngspice.log]
-    # The run folder holds all a run reads besides the kit: the deck and its start-up file (the
-    # kit's settings, decks/spiceinit), which ngspice finds there through SPICE_USERINIT_DIR.
-    file copy -force [file join [::newt::util::root] decks spiceinit] [file join $dir .spiceinit]
-    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
-    set ::env(SPICE_USERINIT_DIR) [file normalize $dir]
-    # ngspice runs in the run folder, so the files a deck writes land there.
-    set rc [in_dir $dir { catch {exec ngspice -b $deck >& ngspice.log} }]
-    if {[llength $saved]} { set ::env(SPICE_USERINIT_DIR) [lindex $saved 0] } else { unset ::env(SPICE_USERINIT_DIR) }
-    check_log $log [file join $dir $deck] $rc
-}
-
-proc ::newt::ngspice::in_dir {dir script} {
-    set here [pwd]
-    cd $dir
-    set rc [catch {uplevel 1 $script} res opts]
-    cd $here
-    return -options $opts $res
-}
-
+# ngspice -b exits 0 even when an analysis failed, so its log is read: any error, failed solution
+# or stepping method, singular matrix, time step too small or iteration limit fails the run.
 proc ::newt::ngspice::check_log {log deck {rc 0}} {
     variable fatal
     set where [::newt::util::rel $deck]
@@ -74,17 +48,6 @@ proc ::newt::ngspice::check_log {log deck {rc 0}} {
         }
     }
     if {$rc != 0} { error "$where:0: ngspice exited with an error" }
-}
-
-# A fresh run folder DIR holding the filled deck TEXT, run; returns its table out.raw (NAMES, ROWS
-# rows), read but not yet accepted: the caller checks it and renames it out.txt, so a folder
-# holds an out.txt only for a run that passed every check.
-proc ::newt::ngspice::run_deck {dir text names rows} {
-    file delete -force $dir
-    file mkdir $dir
-    ::newt::util::write_atomic $dir/deck.sp $text
-    run $dir deck.sp
-    return [read_table $dir/out.raw $names $rows]
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames: a header of names, then rows of
@@ -118,50 +81,3 @@ proc ::newt::ngspice::read_table {path names {rows ""}} {
     return $out
 }
 
-# Run several filled decks side by side, JOBS at a time (one ngspice thread each, as every deck
-# sets): RUNS is a list of {DIR TEXT}, each DIR made fresh with TEXT as deck.sp and run there as
-# `run` does. Waits for all, then checks every log. Returns a dict: each DIR (normalized) -> "" for
-# a good run, or the error `run` would have raised, naming its deck. Used where one step needs
-# many independent runs (the vt bench, the V-t judge), so they share the cores.
-proc ::newt::ngspice::run_many_status {runs {jobs ""}} {
-    version
-    if {$jobs eq ""} {
-        if {[catch {exec nproc} jobs] || ![string is integer -strict $jobs] || $jobs < 1} { set jobs 1 }
-    }
-    set init [file join [::newt::util::root] decks spiceinit]
-    set waiting {}
-    foreach r $runs {
-        lassign $r dir text
-        file delete -force $dir
-        file mkdir $dir
-        ::newt::util::write_atomic $dir/deck.sp $text
-        file copy -force $init [file join $dir .spiceinit]
-        lappend waiting [file normalize $dir]
-    }
-    set running {}; set rcs {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $waiting] && [llength $running] < $jobs} {
-            set d [lindex $waiting 0]; set waiting [lrange $waiting 1 end]
-            set ch [open |[list sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > ngspice.log 2>&1} sh $d] r]
-            lappend running [list $ch $d]
-        }
-        # The oldest run is waited for first: its pipe closes when ngspice exits.
-        lassign [lindex $running 0] ch d
-        set running [lrange $running 1 end]
-        read $ch
-        dict set rcs $d [catch {close $ch}]
-    }
-    set out {}
-    foreach r $runs {
-        set d [file normalize [lindex $r 0]]
-        if {[catch {check_log $d/ngspice.log $d/deck.sp [dict get $rcs $d]} err]} { dict set out $d $err } else { dict set out $d "" }
-    }
-    return $out
-}
-
-# As run_many_status, but the first failed run (in the order of RUNS) is the error.
-proc ::newt::ngspice::run_many {runs {jobs ""}} {
-    dict for {d err} [run_many_status $runs $jobs] {
-        if {$err ne ""} { error $err }
-    }
-}

@@ -1,13 +1,14 @@
-# report: build/report/iv.md, the playback figures per table and corner with their runs.
 namespace eval ::newt::report {}
 
-proc ::newt::report::iv {results misses strength path} {
+proc ::newt::report::iv {results misses strength cells corners path} {
     set md "# I-V tables: playback at unseen points\n\n"
     append md "Made by `make` (bin/newt-clamp playback and report) from build/ibis/newt_io.ibs, read back\n"
-    append md "through lib/newt/ibis_read.tcl. Figure: worst |I_model - I_netlist| / max(5 % of |I_netlist|, 1 uA)\n"
-    append md "over the unseen points of each table (one per interval, a quarter step off its midpoint,\n"
-    append md "and 50 from a fixed seed). Split: each clamp table alone against its own clamp path.\n"
-    append md "Bias is in the table's own frame (Vcc-relative tables: V = Vcc - V(pad)).\n\n"
+    append md "through lib/newt/ibis_read.tcl. Each driver state's tables are summed as a simulator sums them\n"
+    append md "and played back over the corner's unseen points, the fine grid shifted by half a step over\n"
+    append md "-Vcc..2Vcc, against the same points of the netlist (run CELL/CORNER/iv, tables points_STATE).\n"
+    append md "Ratio: |I_model - I_netlist| / max(5 % of |I_netlist|, 1 uA). A driver table's figure is its\n"
+    append md "state's sum; a clamp table's is the off state's sum, and its split that table alone against\n"
+    append md "its own clamp path. Bias is in the table's own frame (Vcc-relative tables: V = Vcc - V(pad)).\n\n"
     append md "| model | table | corner | rows | points | worst ratio | at V (V) | split ratio | column run | playback runs |\n"
     append md "|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $results {
@@ -17,6 +18,37 @@ proc ::newt::report::iv {results misses strength path} {
             [dict get $r points] [dict get $r worst] [dict get $r at] $split \
             [dict get $r column] [join [dict get $r runs] ", "]]
     }
+
+    # histograms
+    set classes {}
+    foreach r $results {
+        set k [dict get $r table]
+        switch -- $k {
+            Pulldown - Pullup { dict lappend classes "\[$k\], its state summed" [dict get $r hist] }
+            {GND Clamp} {
+                dict lappend classes "\[GND Clamp\] + \[POWER Clamp\], off state summed" [dict get $r hist]
+                dict lappend classes "\[GND Clamp\] alone, against its path" [dict get $r split_hist]
+            }
+            {POWER Clamp} { dict lappend classes "\[POWER Clamp\] alone, against its path" [dict get $r split_hist] }
+        }
+    }
+    append md "\n## Error ratio over every point judged\n\n"
+    append md [Histograms $classes "table class"]
+    set rows {}
+    foreach r $results {
+        foreach m [dict get $r misses] { lappend rows [list [dict get $r cell] [dict get $r corner] "\[[dict get $r table]\]" {*}$m] }
+        if {[dict exists $r split_misses]} {
+            foreach m [dict get $r split_misses] { lappend rows [list [dict get $r cell] [dict get $r corner] "\[[dict get $r table]\] alone" {*}$m] }
+        }
+    }
+    append md "\n## Points over their allowance\n\n"
+    if {![llength $rows]} {
+        append md "None.\n"
+    } else {
+        append md "| model | corner | table | at V (V) | ratio |\n|---|---|---|---|---|\n"
+        foreach row $rows { append md [format "| %s | %s | %s | %.4f | %.3f |\n" {*}$row] }
+    }
+
     append md "\n## Tables left out\n\n"
     if {![llength $misses]} {
         append md "None: every table met half its allowance at every fine point in 100 points or fewer.\n"
@@ -33,7 +65,84 @@ proc ::newt::report::iv {results misses strength path} {
         append md [format "| %s | %.3f | %.3f | %.3f | %s |\n" [dict get $s cell] [expr {[dict get $s i] * 1e3}] \
             [expr {[dict get $s nominal] * 1e3}] [expr {[dict get $s i] / [dict get $s nominal]}] [dict get $s run]]
     }
+    append md "\n## Extrapolation of the kit's models\n\n"
+    append md [extrapolation $cells $corners]
     ::newt::util::write_atomic $path $md
+}
+
+# A markdown table of histograms: CLASSES is a dict label -> list of histograms (counts in the bins
+# of ::newt::playback::histogram), summed a label.
+proc ::newt::report::Histograms {classes what} {
+    set bins $::newt::playback::bins
+    set head "| $what |"
+    for {set k 0} {$k < $bins - 1} {incr k} { append head [format " %.1f-%.1f |" [expr {$k / 10.0}] [expr {($k + 1) / 10.0}]] }
+    append head " over 1 | points |\n|---|[string repeat ---| $bins]---|\n"
+    set md $head
+    dict for {label hs} $classes {
+        set sum [lrepeat $bins 0]
+        foreach h $hs {
+            if {[llength $h] != $bins} { error "report:0: a histogram of [llength $h] bins, not $bins" }
+            set sum [lmap a $sum b $h {expr {$a + $b}}]
+        }
+        append md "| $label | [join $sum { | }] | [tcl::mathop::+ {*}$sum] |\n"
+    }
+    return $md
+}
+
+# The rating of a kit device by its name (SKY130 PDK, sky130_fd_pr device models: the name carries
+# the voltage class): {what V ...}, or {} for a device whose name gives none.
+proc ::newt::report::rating {model} {
+    set m [string tolower $model]
+    if {[regexp {_g(\d+)v(\d+)d(\d+)v(\d+)} $m -> g1 g2 d1 d2]} {
+        return [list gate [expr {$g1 + $g2 / 10.0}] drain [expr {$d1 + $d2 / 10.0}]]
+    }
+    if {[regexp {__(?:n|p)fet_(\d+)v(\d+)} $m -> a b]} { return [list device [expr {$a + $b / 10.0}]] }
+    if {[regexp {__diode_\w+?_(\d+)v(\d+)} $m -> a b]} { return [list junction [expr {$a + $b / 10.0}]] }
+    return {}
+}
+
+# The statement of which sweeps and temperatures lie outside what the kit's models were made for:
+# the pad sweep puts up to 2 vmax between the pad and a rail (pad at 2 vmax against VSS, or at
+# -vmax against a supply at vmax), against the least rating of the cell's kit devices; and every
+# corner's temperature against -40..125 C.
+proc ::newt::report::extrapolation {cells corners} {
+    set md "The I-V sweeps put up to 2 vmax between the pad and a rail. Where that is beyond a\n"
+    append md "device's rated voltage, which the SKY130 PDK's sky130_fd_pr device models carry in each\n"
+    append md "device's name (01v8: 1.8 V; g5v0d10v5: gate 5.0 V, drain 10.5 V; 05v5: 5.5 V), the table\n"
+    append md "there is extrapolation of the kit's models, as is any temperature outside -40 to 125 C.\n\n"
+    append md "| model | vmax (V) | pad to rail (V) | device | rating | beyond it |\n|---|---|---|---|---|---|\n"
+    foreach cell $cells {
+        set vmax [dict get $cell header vmax]
+        set span [expr {2.0 * $vmax}]
+        set seen {}
+        dict for {e d} [dict get $cell elements] {
+            set model [dict get $d model]
+            if {$model in $seen} continue
+            lappend seen $model
+            set r [rating $model]
+            if {![llength $r]} continue
+            set words {}; set beyond {}
+            foreach {what v} $r {
+                lappend words "$what [format %.1f $v] V"
+                # the drain rating bounds the pad against either rail; the gate's too, with the gate at a rail
+                if {$span > $v} { lappend beyond $what }
+            }
+            append md [format "| %s | %.2f | %.2f | %s | %s | %s |\n" [dict get $cell name] $vmax $span $model \
+                [join $words ", "] [expr {[llength $beyond] ? "yes ([join $beyond {, }])" : "no"}]]
+        }
+    }
+    set out {}
+    foreach c $corners {
+        if {[dict get $c temp] < -40 || [dict get $c temp] > 125} { lappend out "[dict get $c name] ([dict get $c temp] C)" }
+    }
+    append md "\n"
+    if {[llength $out]} {
+        append md "Corners outside -40 to 125 C, extrapolation of the kit's models: [join $out {, }].\n"
+    } else {
+        append md "Every corner's temperature ([join [lmap c $corners {string cat [dict get $c name] { } [dict get $c temp] { C}}] {, }])\n"
+        append md "lies within -40 to 125 C.\n"
+    }
+    return $md
 }
 
 # The misses (tables the sampler left out) that no row of the pending list PENDING (its text) names:
@@ -72,7 +181,7 @@ proc ::newt::report::vt {results misses comp path} {
     append md "Made by `make` (bin/newt-clamp vtplay and vtreport) from build/ibis/newt_io.ibs, read back\n"
     append md "through lib/newt/ibis_read.tcl: Ku(t) and Kd(t) solved from the two waveform tables of each\n"
     append md "edge, the I-V tables and C_comp, played back in decks/vt_playback.sp; the transistor netlist\n"
-    append md "on the same loads in decks/vt_load.sp (run CELL/CORNER/vt_load). Loads: c10p (10 pF to ground),\n"
+    append md "on the same loads in decks/vt_tran.sp (run CELL/CORNER/vt, table loads). Loads: c10p (10 pF to ground),\n"
     append md "r100 (100 ohm to Vcc/2), tline (50 ohm, 500 ps lossless line into 2 pF, read at its far end).\n"
     append md "Delay: 50 % crossing from the input's 50 % time; slew: 20-80 %; thresholds from each\n"
     append md "waveform's own settled levels. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n\n"
@@ -83,6 +192,23 @@ proc ::newt::report::vt {results misses comp path} {
             [dict get $r cell] [dict get $r corner] [dict get $r edge] [dict get $r load] [dict get $r swing] \
             [expr {[dict get $r delay_net] * 1e12}] [Ps [dict get $r delay_ibis]] [dict get $r delay_ratio] \
             [expr {[dict get $r slew_net] * 1e12}] [Ps [dict get $r slew_ibis]] [dict get $r slew_ratio]]
+    }
+    set classes {}; set over {}
+    foreach r $results {
+        foreach k {delay slew} {
+            set x [dict get $r ${k}_ratio]
+            dict lappend classes "$k, [dict get $r load]" [::newt::playback::histogram [list $x]]
+            if {$x > 1} { lappend over [list [dict get $r cell] [dict get $r corner] [dict get $r edge] [dict get $r load] $k $x] }
+        }
+    }
+    append md "\n## Error ratio over every edge judged\n\n"
+    append md [Histograms [dict create {*}[lsort -stride 2 -index 0 $classes]] "figure, load"]
+    append md "\n## Edges over their allowance\n\n"
+    if {![llength $over]} {
+        append md "None.\n"
+    } else {
+        append md "| model | corner | edge | load | figure | ratio |\n|---|---|---|---|---|---|\n"
+        foreach o $over { append md [format "| %s | %s | %s | %s | %s | %.3f |\n" {*}$o] }
     }
     append md "\n## Edges left out\n\n"
     if {![llength $misses]} {

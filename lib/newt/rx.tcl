@@ -1,44 +1,30 @@
-# rx: the receiver checks of a bench. The file's Vinl and Vinh are the receiver's DC trip levels
-# over the corners (lib/newt/tables.tcl): the least Vinl and the greatest Vinh. At one corner a
-# bench checks them both ways against the transistor netlist run fresh: Y reads low at Vinl and
-# high at Vinh (the read), and neither lies further from this corner's own trip level than 5 % of
-# Vcc (the gap), so a Vinl set far too low or a Vinh far too high fails as well.
 namespace eval ::newt::rx {
     # A logic level read at Y: within 10 % of a rail (as signoff's logic check reads a settled output).
     variable share 0.10
-    # The fresh DC transfer: pad 0..Vcc in steps of 1 mV.
-    variable step 0.001
 }
 
-# The receiver at the written Vinl and Vinh (the review of the plan, case 3): the netlist run fresh
-# with the pad at each; returns {Y/Vcc at Vinl, Y/Vcc at Vinh}.
-proc ::newt::rx::read_check {cell model corner vcc header netlist dir} {
+# The receiver at the written Vinl and Vinh (the review of the plan, case 3), from the bench's dc
+# run in DIR: {Y/Vcc at Vinl, Y/Vcc at Vinh}.
+proc ::newt::rx::read_check {dir model vcc} {
+    set out {}
     foreach k {vinl vinh} {
-        if {![dict exists $model $k] || [dict get $model $k] eq ""} {
-            error "ibis:0: \[Model\] [dict get $model name] has no [string totitle $k]"
-        }
+        set t [::newt::playback::read_points $dir/$k.txt [list [dict get $model $k]] v(y)]
+        lappend out [expr {[lindex [dict get $t v(y)] 0] / $vcc}]
     }
-    set pads [list [dict get $model vinl] [dict get $model vinh]]
-    set t [::newt::playback::netlist_points $cell off $vcc $pads v(y) $header $netlist \
-        $dir/[dict get $cell name]/[dict get $corner name]/rx_levels]
-    return [lmap y [dict get $t v(y)] {expr {$y / $vcc}}]
+    return $out
 }
 
-# The receiver's DC transfer at this corner, fresh: the pad swept 0..Vcc with the driver off
-# (decks/iv_sweep.sp). Returns {v {V ...} y {V ...}}.
-proc ::newt::rx::transfer {cell corner vcc header netlist dir} {
-    variable step
-    set rd $dir/[dict get $cell name]/[dict get $corner name]/rx_transfer
-    set n [expr {int(round($vcc / $step)) + 1}]
-    set t [::newt::ngspice::run_deck $rd [::newt::deck::fill \
-        [file join [::newt::util::root] decks iv_sweep.sp] [dict create \
-        HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
-        INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
-        STATE [::newt::sweep::state_lines $cell off] \
-        START 0 STOP [::newt::sweep::fmtv [expr {($n - 1) * $step}]] STEP $step \
-        SAVES v(y) OUT out.raw]] {v-sweep v(y)} $n]
-    file rename -force $rd/out.raw $rd/out.txt
-    return [dict create v [dict get $t v-sweep] y [dict get $t v(y)]]
+# The receiver's DC transfer at this corner over 0..Vcc, from the off state's points of the bench's
+# dc run in DIR (1 mV apart). Returns {v {V ...} y {V ...}}.
+proc ::newt::rx::transfer {cell dir vcc} {
+    set g [::newt::playback::grid $vcc [::newt::sweep::axis $cell]]
+    set pads [::newt::playback::pads $g]
+    set t [::newt::playback::read_points $dir/points_off.txt $pads v(y)]
+    set v {}; set y {}
+    foreach p $pads x [dict get $t v(y)] {
+        if {$p >= 0 && $p <= $vcc} { lappend v $p; lappend y $x }
+    }
+    return [dict create v $v y $y]
 }
 
 # Trip levels of a DC transfer V -> Y (V rising, Y a buffer of V), linear between points: LO where

@@ -20,7 +20,7 @@ proc ::newt::tables::model {cell spec} {
         temp_range [lmap c $corners {dict get $c temp}] \
         voltage_range [lmap c $corners {::newt::spec::supply $c $param}] tables {}]
     set misses {}
-    set ax [::newt::sweep::axis $cell $corners]
+    set ax [::newt::sweep::axis $cell]
     foreach k {Pulldown Pullup {GND Clamp} {POWER Clamp}} {
         if {![dict exists [::newt::sweep::sources $cell] $k]} continue
         set res [sampled [::newt::sweep::table $cell $k $spec] $names $ax]
@@ -59,16 +59,16 @@ proc ::newt::tables::sampled {t names ax} {
 proc ::newt::tables::thresholds {cell spec} {
     variable rail_share
     set corners [::newt::spec::corners $spec]
-    set ax [::newt::sweep::axis $cell $corners]
+    set ax [::newt::sweep::axis $cell]
     set vinl ""; set vinh ""; set runs {}
     foreach c $corners {
-        set id [dict get $cell name]/[dict get $c name]/iv_off_gnd
-        set r [::newt::sweep::read_out [::newt::sweep::rundir $id]/out.txt $cell $c iv_off_gnd $ax]
+        set id [dict get $cell name]/[dict get $c name]/iv
+        set r [::newt::sweep::read_out [::newt::sweep::output $id off_gnd] $cell $c off_gnd $ax]
         set vcc [::newt::spec::supply $c [dict get $cell header supply]]
         lassign [levels [dict get $r v] [dict get $r y] $vcc $rail_share $id] lo hi
         if {$vinl eq "" || $lo < $vinl} { set vinl $lo }
         if {$vinh eq "" || $hi > $vinh} { set vinh $hi }
-        dict set runs [dict get $c name] $id
+        dict set runs [dict get $c name] $id:off_gnd
     }
     return [list $vinl $vinh $runs]
 }
@@ -89,7 +89,7 @@ proc ::newt::tables::levels {v y vcc share id} {
             set hi ""
         }
     }
-    if {$lo eq "" || $hi eq ""} { error "build/runs/$id/out.txt:0: Y is not low at 0 V and high at Vcc" }
+    if {$lo eq "" || $hi eq ""} { error "build/runs/$id/off_gnd.txt:0: Y is not low at 0 V and high at Vcc" }
     return [list $lo $hi]
 }
 

@@ -23,8 +23,16 @@ proc ::newt::util::slurp {path} {
     return $t
 }
 
+# sha1sum, since tcllib's sha1 runs in pure Tcl here (2.6 s for a 1.3 MB table)
 proc ::newt::util::sha1file {path} {
-    return [::sha1::sha1 -hex -file $path]
+    if {![file isfile $path]} { error "$path:0: missing file" }
+    if {[auto_execok sha1sum] eq ""} { error "sha1sum:0: sha1sum is not on PATH" }
+    return [lindex [exec sha1sum $path] 0]
+}
+
+proc ::newt::util::sha1text {text} {
+    if {[auto_execok sha1sum] eq ""} { error "sha1sum:0: sha1sum is not on PATH" }
+    return [lindex [exec sha1sum << $text] 0]
 }
 
 # The project's root (lib/newt/../..), or NEWT_ROOT when a copy runs elsewhere.

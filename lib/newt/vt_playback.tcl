@@ -1,10 +1,3 @@
-# vt_playback: the V-t playback of use case 2 (architecture part 7.5). The IBIS driver is built
-# from the written file, read back through the project's reader: [Pullup] and [Pulldown] as B
-# sources scaled by Ku(t) and Kd(t), which are solved from the file's two waveform tables of each
-# edge, its clamp tables and its C_comp (kukd.tcl). It drives loads that were never fixtures, and
-# the transistor netlist drives the same loads fresh. Thresholds are fractions of each waveform's
-# own settled swing (design review R8). Figures per driver, corner, edge and load: the error of
-# the 50 % delay and of the 20-80 % slew as a share of max(5 %, 2 ps) (vt_measure.tcl).
 namespace eval ::newt::vtplay {
     # The loads: none is a fixture (50 ohm to 0 or to Vcc). Each keeps a swing of at least 40 %
     # of Vcc at every corner for every driver of the set (checked on every run, swing_share).
@@ -62,43 +55,10 @@ proc ::newt::vtplay::instance {cell e l} {
     return "x_${e}_$l [join $out] [lindex $line end]"
 }
 
-# The transistor side's deck: CELL's netlist, both edges into every load, at supply VCC.
-proc ::newt::vtplay::transistor_deck {cell vcc header netlist {polarity ""}} {
-    variable loads; variable t_step; variable t_stop
-    set inputs {}
-    foreach e {rise fall} {
-        # waveform::input_lines gives `va a 0 pwl(...)` and the enable; one ramp a edge here.
-        foreach l [split [::newt::waveform::input_lines $cell $e $polarity] \n] {
-            if {[string match "va a 0 *" $l]} { lappend inputs "va_$e a_$e 0 [string range $l 7 end]" } \
-            elseif {$e eq "rise"} { lappend inputs $l }
-        }
-    }
-    set inst {}; set lds {}; set saves {}
-    foreach e {rise fall} {
-        foreach l $loads {
-            lappend inst [instance $cell $e $l]
-            lappend lds [load_lines $l [node $e $l] $vcc]
-            lappend saves v([probe $e $l])
-        }
-    }
-    return [::newt::deck::fill [file join [::newt::util::root] decks vt_load.sp] [dict create \
-        HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist SUPPLY {{vsup_v}} \
-        INPUTS [join $inputs \n] INSTANCES [join $inst \n] LOADS [join $lds \n] \
-        TSTEP [format %.6g $t_step] TSTOP [format %.6g [expr {$t_stop + $::newt::waveform::t_lead}]] \
-        SAVES [join $saves] OUT out.raw]]
-}
-
-# The transistor side run fresh in DIR/CELL/CORNER/vt_load. Returns {rise {c10p {t v} ...} fall
-# {...}}, t = 0 at the input edge.
-proc ::newt::vtplay::transistor {cell corner vcc header netlist dir {polarity ""}} {
-    set rd $dir/[dict get $cell name]/[dict get $corner name]/vt_load
-    ::newt::ngspice::run_deck $rd [transistor_deck $cell $vcc $header $netlist $polarity] {} ""
-    return [keep $rd 1]
-}
-
-# The kept transistor run of CELL at corner CN under DIR (the flow's build/runs), read again.
-proc ::newt::vtplay::read_transistor {name cn dir} {
-    return [Read $dir/$name/$cn/vt_load/out.txt 1]
+# The transistor side of the loads: the loads table of vt run ID (the flow's CELL/CORNER/vt, or a
+# bench's own).
+proc ::newt::vtplay::read_transistor {id} {
+    return [Read [::newt::pool::run_dir $id]/loads.txt 1]
 }
 
 # The table of a run at PATH as {rise {LOAD {t v}} ...}, t = 0 at the input edge. A transistor run
@@ -126,15 +86,6 @@ proc ::newt::vtplay::Read {path lead {edges {rise fall}}} {
     foreach e $edges {
         foreach l $loads { dict set out $e $l [dict create t [dict get $tab t] v [dict get $tab v([probe $e $l])]] }
     }
-    return $out
-}
-
-# A run in RD that ngspice finished: its table read and checked, then kept as out.txt with meta.tsv.
-proc ::newt::vtplay::keep {rd lead {edges {rise fall}}} {
-    set out [Read $rd/out.raw $lead $edges]
-    file rename -force $rd/out.raw $rd/out.txt
-    ::newt::util::write_atomic $rd/meta.tsv \
-        "[join [lrange [file split $rd] end-2 end] /]\t[::newt::util::sha1file $rd/deck.sp]\t[::newt::ngspice::version]\n"
     return $out
 }
 
@@ -215,45 +166,33 @@ proc ::newt::vtplay::ibis_deck {model cn vcc ibs edges} {
     }
     return [::newt::deck::fill [file join [::newt::util::root] decks vt_playback.sp] [dict create \
         SUPPLY [format %.6g $vcc] DRIVERS [join $drv \n] INSTANCES [join $inst \n] LOADS [join $lds \n] \
-        TSTEP [format %.6g $t_step] TSTOP [format %.6g $t_stop] SAVES [join $saves] OUT out.raw]]
+        TSTEP [format %.6g $t_step] TSTOP [format %.6g $t_stop] SAVES [join $saves]]]
 }
 
-# The IBIS side at corner CN: EDGES (default both) into every load, run in
-# DIR/MODEL/CN/vt_playback. Returns as transistor does.
-proc ::newt::vtplay::ibis_side {model cn vcc dir ibs {edges {rise fall}}} {
-    variable t_step; variable t_stop
-    set rd $dir/[dict get $model name]/$cn/vt_playback
-    set text [ibis_deck $model $cn $vcc $ibs $edges]
-    set saves {}
-    foreach e $edges { foreach l $::newt::vtplay::loads { lappend saves v([probe $e $l]) } }
-    ::newt::ngspice::run_deck $rd $text [concat time $saves] [expr {round($t_stop / $t_step) + 1}]
-    return [keep $rd 0 $edges]
-}
-
-# Several IBIS sides side by side (ngspice::run_many_status): ITEMS is a list of {KEY MODEL CN VCC
-# EDGES}, each run in DIR/MODEL/CN/vt_playback. Returns a dict KEY -> the side's table as
-# ibis_side gives it, or {error MESSAGE} where the file's model can't be played (its coefficients
-# near-singular, its tables missing, or its deck failing in ngspice). That is the model failing
-# its figures, not the bench: compare puts the message into every result's note and fails them.
-# The message names the deck and its log line, not ngspice's words: signoff voids a bench whose
-# output quotes an ngspice error, and this one is the model's.
-proc ::newt::vtplay::ibis_batch {items dir ibs} {
+# The IBIS sides of several models through the pool: ITEMS is a list of {KEY MODEL CN VCC EDGES},
+# each run under the id PREFIX/MODEL/CN/NAME. Returns a dict KEY -> the side's table as Read gives
+# it, or {error MESSAGE} where the file's model can't be played (its coefficients near-singular,
+# its tables missing, or its deck failing in ngspice). That is the model failing its figures, not
+# the bench: compare puts the message into every result's note and fails them. The message names
+# the deck and its log line, not ngspice's words, because signoff voids a bench whose output
+# quotes an ngspice error, and this one is the model's.
+proc ::newt::vtplay::ibis_batch {items prefix name ibs} {
     set out {}; set runs {}; set todo {}
     foreach it $items {
         lassign $it key model cn vcc edges
-        set rd $dir/[dict get $model name]/$cn/vt_playback
+        set id [join [concat $prefix [list [dict get $model name] $cn $name]] /]
         if {[catch {ibis_deck $model $cn $vcc $ibs $edges} text]} {
             dict set out $key [dict create error $text]
             continue
         }
-        lappend runs [list $rd $text]
-        lappend todo [list $key $rd $edges]
+        lappend runs [dict create id $id text $text outputs {loads tran}]
+        lappend todo [list $key $id $edges]
     }
-    set st [::newt::ngspice::run_many_status $runs]
+    set st [::newt::pool::run_many $runs]
     foreach t $todo {
-        lassign $t key rd edges
-        set err [dict get $st [file normalize $rd]]
-        if {$err eq "" && [catch {keep $rd 0 $edges} res]} { set err $res }
+        lassign $t key id edges
+        set err [dict get $st $id]
+        if {$err eq "" && [catch {Read [::newt::pool::run_dir $id]/loads.txt 0 $edges} res]} { set err $res }
         if {$err ne ""} {
             regsub {ngspice: .*\(log line (\d+)\)$} $err {ngspice stopped the run (its log line \1)} err
             dict set out $key [dict create error $err]
@@ -262,11 +201,6 @@ proc ::newt::vtplay::ibis_batch {items dir ibs} {
         }
     }
     return $out
-}
-
-# One IBIS side as compare takes it: ibis_batch's answer for a single model and corner.
-proc ::newt::vtplay::ibis_or_error {model cn vcc dir ibs edges} {
-    return [dict get [ibis_batch [list [list one $model $cn $vcc $edges]] $dir $ibs] one]
 }
 
 # The figures of one driver at one corner: for each edge and load, the transistor's and the
@@ -337,7 +271,7 @@ proc ::newt::vtplay::edges_present {model cn} {
 # (build/runs/CELL/CORNER/vt_load); the IBIS sides run side by side. An edge whose worst delay or
 # slew ratio at a corner is over 1 misses there. Returns {results {...} misses {{cell C edge E
 # corner N delay R slew R at LOAD} ...}}.
-proc ::newt::vtplay::judge {drivers corners dir ibs} {
+proc ::newt::vtplay::judge {drivers corners ibs} {
     set items {}; set plan {}
     foreach d $drivers {
         lassign $d cell model
@@ -350,11 +284,11 @@ proc ::newt::vtplay::judge {drivers corners dir ibs} {
             lappend plan [list [dict get $cell name] $cn $vcc $edges]
         }
     }
-    set sides [ibis_batch $items $dir $ibs]
+    set sides [ibis_batch $items {} vt_judge $ibs]
     set results {}; set misses {}
     foreach p $plan {
         lassign $p name cn vcc edges
-        set net [read_transistor $name $cn $dir]
+        set net [read_transistor $name/$cn/vt]
         set rs [compare $name $cn $vcc $net [dict get $sides $name/$cn] [expr {$::newt::waveform::t_ramp / 2.0}] $edges]
         lappend results {*}$rs
         foreach e $edges {

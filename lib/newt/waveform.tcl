@@ -1,9 +1,3 @@
-# waveform: the V-t runs of use case 2 (architecture part 7.1). One run is one driver, one edge,
-# one fixture, one corner: the input ramps at t = 0 (EN held active), the pad drives R_fixture =
-# 50 ohm to V_fixture = 0 (gnd) or to the corner's Vcc (vcc). Run ids read
-# cell/corner/vt_EDGE_FIXTURE, such as out18_4ma/typ/vt_rise_gnd. From the runs: the
-# [Rising Waveform] and [Falling Waveform] tables (points placed greedily by crossing-time error,
-# one time axis for typ, min and max) and [Ramp] (20-80 % into R_load = 50 ohm).
 namespace eval ::newt::waveform {
     variable r_fixture 50.0     ;# ohm: R_fixture of both fixtures, and [Ramp]'s R_load
     variable t_ramp 100e-12     ;# s: the input ramp, 0 to Vcc (decks/vt_fixture.sp states it)
@@ -19,18 +13,19 @@ namespace eval ::newt::waveform {
     variable fixtures {gnd vcc}
 }
 
-# The runs a driver needs: each edge into each fixture. An Input has none.
+# The fixture runs of a driver, each edge into each fixture, as named in its vt run. An Input has
+# none.
 proc ::newt::waveform::analyses {cell} {
     variable edges; variable fixtures
     if {[dict get $cell header Model_type] eq "Input"} { return {} }
     set out {}
-    foreach e $edges { foreach f $fixtures { lappend out vt_${e}_$f } }
+    foreach e $edges { foreach f $fixtures { lappend out ${e}_$f } }
     return $out
 }
 
-# EDGE and FIXTURE of an analysis name vt_EDGE_FIXTURE; anything else is an error.
-proc ::newt::waveform::parse {analysis} {
-    if {![regexp {^vt_(rise|fall)_(gnd|vcc)$} $analysis -> e f]} { error "waveform:0: no V-t analysis $analysis" }
+# EDGE and FIXTURE of a fixture run name EDGE_FIXTURE; anything else is an error.
+proc ::newt::waveform::parse {name} {
+    if {![regexp {^(rise|fall)_(gnd|vcc)$} $name -> e f]} { error "waveform:0: no V-t fixture run $name" }
     return [list $e $f]
 }
 
@@ -39,9 +34,9 @@ proc ::newt::waveform::v_fixture {fixture vcc} {
     return [expr {$fixture eq "gnd" ? 0.0 : double($vcc)}]
 }
 
-# The sources of one edge: the ramp at the input (by POLARITY, so the pad makes EDGE) and the
-# enable held active. The ramp starts at t = 0 and takes t_ramp.
-proc ::newt::waveform::input_lines {cell edge polarity} {
+# The ramp of EDGE at node NODE (by POLARITY, so the pad makes EDGE), held still for t_lead and
+# then taking t_ramp.
+proc ::newt::waveform::input_lines {cell edge polarity node} {
     variable t_ramp; variable t_lead
     set h [dict get $cell header]
     set f [dict get $cell file]
@@ -51,25 +46,59 @@ proc ::newt::waveform::input_lines {cell edge polarity} {
     set up [expr {($edge eq "rise") != ($polarity eq "Inverting")}]
     set t0 [format %.6g $t_lead]
     set t1 [format %.6g [expr {$t_lead + $t_ramp}]]
-    set lines [list [expr {$up ? "va a 0 pwl(0 0 $t0 0 $t1 {vsup_v})" : "va a 0 pwl(0 {vsup_v} $t0 {vsup_v} $t1 0)"}]]
-    if {[dict exists $h enable]} {
-        set hi [expr {[dict get $h enable_sense] eq "Active-High"}]
-        lappend lines "ven en 0 [expr {$hi ? {{vsup_v}} : 0}]"
-    }
-    return [join $lines \n]
+    set src "va_$node $node 0"
+    return [expr {$up ? "$src pwl(0 0 $t0 0 $t1 {vsup_v})" : "$src pwl(0 {vsup_v} $t0 {vsup_v} $t1 0)"}]
 }
 
-# The filled deck of one fixture run.
-proc ::newt::waveform::deck {cell corner analysis header netlist {polarity ""}} {
-    variable r_fixture; variable t_step; variable t_stop; variable t_lead
-    lassign [parse $analysis] edge fixture
-    set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
-    return [::newt::deck::fill [file join [::newt::util::root] decks vt_fixture.sp] [dict create \
-        HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist \
-        INSTANCE [::newt::deck::instance $cell] SUPPLY {{vsup_v}} \
-        INPUT [input_lines $cell $edge $polarity] \
-        RFIX [format %.6g $r_fixture] VFIX [format %.6g [v_fixture $fixture $vcc]] \
-        TSTEP [format %.6g $t_step] TSTOP [format %.6g [expr {$t_stop + $t_lead}]] OUT out.raw]]
+# the enable held active, where the cell has one
+proc ::newt::waveform::enable_lines {cell} {
+    set h [dict get $cell header]
+    if {![dict exists $h enable]} { return "" }
+    set hi [expr {[dict get $h enable_sense] eq "Active-High"}]
+    return "ven en 0 [expr {$hi ? {{vsup_v}} : 0}]"
+}
+
+# The vt run of a driver at one corner (id CELL/CORNER/vt): each edge into each fixture, R_fixture
+# to V_fixture, and each edge into every playback load, all in one transient of the load window.
+# Returns the pool's run dict.
+proc ::newt::waveform::run_spec {cell corner header netlist {id ""} {polarity ""}} {
+    variable r_fixture; variable t_step; variable t_lead; variable edges
+    set vcc [::newt::cells::check_supply $cell $corner]
+    if {$id eq ""} { set id [dict get $cell name]/[dict get $corner name]/vt }
+    set inputs {}; set inst {}; set loads {}; set saves {}; set write {}; set rewrite {}
+    foreach e $edges { lappend inputs [input_lines $cell $e $polarity a_$e] }
+    set en [enable_lines $cell]
+    if {$en ne ""} { lappend inputs $en }
+    set outputs {}
+    foreach name [analyses $cell] {
+        lassign [parse $name] e f
+        set p [::newt::vtplay::node $e $f]
+        lappend inst [::newt::vtplay::instance $cell $e $f]
+        lappend loads "rfix_$name $p fix_$name [format %.6g $r_fixture]" \
+            "vfix_$name fix_$name 0 [format %.6g [v_fixture $f $vcc]]"
+        lappend saves v($p) i(vfix_$name)
+        lappend write "wrdata $name.raw v($p) i(vfix_$name)"
+        lappend rewrite "wrdata recheck_$name.raw v($p) i(vfix_$name)"
+        dict set outputs $name tran
+    }
+    set probes {}
+    foreach e $edges {
+        foreach l $::newt::vtplay::loads {
+            lappend inst [::newt::vtplay::instance $cell $e $l]
+            lappend loads [::newt::vtplay::load_lines $l [::newt::vtplay::node $e $l] $vcc]
+            lappend probes v([::newt::vtplay::probe $e $l])
+        }
+    }
+    lappend saves {*}$probes
+    lappend write "wrdata loads.raw [join $probes]"
+    lappend rewrite "wrdata recheck_loads.raw [join $probes]"
+    dict set outputs loads tran
+    set text [::newt::deck::fill [file join [::newt::util::root] decks vt_tran.sp] [dict create \
+        HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist SUPPLY {{vsup_v}} \
+        INPUTS [join $inputs \n] INSTANCES [join $inst \n] LOADS [join $loads \n] \
+        TSTEP [format %.6g $t_step] TSTOP [format %.6g [expr {$::newt::vtplay::t_stop + $t_lead}]] \
+        SAVES [join $saves] WRITE [join $write \n] REWRITE [join $rewrite \n]]]
+    return [dict create id $id text $text outputs $outputs]
 }
 
 # The fine time axis from the input edge to STOP (default: the fixture window), every t_step.
@@ -83,7 +112,8 @@ proc ::newt::waveform::grid {{stop ""}} {
 }
 
 # The columns NAMES of a transistor run's table at PATH, from the input edge on: the run's time
-# must lie on the uniform grid from 0 to t_lead + t_stop, and every column must stay within
+# must lie on the uniform grid from 0 to t_lead + STOP (rows past it are not read: the fixture
+# runs share the load runs' longer window), and every column must stay within
 # lead_flat of its first value over the lead-in (the input is still there, so the circuit is at its
 # operating point). Returns {t {s ...} NAME {V ...} ...}, t from 0 (the edge) to STOP (default:
 # the fixture window t_stop).
@@ -92,10 +122,12 @@ proc ::newt::waveform::from_edge {path names {stop ""}} {
     if {$stop eq ""} { set stop $t_stop }
     set nl [expr {round($t_lead / $t_step)}]
     set n [expr {round(($stop + $t_lead) / $t_step) + 1}]
-    set tab [::newt::ngspice::read_table $path [concat time $names] $n]
+    set tab [::newt::ngspice::read_table $path [concat time $names]]
     set where [::newt::util::rel $path]
+    set got [llength [dict get $tab time]]
+    if {$got < $n} { error "$where:[expr {$got + 1}]: $got rows, the window needs $n" }
     set k 0
-    foreach a [dict get $tab time] {
+    foreach a [lrange [dict get $tab time] 0 $n-1] {
         if {abs($a - $k * $t_step) > $t_step / 100.0} { error "$where:[expr {$k + 2}]: time $a s where the grid has [expr {$k * $t_step}] s" }
         incr k
     }
@@ -108,21 +140,22 @@ proc ::newt::waveform::from_edge {path names {stop ""}} {
                 error "$where:[expr {$k + 2}]: $nm moves [format %.3g [expr {[lindex $col $k] - $v0}]] V before the input edge"
             }
         }
-        dict set out $nm [lrange $col $nl end]
+        dict set out $nm [lrange $col $nl $n-1]
     }
     return $out
 }
 
-# One run's table, checked: every row of the uniform grid there, flat before the edge, the pad
-# settled in the window, and the edge going the way it should. Returns {t {s ...} v {V ...}}, t = 0
-# at the input edge. PATH names the table.
-proc ::newt::waveform::read_out {path analysis vcc} {
-    lassign [parse $analysis] edge fixture
+# One fixture run's table, checked: every row of the uniform grid there, flat before the edge, the
+# pad settled in the window, and the edge going the way it should. Returns {t {s ...} v {V ...}},
+# t = 0 at the input edge. PATH names the table.
+proc ::newt::waveform::read_out {path name vcc} {
+    lassign [parse $name] edge fixture
     set where [::newt::util::rel $path]
-    set tab [from_edge $path v(pad)]
+    set p v([::newt::vtplay::node $edge $fixture])
+    set tab [from_edge $path $p]
     set g [dict get $tab t]
-    set v [dict get $tab v(pad)]
-    set end [::newt::vtm::settled $g $v "$where ($analysis)"]
+    set v [dict get $tab $p]
+    set end [::newt::vtm::settled $g $v "$where ($name)"]
     set start [lindex $v 0]
     if {($edge eq "rise" && !($end > $start)) || ($edge eq "fall" && !($end < $start))} {
         error "$where:0: a $edge edge from [format %.4f $start] V to [format %.4f $end] V"
@@ -130,31 +163,10 @@ proc ::newt::waveform::read_out {path analysis vcc} {
     return [dict create t $g v $v]
 }
 
-proc ::newt::waveform::rundir {id} { return [file join [::newt::util::root] build runs $id] }
-
-# Run one fixture run of the flow: ID is cell/corner/vt_EDGE_FIXTURE. Writes deck.sp, ngspice.log,
-# out.txt (only for a run that passed every check) and meta.tsv in build/runs/ID.
-proc ::newt::waveform::run {id spec cellfile} {
-    lassign [split $id /] cname cn analysis
-    set cell [::newt::cells::read $cellfile]
-    set corner [::newt::spec::corner $spec $cn]
-    ::newt::cells::check_supply $cell $corner
-    set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
-    set dir [rundir $id]
-    file delete -force $dir
-    file mkdir $dir
-    ::newt::util::write_atomic $dir/deck.sp [deck $cell $corner $analysis \
-        [::newt::deck::header $corner] ".include \"[file normalize $cellfile]\""]
-    ::newt::ngspice::run $dir deck.sp
-    read_out $dir/out.raw $analysis $vcc
-    file rename -force $dir/out.raw $dir/out.txt
-    ::newt::util::write_atomic $dir/meta.tsv "$id\t[::newt::util::sha1file $dir/deck.sp]\t[::newt::ngspice::version]\n"
-}
-
-# The fine waveform of a kept run.
-proc ::newt::waveform::fine {cell corner analysis} {
-    set id [dict get $cell name]/[dict get $corner name]/$analysis
-    return [read_out [rundir $id]/out.txt $analysis [::newt::spec::supply $corner [dict get $cell header supply]]]
+# The fine waveform of fixture run NAME of the flow's vt run.
+proc ::newt::waveform::fine {cell corner name} {
+    set id [dict get $cell name]/[dict get $corner name]/vt
+    return [read_out [::newt::pool::run_dir $id]/$name.txt $name [::newt::spec::supply $corner [dict get $cell header supply]]]
 }
 
 # One waveform table: keyword KW, the fixture's V_fixture at each corner VFS {typ min max}, the
@@ -184,13 +196,13 @@ proc ::newt::waveform::model {cell spec} {
     set out {}; set misses {}
     foreach edge {rise fall} kw {{Rising Waveform} {Falling Waveform}} {
         foreach fixture {gnd vcc} {
-            set a vt_${edge}_$fixture
+            set a ${edge}_$fixture
             set cols {}; set runs {}
             foreach c $corners {
                 set w [fine $cell $c $a]
                 set t [dict get $w t]
                 lappend cols [dict get $w v]
-                dict set runs [dict get $c name] [dict get $cell name]/[dict get $c name]/$a
+                dict set runs [dict get $c name] [dict get $cell name]/[dict get $c name]/vt:$a
             }
             set vfs [lmap c $corners {v_fixture $fixture [::newt::spec::supply $c $param]}]
             set res [table $kw $vfs $t $cols $names $runs]
@@ -215,12 +227,12 @@ proc ::newt::waveform::ramp {cell spec} {
     foreach edge {rise fall} fixture {gnd vcc} k {r f} {
         set dv {}; set dt {}
         foreach c [::newt::spec::corners $spec] {
-            set w [fine $cell $c vt_${edge}_$fixture]
-            set e [::newt::vtm::edge [dict get $w t] [dict get $w v] $edge [expr {$t_ramp / 2}] \
-                "[dict get $cell name]/[dict get $c name]/vt_${edge}_$fixture"]
+            set id [dict get $cell name]/[dict get $c name]/vt:${edge}_$fixture
+            set w [fine $cell $c ${edge}_$fixture]
+            set e [::newt::vtm::edge [dict get $w t] [dict get $w v] $edge [expr {$t_ramp / 2}] $id]
             lappend dv [expr {0.6 * [dict get $e swing]}]
             lappend dt [dict get $e slew]
-            dict set r runs $k [dict get $c name] [dict get $cell name]/[dict get $c name]/vt_${edge}_$fixture
+            dict set r runs $k [dict get $c name] $id
         }
         dict set r dv_$k $dv
         dict set r dt_$k $dt

@@ -1,6 +1,7 @@
 * bidir18: 1.8 V I/O: out18_4ma's output stage with an enable, in_pad's clamps and receiver.
 * ibis: Model_type = I/O
 * ibis: supply = vdd
+* ibis: vmax = 1.95
 * ibis: pad = PAD
 * ibis: input = A
 * ibis: polarity = Non-Inverting

@@ -1,6 +1,7 @@
 * in_pad: 1.8 V input pad with ground and power clamp diodes and a two-inverter receiver.
 * ibis: Model_type = Input
 * ibis: supply = vdd
+* ibis: vmax = 1.95
 * ibis: pad = PAD
 * ibis: receiver_out = Y
 * ibis: gnd_clamp = rgnd

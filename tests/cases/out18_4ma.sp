@@ -1,6 +1,7 @@
 * out18_4ma: 1.8 V push-pull output, at least 4 mA pulldown at 0.4 V (typ).
 * ibis: Model_type = Output
 * ibis: supply = vdd
+* ibis: vmax = 1.95
 * ibis: pad = PAD
 * ibis: input = A
 * ibis: polarity = Non-Inverting

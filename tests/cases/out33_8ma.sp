@@ -1,6 +1,7 @@
 * out33_8ma: 3.3 V push-pull output on VDDIO, at least 8 mA pulldown at 0.4 V (typ).
 * ibis: Model_type = Output
 * ibis: supply = vddio
+* ibis: vmax = 3.6
 * ibis: pad = PAD
 * ibis: input = A
 * ibis: polarity = Non-Inverting
