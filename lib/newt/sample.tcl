@@ -82,3 +82,147 @@ proc ::newt::sample::greedy {v cols start {maxpts ""}} {
         dict set iw $k [list $b {*}[interval_worst $v $cols $k $b]]
     }
 }
+
+# Interpolated minus fine value at every fine point, for rows IDX of column Y on axis V.
+proc ::newt::sample::residual {v y idx} {
+    set out {}
+    foreach a [lrange $idx 0 end-1] b [lrange $idx 1 end] {
+        set va [lindex $v $a]; set vb [lindex $v $b]
+        set ya [lindex $y $a]; set yb [lindex $y $b]
+        set s [expr {($yb - $ya) / ($vb - $va)}]
+        for {set k $a} {$k < $b} {incr k} {
+            lappend out [expr {$ya + $s * ([lindex $v $k] - $va) - [lindex $y $k]}]
+        }
+    }
+    lappend out 0.0
+    return $out
+}
+
+# One sum is {COUNT TERMS}: COUNT pad points q = 0 .. COUNT-1, and each term {TABLE COLUMN BASE
+# STEP} reads column COLUMN of table TABLE at fine index BASE + STEP * q. FINE and RESIDUAL hold,
+# per table, its columns and their residuals. Returns the worst {ratio q} of the summed tables
+# against the summed fine columns, the first of equal ones.
+proc ::newt::sample::sum_worst {sum fine residual} {
+    lassign $sum count terms
+    set w -1.0; set at -1
+    for {set q 0} {$q < $count} {incr q} {
+        set y 0.0; set e 0.0
+        foreach term $terms {
+            lassign $term t c base step
+            set j [expr {$base + $step * $q}]
+            set y [expr {$y + [lindex $fine $t $c $j]}]
+            set e [expr {$e + [lindex $residual $t $c $j]}]
+        }
+        set r [expr {abs($e) / [allow $y]}]
+        if {$r > $w} { set w $r; set at $q }
+    }
+    return [list $w $at]
+}
+
+# The term of SUM whose residual is largest at pad point Q: {|residual| TABLE INDEX}.
+proc ::newt::sample::contributor {sum residual q} {
+    set items {}
+    foreach term [lindex $sum 1] {
+        lassign $term t c base step
+        set j [expr {$base + $step * $q}]
+        lappend items [list [expr {abs([lindex $residual $t $c $j])}] $t $j]
+    }
+    return [pick max $items]
+}
+
+# Greedy choice over several tables on one axis V, each table alone and each sum of SUMS (see
+# sum_worst) within the target. TABLES is a list of {COLUMNS START}. Returns one result a table,
+# as greedy gives it.
+proc ::newt::sample::joint {v tables sums {maxpts ""}} {
+    variable target
+    variable limit
+    if {$maxpts eq ""} { set maxpts $limit }
+    set n [llength $v]
+
+    # inputs
+    set fine {}
+    foreach table $tables {
+        set cols [lindex $table 0]
+        if {![llength $cols]} { error "sample:0: a table with no columns" }
+        foreach y $cols {
+            if {[llength $y] != $n} { error "sample:0: a column of [llength $y] points on an axis of $n" }
+        }
+        lappend fine $cols
+    }
+    foreach sum $sums {
+        lassign $sum count terms
+        if {![string is integer -strict $count] || $count < 1} { error "sample:0: a sum of $count points" }
+        foreach term $terms {
+            lassign $term t c base step
+            if {![string is integer -strict $t] || $t < 0 || $t >= [llength $tables]
+                || ![string is integer -strict $c] || $c < 0 || $c >= [llength [lindex $fine $t]]} {
+                error "sample:0: a sum reads column $c of table $t, which is not given"
+            }
+            set last [expr {$base + $step * ($count - 1)}]
+            if {min($base, $last) < 0 || max($base, $last) >= $n} {
+                error "sample:0: a sum reads fine points $base..$last on an axis of $n"
+            }
+        }
+    }
+
+    # each table alone
+    set results {}
+    set residual {}
+    foreach table $tables {
+        set res [greedy $v [lindex $table 0] [lindex $table 1] $maxpts]
+        lappend results $res
+        if {[lindex $res 0] eq "ok"} {
+            lappend residual [lmap y [lindex $table 0] {residual $v $y [lindex $res 1]}]
+        } else {
+            lappend residual {}
+        }
+    }
+
+    # sums
+    # a row that brings a sum within the target can move a table's own worst past it between its
+    # new neighbours, so the table alone goes through greedy again after every row
+    set worst [lrepeat [llength $sums] {}]
+    set stale {}
+    for {set s 0} {$s < [llength $sums]} {incr s} { lappend stale $s }
+    while 1 {
+        set items {}
+        foreach s [lsort -integer -unique $stale] {
+            set sum [lindex $sums $s]
+            set live 1
+            foreach term [lindex $sum 1] {
+                if {[lindex $results [lindex $term 0] 0] ne "ok"} { set live 0 }
+            }
+            # a sum with a table left out is not judged
+            if {$live} { lset worst $s [sum_worst $sum $fine $residual] } else { lset worst $s {} }
+        }
+        set stale {}
+        set s -1
+        foreach w $worst {
+            incr s
+            if {[llength $w]} { lappend items [list {*}$w $s] }
+        }
+        if {![llength $items]} break
+        lassign [pick max $items] w q s
+        if {$w <= $target} break
+
+        set sum [lindex $sums $s]
+        lassign [contributor $sum $residual $q] e t j
+        set idx [lindex $results $t 1]
+        if {[llength $idx] >= $maxpts} {
+            lset results $t [list miss [llength $idx] $w [lindex $v $j]]
+        } else {
+            set cols [lindex $fine $t]
+            set res [greedy $v $cols [lsort -integer [concat $idx $j]] $maxpts]
+            lset results $t $res
+            if {[lindex $res 0] eq "ok"} {
+                lset residual $t [lmap y $cols {residual $v $y [lindex $res 1]}]
+            }
+        }
+        set k -1
+        foreach other $sums {
+            incr k
+            if {$t in [lmap term [lindex $other 1] {lindex $term 0}]} { lappend stale $k }
+        }
+    }
+    return $results
+}

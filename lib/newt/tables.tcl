@@ -21,9 +21,13 @@ proc ::newt::tables::model {cell spec} {
         voltage_range [lmap c $corners {::newt::spec::supply $c $param}] tables {}]
     set misses {}
     set ax [::newt::sweep::axis $cell $corners]
+    set keywords {}; set tabs {}
     foreach k {Pulldown Pullup {GND Clamp} {POWER Clamp}} {
         if {![dict exists [::newt::sweep::sources $cell] $k]} continue
-        set res [sampled [::newt::sweep::table $cell $k $spec] $names $ax]
+        lappend keywords $k
+        lappend tabs [::newt::sweep::table $cell $k $spec]
+    }
+    foreach k $keywords res [joint $tabs $names $ax [dict get $m voltage_range]] {
         if {[lindex $res 0] ne "ok"} {
             lappend misses [dict create cell [dict get $cell name] table $k \
                 points [lindex $res 1] worst [lindex $res 2] at [lindex $res 3]]
@@ -42,9 +46,63 @@ proc ::newt::tables::model {cell spec} {
 # sampler chooses over the columns of corners NAMES, 0 V of axis AX always kept: {ok TABLE} with
 # TABLE as the writer takes it (and its worst as fit), or the sampler's {miss POINTS WORST V}.
 proc ::newt::tables::sampled {t names ax} {
-    set v [dict get $t v]
-    set res [::newt::sample::greedy $v [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]]
+    set res [::newt::sample::greedy [dict get $t v] [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]]
+    return [chosen $t $names $res]
+}
+
+# The tables TABS of one model sampled together, so that each driver state's sum of tables also
+# meets the sampler's target at every corner (see sums). VCCS holds the supply of each corner of
+# NAMES. One result a table, as sampled gives it.
+proc ::newt::tables::joint {tabs names ax vccs} {
+    if {![llength $tabs]} { return {} }
+    set v [dict get [lindex $tabs 0] v]
+    foreach t $tabs {
+        if {[dict get $t v] ne $v} { error "tables:0: \[[dict get $t keyword]\] is not on the axis of the other tables" }
+    }
+    set tables [lmap t $tabs {list [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]}]
+    set sums [sums [lmap t $tabs {dict get $t keyword}] $vccs $ax]
+    set results [::newt::sample::joint $v $tables [dict values $sums]]
+    return [lmap t $tabs res $results {chosen $t $names $res}]
+}
+
+# The sums each driver state plays back, for tables KEYWORDS on axis AX: a dict {STATE COLUMN} ->
+# {COUNT TERMS} as ::newt::sample::sum_worst reads it, with pad point q at (q - Vcc/dv) * dv over
+# -Vcc..2Vcc of the corner. A ground-relative table reads V = pad, a Vcc-relative one V = Vcc - pad.
+proc ::newt::tables::sums {keywords vccs ax} {
+    set dv [dict get $ax dv]; set i0 [dict get $ax i0]
+    set out {}
+    set c -1
+    foreach vcc $vccs {
+        incr c
+        set nv [expr {round($vcc / $dv)}]
+        # the two frames share fine points only when Vcc is a whole number of steps
+        if {abs($nv * $dv - $vcc) > 1e-9} { error "tables:0: Vcc $vcc V is not on the $dv V grid" }
+        if {$nv > $i0} { error "tables:0: Vcc $vcc V is past the axis' [dict get $ax vmax] V" }
+        foreach state {off low high} {
+            # a state is played back only when one of its own tables is there
+            set own [lmap k $keywords {expr {[::newt::playback::kind $k state] eq $state ? $k : [continue]}}]
+            if {![llength $own]} continue
+            set terms {}
+            set t -1
+            foreach k $keywords {
+                incr t
+                if {![::newt::playback::in_state $k $state]} continue
+                if {[::newt::playback::kind $k frame] eq "gnd"} {
+                    lappend terms [list $t $c [expr {$i0 - $nv}] 1]
+                } else {
+                    lappend terms [list $t $c [expr {$i0 + 2 * $nv}] -1]
+                }
+            }
+            dict set out [list $state $c] [list [expr {3 * $nv + 1}] $terms]
+        }
+    }
+    return $out
+}
+
+# The writer's table from fine table T and the sampler's result RES.
+proc ::newt::tables::chosen {t names res} {
     if {[lindex $res 0] ne "ok"} { return $res }
+    set v [dict get $t v]
     set idx [lindex $res 1]
     set out [dict create keyword [dict get $t keyword] runs [dict get $t runs] \
         v [lmap i $idx {lindex $v $i}] i {} fit [lindex $res 2]]
