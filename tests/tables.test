@@ -108,7 +108,7 @@ proc fake_run {cname lo hi} {
     set vcc [::newt::spec::supply $c vdd]
     set dv [dict get $::tax dv]; set i0 [dict get $::tax i0]
     set klo [expr {round($lo / $dv)}]; set khi [expr {round($hi / $dv)}]
-    set lines [list " v-sweep  i(vpad)  @r.xdut.rgnd\[i\]  @r.xdut.rpwr\[i\]  v(y)"]
+    set lines [list " v(pad)  i(vpad)  @r.xdut.rgnd\[i\]  @r.xdut.rpwr\[i\]  v(y)"]
     for {set i 0} {$i < [dict get $::tax n]} {incr i} {
         set k [expr {$i - $i0}]
         set y [expr {$k <= $klo ? 0.0 : ($k >= $khi ? $vcc : $vcc / 2.0)}]
@@ -428,7 +428,7 @@ proc model_run {kw cn {zig 0}} {
     set vcc [::newt::spec::supply [::newt::spec::corner $::mspec $cn] vdd]
     set s [dict get $::slopes $kw $cn]
     set dv [dict get $::max_ dv]; set i0 [dict get $::max_ i0]
-    set lines [list " v-sweep  i(vpad)"]
+    set lines [list " v(pad)  i(vpad)"]
     for {set i 0} {$i < [dict get $::max_ n]} {incr i} {
         set k [expr {$i - $i0}]
         set v [expr {$k * $dv}]
@@ -527,7 +527,7 @@ set islopes {
     high  {typ -18e-3 min -13e-3 max -23e-3}
 }
 # One fabricated run of CELL: ANALYSIS at corner CN, with the columns wrdata writes for it
-# (v-sweep, i(vpad), the two clamp paths, v(y)). The off-state pad current is gnd + power; a
+# (v(pad), i(vpad), the two clamp paths, v(y)). The off-state pad current is gnd + power; a
 # driving state adds its own part. Y is low below Vcc/2 and high above (a receiver of the pad).
 proc io_run {cell cn analysis} {
     set c [::newt::spec::corner $::ispec $cn]
@@ -536,7 +536,7 @@ proc io_run {cell cn analysis} {
     regexp {^(off|low|high)_(gnd|vcc)$} $analysis -> state frame
     set g [dict get $::islopes gnd $cn]; set p [dict get $::islopes power $cn]
     set d [expr {$state eq "off" ? 0.0 : [dict get $::islopes $state $cn]}]
-    set lines [list " v-sweep  i(vpad) @r.xdut.rgnd\[i\] @r.xdut.rpwr\[i\] v(y)"]
+    set lines [list " v(pad)  i(vpad) @r.xdut.rgnd\[i\] @r.xdut.rpwr\[i\] v(y)"]
     foreach v [::newt::sweep::axis_v $ax] {
         set pad [::newt::sweep::pad $frame $vcc $v]
         set ig [expr {$g * $v}]; set ip [expr {$p * $v}]
