@@ -196,6 +196,7 @@ test bench-4.4 {pick: an empty list fails} -body {
 # build/ibis/newt_io.ibs; signoff's variables and header as signoff sets them.
 set prj $tmp/project
 file mkdir $prj/signoff $prj/tests/cases
+file copy [file join $::newt::root decks] $prj/decks
 file copy $spec $prj/signoff/newt_clamp.limits.toml
 file copy $fixture $prj/tests/cases/linear_out.sp
 ::linear::write [::linear::model $rows $corners] $prj/build/ibis/newt_io.ibs
@@ -207,11 +208,13 @@ proc bench {env args} {
     set saved {}
     foreach k [array names ::env SIGNOFF_*] { dict set saved $k $::env($k); unset ::env($k) }
     dict for {k v} $env { set ::env($k) $v }
+    set ::env(NEWT_ROOT) $::prj
     set here [pwd]; cd $::prj
     set rc [catch {exec [info nameofexecutable] [file join $::newt::root bin newt-clamp] {*}$args \
         2> $::tmp/bench.err} out]
     cd $here
     foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    unset ::env(NEWT_ROOT)
     dict for {k v} $saved { set ::env($k) $v }
     set err [::newt::util::slurp $::tmp/bench.err]
     if {$rc && [string match "*child process exited abnormally*" $out]} { set out "" }

@@ -234,6 +234,13 @@ test benchmark-7.1 {markdown: every row and the starts/seconds line} -body {
 test benchmark-7.2 {markdown: a row without uniform fails} -body {
     ::newt::benchmark::markdown [list [dict remove [lindex $rows 0] uniform]] 24 31.4 8
 } -returnCodes error -match glob -result {benchmark:0: a row without uniform: *}
+# Why: the pool's figures of the stage are printed as given; a set without one fails.
+test benchmark-7.4 {markdown: the pool's simulated, cached and CPU seconds} -body {
+    set md [::newt::benchmark::markdown $rows 24 31.4 8 {simulated 14 cached 1 user 301.26 system 9.1}]
+    list [expr {[string first "The pool simulated 14 runs and served 1 from its cache; ngspice took 301.3 s of user and 9.1 s of system time" $md] >= 0}] \
+        [catch {::newt::benchmark::markdown $rows 24 31.4 8 {simulated 14 cached 1 user 301.26}} m] $m
+} -result {1 1 {benchmark:0: the pool's figures lack system}}
+
 test benchmark-7.3 {markdown: no rows, or starts, seconds or cores garbled, fails} -body {
     list [catch {::newt::benchmark::markdown {} 24 31.4 8}] \
         [catch {::newt::benchmark::markdown $rows x 31.4 8}] \

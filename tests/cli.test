@@ -1,7 +1,3 @@
-# Bad input at the command line (bin/newt-clamp): a missing $PDK_ROOT or ngspice, a cell without
-# `* ibis:` lines, a spec corner without vdd or temp, a garbled .ibs. Each must give a clear error
-# naming the file and line, exit non-zero, and leave nothing half-written. Each case runs in a copy
-# of the project's sources in a temporary folder, so the checkout is never touched.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
@@ -30,19 +26,19 @@ proc cli {dir env args} {
 }
 
 # Why: without the kit nothing can run; the error names $PDK_ROOT and no run output is left.
-test cli-1.0 {a missing PDK_ROOT fails, naming it, with no out.txt} -body {
+test cli-1.0 {a missing PDK_ROOT fails, naming it, with no run folder} -body {
     set d [copy_project]
-    lassign [cli $d {PDK_ROOT ""} run in_pad/typ/iv_off_gnd] rc out
-    list $rc [string match {*PDK_ROOT:0:*} $out] [file exists $d/build/runs/in_pad/typ/iv_off_gnd/out.txt]
+    lassign [cli $d {PDK_ROOT ""} runs] rc out
+    list $rc [string match {*PDK_ROOT:0:*} $out] [file exists $d/build/runs]
 } -result {1 1 0}
 
-# Why: without ngspice on PATH the run fails naming ngspice, and leaves no out.txt.
-test cli-1.1 {ngspice missing from PATH fails, with no out.txt} -body {
+# Why: without ngspice on PATH the runs fail naming ngspice, and leave no table.
+test cli-1.1 {ngspice missing from PATH fails, with no table} -body {
     set d [copy_project]
     close [file tempfile empty newt_path]; file delete $empty; file mkdir $empty
     lappend ::made $empty
-    lassign [cli $d [list PATH $empty] run in_pad/typ/iv_off_gnd] rc out
-    list $rc [string match {*ngspice:0: ngspice is not on PATH*} $out] [file exists $d/build/runs/in_pad/typ/iv_off_gnd/out.txt]
+    lassign [cli $d [list PATH $empty] runs] rc out
+    list $rc [string match {*ngspice:0: ngspice is not on PATH*} $out] [llength [glob -nocomplain $d/build/runs/*/*/*/*.txt]]
 } -result {1 1 0}
 
 # Why: a cell without `* ibis:` lines stops the run list, naming the file.
@@ -81,22 +77,21 @@ test cli-1.5 {a garbled .ibs fails with its line, and no playback file is writte
     set fh [open $d/build/ibis/newt_io.ibs w]
     puts $fh "\[IBIS Ver\]       3.2\n\[File Name\]      newt_io.ibs\n\[Bogus\]          1"
     close $fh
-    lassign [cli $d {} playback in_pad/typ] rc out
-    list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/playback/in_pad/typ.txt]
+    lassign [cli $d {} playback] rc out
+    list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/playback]
 } -result {1 1 0}
 
-# Why: the run list holds, for every driver at every corner, both edges into both fixtures, the
-# transistor side on the loads and C_comp in its states; an Input holds no V-t run and C_comp off.
-test cli-1.6 {runlist: V-t and C_comp runs of drivers and of the Input; runlist iv the sweeps alone} -body {
+# Why: the run list holds, for every cell at every corner, its iv run (sweeps, unseen points and
+# C_comp), and for every driver its vt run (fixtures and loads); an Input holds no vt run; runlist
+# iv lists the iv runs alone; another list is refused.
+test cli-1.6 {runlist: iv and vt runs of drivers, iv of the Input; runlist iv the iv runs alone} -body {
     set d [copy_project]
     lassign [cli $d {} runlist] rc out
     lassign [cli $d {} runlist iv] rc2 iv
     lassign [cli $d {} runlist nokit] rc3 bad
-    set mine [lsearch -all -inline -glob $out out18_4ma/min/*]
-    list $rc [lsearch -all -inline -glob $mine */vt_*] [lsearch -all -inline -glob $mine */ccomp_*] \
-        [lsearch -all -inline -glob $out in_pad/typ/vt_*] [lsearch -all -inline -glob $out in_pad/typ/ccomp_*] \
-        $rc2 [llength [lsearch -all -glob $iv */vt_*]] [llength $iv] $rc3 [string match "*no run list 'nokit'*" $bad]
-} -result {0 {out18_4ma/min/vt_rise_gnd out18_4ma/min/vt_rise_vcc out18_4ma/min/vt_fall_gnd out18_4ma/min/vt_fall_vcc out18_4ma/min/vt_load} {out18_4ma/min/ccomp_low out18_4ma/min/ccomp_high} {} in_pad/typ/ccomp_off 0 0 36 1 1}
+    list $rc [lsearch -all -inline -glob $out out18_4ma/min/*] [lsearch -all -inline -glob $out in_pad/typ/*] \
+        $rc2 [llength [lsearch -all -glob $iv */vt]] [llength $iv] $rc3 [string match "*no run list 'nokit'*" $bad]
+} -result {0 {out18_4ma/min/iv out18_4ma/min/vt} in_pad/typ/iv 0 0 15 1 1}
 
 # Why: a garbled .ibs stops the V-t playback with its line, and no result file is written.
 test cli-1.7 {vtplay: a garbled .ibs fails with its line, and no result file is written} -body {
@@ -105,8 +100,8 @@ test cli-1.7 {vtplay: a garbled .ibs fails with its line, and no result file is 
     set fh [open $d/build/ibis/newt_io.ibs w]
     puts $fh "\[IBIS Ver\]       3.2\n\[File Name\]      newt_io.ibs\n\[Bogus\]          1"
     close $fh
-    lassign [cli $d {} vtplay out18_4ma/typ] rc out
-    list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/vtplay/out18_4ma/typ.txt]
+    lassign [cli $d {} vtplay] rc out
+    list $rc [string match {*newt_io.ibs:3:*} $out] [file exists $d/build/vtplay]
 } -result {1 1 0}
 
 # Bad input for the new cells: each made in a copy of the project by bad_cell, which
@@ -161,7 +156,7 @@ test cli-2.0 {the unchanged copy's run list exits 0 and starts with bidir18} -bo
     set d [copy_project]
     lassign [cli $d {} runlist] rc out
     list $rc [lindex [split $out \n] 0]
-} -result {0 bidir18/typ/iv_off_gnd}
+} -result {0 bidir18/typ/iv}
 
 # Why: each bad cell stops the run list with one line, FILE:LINE naming the cell file and the line
 # at fault (the header's enable, its supply, the second .subckt), and prints no run id.

@@ -610,5 +610,18 @@ test model-3.5 {a driver table whose off run is of the other frame fails} -body 
     list $rc $e
 } -result {1 {sweep:0: [Pulldown] would subtract off_vcc from low_gnd, sweeps of two frames}}
 
+# Why: a [Notes] line longer than 63 characters breaks the file's 80-character lines (a cell
+# named clamp_pad did); the wrap keeps 63 just inside, breaks a line that would be 64, and a word
+# too long for any line fails.
+test wrap-1.1 {wrap: 63 characters stay one line, 64 break; a 64-character word fails} -body {
+    set w62 [string repeat a 62]
+    list [::newt::tables::wrap "$w62 b" 64] [::newt::tables::wrap "$w62 b" 63] \
+        [catch {::newt::tables::wrap [string repeat x 64] 63} m] $m
+} -result [list [list "[string repeat a 62] b"] [list [string repeat a 62] b] 1 "tables:0: the word '[string repeat x 64]' is longer than 63 characters"]
+
+test wrap-1.2 {vin_notes: every line of a long name's notes within 63 characters} -body {
+    lsort -unique [lmap l [::newt::tables::vin_notes a_rather_long_name {x/typ/iv:off_gnd}] {expr {[string length $l] <= 63}}]
+} -result 1
+
 file delete -force $tmp
 cleanupTests

@@ -157,7 +157,21 @@ proc ::newt::benchmark::table_row {cell keyword v cols} {
 # the cost of the I-V stage that made the columns: STARTS ngspice starts in SECONDS of wall time
 # on CORES cores. Every figure comes from the arguments or from sample.tcl's own settings; the
 # caller adds the run line (date, ngspice, commit).
-proc ::newt::benchmark::markdown {rows starts seconds cores} {
+# The pool's figures of runs IDS from their meta.tsv: {simulated N cached N user S system S}.
+proc ::newt::benchmark::pool {ids} {
+    set out [dict create simulated 0 cached 0 user 0.0 system 0.0]
+    foreach id $ids {
+        set f [::newt::pool::run_dir $id]/meta.tsv
+        lassign [split [string trim [::newt::util::slurp $f]] \t] - - - how user system
+        if {$how ni {simulated cached}} { error "[::newt::util::rel $f]:1: '$how' is neither simulated nor cached" }
+        dict incr out $how
+        dict set out user [expr {[dict get $out user] + $user}]
+        dict set out system [expr {[dict get $out system] + $system}]
+    }
+    return $out
+}
+
+proc ::newt::benchmark::markdown {rows starts seconds cores {pool {}}} {
     if {![llength $rows]} { error "benchmark:0: no rows: nothing to report" }
     if {![string is integer -strict $starts] || $starts < 1} {
         error "benchmark:0: '$starts' ngspice starts (a count >= 1 needed)"
@@ -195,5 +209,12 @@ proc ::newt::benchmark::markdown {rows starts seconds cores} {
             [dict get $r adaptive_worst] [dict get $r uniform] [dict get $r uniform_worst] $ratio]
     }
     append md [format "\nI-V stage: %d ngspice starts, %.1f s of wall time on %d cores.\n" $starts $seconds $cores]
+    if {[llength $pool]} {
+        foreach k {simulated cached user system} {
+            if {![dict exists $pool $k]} { error "benchmark:0: the pool's figures lack $k" }
+        }
+        append md [format "The pool simulated %d runs and served %d from its cache; ngspice took %.1f s of user and %.1f s of system time (CPU seconds of the stage, from build/runs/manifest.tsv).\n" \
+            [dict get $pool simulated] [dict get $pool cached] [dict get $pool user] [dict get $pool system]]
+    }
     return $md
 }

@@ -218,8 +218,8 @@ proc ::newt::report::vt {results misses comp path} {
         append md "column is NA. Figures of the candidate file's playback (build/ibis/vt_judge.txt).\n\n"
         append md "| model | edge | corner | worst delay ratio | worst slew ratio | worst load |\n|---|---|---|---|---|---|\n"
         foreach m $misses {
-            append md [format "| %s | %s | %s | %.3f | %.3f | %s |\n" [dict get $m cell] [dict get $m edge] \
-                [dict get $m corner] [dict get $m delay] [dict get $m slew] [dict get $m at]]
+            append md [format "| %s | %s | %s | %s | %s | %s |\n" [dict get $m cell] [dict get $m edge] \
+                [dict get $m corner] [Ratio [dict get $m delay]] [Ratio [dict get $m slew]] [dict get $m at]]
         }
     }
     append md "\n## C_comp and \[Ramp\] as written\n\n"
@@ -236,6 +236,12 @@ proc ::newt::report::vt {results misses comp path} {
         append md "| [dict get $m name] | $cc | $rr | $rf | [dict get $m c_comp_runs typ] |\n"
     }
     ::newt::util::write_atomic $path $md
+}
+
+# A ratio with three decimals, or as written where there is none ("-" for an edge not judged).
+proc ::newt::report::Ratio {x} {
+    if {[string is double -strict $x]} { return [format %.3f $x] }
+    return $x
 }
 
 # A time in ps with two decimals, or "never" for an edge the model never made in the window.

@@ -154,10 +154,21 @@ proc ::newt::tables::levels {v y vcc share id} {
 # [Notes] lines (at most 63 characters, to fit the keyword's indent in 80) that say in plain words
 # what Vinl and Vinh of receiver model NAME are, and the runs they come from.
 proc ::newt::tables::vin_notes {name runs} {
-    return [list \
-        "Vinl and Vinh of $name are its receiver's DC trip levels over" \
-        "the corners (PAD swept up from 0 V, driver off, Y read). Vinl:" \
-        "the least, over typ, min and max, of the pad voltage up to" \
-        "which Y stays within 10 % of VSS; Vinh: the greatest of the" \
-        "pad voltage from which Y stays within 10 % of Vcc. Runs:" {*}$runs]
+    set text "Vinl and Vinh of $name are its receiver's DC trip levels over the corners\
+        (PAD swept up from 0 V, driver off, Y read). Vinl: the least, over typ, min and max, of\
+        the pad voltage up to which Y stays within 10 % of VSS; Vinh: the greatest of the pad\
+        voltage from which Y stays within 10 % of Vcc. Runs:"
+    return [concat [wrap $text 63] $runs]
+}
+
+# TEXT in lines of at most WIDTH characters, broken at spaces; a word longer than WIDTH is an error.
+proc ::newt::tables::wrap {text width} {
+    set lines {}; set line ""
+    foreach w [regexp -all -inline {\S+} $text] {
+        if {[string length $w] > $width} { error "tables:0: the word '$w' is longer than $width characters" }
+        if {$line eq ""} { set line $w; continue }
+        if {[string length "$line $w"] > $width} { lappend lines $line; set line $w } else { append line " $w" }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return $lines
 }

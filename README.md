@@ -7,18 +7,36 @@ repeat any number.
 
 ## Design
 
-Every number in the model comes from a run. A run is one ngspice run of one cell at one corner in
-its own folder `build/runs/ID`, and its id is `cell/corner/analysis`.
+Every number in the model comes from an ngspice run, and every run goes through one job pool
+(`lib/newt/pool.tcl`). A run is one deck in its own folder `build/runs/ID`, one ngspice start with
+one load of the kit, and it does every analysis of its cell at its corner in that start.
 
-| run | example id | contents |
+| run | id | tables it writes |
 |---|---|---|
-| I-V sweep | `in_pad/typ/iv_off_gnd`, `out18_4ma/max/iv_high_vcc` | one driver state (off, low or high) with the pad swept on the table axis in one frame, ground-relative (pad = V) or Vcc-relative (pad = Vcc - V) |
-| V-t fixture run | `out18_4ma/typ/vt_rise_gnd` | one edge into one fixture |
-| V-t load run | `CELL/CORNER/vt_load` | the transistor side of the V-t playback on the loads |
-| C_comp run | `CELL/CORNER/ccomp_off` (or `ccomp_low`, `ccomp_high`) | small-signal AC at the pad |
+| DC and AC of a cell | `CELL/CORNER/iv` | the fine sweeps of its tables (`off_gnd`, `off_vcc`, `low_gnd`, `high_vcc`, as its Model_type needs), the playback's unseen points in each driver state (`points_off`, `points_low`, `points_high`) and C_comp by AC (`ccomp_off`, or `ccomp_low` and `ccomp_high`) |
+| V-t of a driver | `CELL/CORNER/vt` | each edge into each 50 ohm fixture (`rise_gnd`, `rise_vcc`, `fall_gnd`, `fall_vcc`) and both edges into the playback loads (`loads`), in one transient |
+| model side of a playback | `CELL/CORNER/playback_STATE`, `CELL/CORNER/vt_playback` | the tables of the written file as B sources, with no kit |
+| a bench's own run | `bench/BENCH/CELL/CORNER/dc`, `bench/vt/CELL/CORNER/vt` | as above, at signoff's corner, so a bench never writes a flow run's folder |
 
-A table column named `bidir18/typ/iv_low_gnd-iv_off_gnd` is the first run minus the second, and a
-C_comp named `out18_4ma/typ/ccomp_low+ccomp_high` is the mean of the two.
+A column of the file names its table as `RUN:TABLE`. `bidir18/typ/iv:low_gnd-off_gnd` is table
+`low_gnd` minus table `off_gnd` of run `bidir18/typ/iv`, and a C_comp named
+`out18_4ma/typ/iv:ccomp_low+ccomp_high` is the mean of the two.
+
+The pool keeps each finished run in `build/cache/KEY/`. The key is the sha1 of the deck with every
+`.include` and `.lib` of a file outside `$PDK_ROOT` written into it, of the start-up settings and of
+the ngspice version line, so a run whose deck is unchanged starts no ngspice, wherever the project
+lies. Every deck runs its analyses a second time at reltol 1e-4, and a point that differs by more
+than 0.5 % of the larger value (with the product's floor as the least value that counts: 1 uA of
+I-V current, 0.5 % of a waveform's swing) fails the run. A failed run is never kept.
+`build/runs/manifest.tsv` lists every run with its key, the ngspice version, whether it was
+simulated or taken from the cache, its user and system seconds and its worst recheck, and
+`build/pool.log` has a line for every ngspice start.
+
+The I-V sweeps are ramps of the pad in a transient, one step every 2^-10 s, with a breakpoint on
+every point. Under the kit's start-up setting `ngbehavior=hsa` ngspice solves each point of a `dc`
+sweep from a cold operating point, which at the max corner needs gmin stepping at every point of a
+1.8 V driver. The ramp starts each point from its neighbour's solution and gives the same currents
+within 0.0022 of the allowance (bidir18 low at max, 5,851 points).
 
 So far the I-V tables ([Pulldown], [Pullup], [GND Clamp], [POWER Clamp]) of all five cells of the
 set are built at typ, min and max. They are written to `build/ibis/newt_io.ibs` and played back
@@ -60,7 +78,7 @@ The project runs with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | The main job. It runs every run of the run list in parallel, writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md` and `build/report/vt.md`. |
+| `make` | The main job. It hands every run to the pool (two workers, `make JOBS=N` for more), writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md` and `build/report/vt.md`. |
 | `make test` | The tests (tcltest). The last line reads `N passed, N failed`. |
 
 ## Reports
@@ -69,7 +87,7 @@ The committed reports are refreshed by two further targets.
 
 | target | what it does |
 |---|---|
-| `make bench` | The benchmark, which is not a timed test. It runs the I-V stage (every I-V sweep) from an empty `build/runs` and records its wall time and ngspice starts. For each table it compares the adaptive points with the least uniform grid that reaches the same worst error. It writes `build/report/bench.md`. |
+| `make bench` | The benchmark, which is not a timed test. It runs the I-V stage (every `iv` run) from an empty `build/runs` and cache and records its wall time, ngspice starts and CPU seconds. For each table it compares the adaptive points with the least uniform grid that reaches the same worst error. It writes `build/report/bench.md`. |
 | `make reports` | Run after `make bench` and `make`. It copies `build/report/iv.md` with `build/report/bench.md` to the committed `reports/iv.md`, and `build/report/vt.md` to `reports/vt.md`, naming the run. |
 
 ## Tools
@@ -78,6 +96,7 @@ The committed reports are refreshed by two further targets.
 |---|---|
 | Tcl 8.6 with tcllib | packages `tcl` and `tcllib` |
 | Python 3.11 or newer | the second TOML reader of the tests |
+| coreutils' `sha1sum` | the pool's keys |
 | GNU make | |
 | ngspice 45 | |
 | sky130A | the kit, in `$PDK_ROOT` |
@@ -92,7 +111,9 @@ The committed reports are refreshed by two further targets.
 `signoff run signoff/newt_clamp.toml` judges the built files. Its benches re-run the transistor
 netlists at each corner and play back the file, as configured in `signoff/newt_clamp.toml`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`. No release is cut while that list holds a row.
+`signoff/pending`. No release is cut while that list holds a row. A row's key is one of signoff's
+items (`newt_clamp:CHECK:ITEM`), `unbuilt:AREA:PART` for a part of the plan not built yet, or
+`blocked:AREA:PART` for a part this machine can't build; its reason follows.
 
 ## Layout
 
@@ -104,7 +125,7 @@ last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every faili
 | `bin/newt-clamp` | the flow's command line, one verb a step |
 | `lib/newt/` | the Tcl package, one file a step (`bench.tcl`, `rx.tcl` and `drive.tcl` hold what signoff's benches check) |
 | `decks/` | ngspice deck templates, one job each |
-| `tests/cases/` | the cells, one `.subckt` each with `* ibis:` header lines |
+| `tests/cases/` | the cells, one `.subckt` each with `* ibis:` header lines; the project's other test inputs in `tests/cases/inputs/` |
 | `tests/faults/` | deliberate test bugs that signoff applies to a copy |
 | `reports/` | short committed reports, each naming the run that made it, written by `make reports` and never edited |
 | `doc/design_review.rst` | every failing case found in review, with its severity, its fix and the test or run that covers it |
