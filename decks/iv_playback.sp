@@ -16,6 +16,5 @@ wrdata points.raw v(pad) i(vpad) i(vsup) i(vgnd)
 option reltol=1e-4
 dc vpad @RANGE@
 wrdata recheck_points.raw v(pad) i(vpad) i(vsup) i(vgnd)
-quit
 .endc
 .end

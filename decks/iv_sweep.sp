@@ -26,6 +26,7 @@ save v(pad) i(vpad) @SAVES@
 * convergence recheck at a tenth of the reltol
 option reltol=1e-4
 @RECHECK@
-quit
+* No quit: after a transient, ngspice 45 crashed on quit (exit 139, its tables written)
+* when the deck sets .option seed, as signoff's header does; batch mode ends the run.
 .endc
 .end

@@ -22,6 +22,5 @@ option reltol=1e-4
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 linearize @SAVES@
 wrdata recheck_loads.raw @SAVES@
-quit
 .endc
 .end

@@ -23,6 +23,7 @@ option reltol=1e-4
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 linearize @SAVES@
 @REWRITE@
-quit
+* No quit: after a transient, ngspice 45 crashed on quit (exit 139, its tables written)
+* when the deck sets .option seed, as signoff's header does; batch mode ends the run.
 .endc
 .end

@@ -1,14 +1,10 @@
-# Tests of lib/newt/ccomp.tcl, C_comp by small-signal AC at the pad (architecture part 7.2): the
-# states and biases, the reading of a run's table (sign, frequencies, spread, missing and garbled
-# tables), the mean of an Output's two states, C_comp of every cell of tests/cases at typ, and the
-# hand check: in_pad's C_comp against a second simulation, a constant current into its pad
-# (transient, C = I dt / dV). Runs ngspice with the kit from $PDK_ROOT; every run folder is in a
-# temporary folder.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join [file dirname [info script]] cases inputs second_run.tcl]
 
-close [file tempfile tmp newt_ccomp]; file delete $tmp; file mkdir $tmp
+close [file tempfile tmp newt_ccomp]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit iv_sweep.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 set typ [::newt::spec::corner $spec typ]
 proc casefile {name} { file join $::newt::root tests cases $name.sp }
@@ -39,8 +35,7 @@ proc put {name text} {
 # C relative to WANT within 1e-9 (the table keeps 11 digits).
 proc near {c want} { expr {abs($c / $want - 1) < 1e-9} }
 
-# ---------------------------------------------------------------------------------------------
-# ::newt::ccomp::states and ::newt::ccomp::bias
+# states and bias
 
 # Why: architecture part 7.2: driver off for Input and I/O, low and high for Output.
 test states-1.1 {off for Input and I/O, low and high for Output} -body {
@@ -78,29 +73,38 @@ test bias-1.2 {a state not allowed for the Model_type fails naming the file} -bo
     set r
 } -result {1 1 1 1}
 
-# Why: the filled deck holds the pad at the state's bias with the AC part, visits 1 MHz..1 GHz a
-# point a decade, and drives the input and enable as the state says (bidir18 off: enable low).
-test deck-1.1 {the filled deck: bias, ac, frequencies, state sources} -body {
-    set c [cell bidir18]
-    set d [::newt::ccomp::deck $c off 1.8 "* header" ".include \"[casefile bidir18]\""]
-    list [regexp -line {^vpad pad 0 dc 0.9 ac 1$} $d] [regexp -line {^ac dec 1 1e\+06 1e\+09$} $d] \
-         [regexp -line {^ven en 0 0$} $d] [regexp -line {^\.param vsup_v=1.8$} $d] \
-         [regexp -line {^wrdata out.raw f_hz ipad_re ipad_im$} $d]
-} -result {1 1 1 1 1}
+# Why: the AC lines hold the pad at the state's bias (the ramp's step at 0 V, so the pad sits at
+# vps), visit 1 MHz..1 GHz a point a decade, write the table, and drive the input and enable as the
+# state says (bidir18 off: input and enable low).
+test ac-1.1 {the AC lines: state sources, bias, frequencies, table} -body {
+    set d [join [::newt::ccomp::ac_lines [cell bidir18] off 1.8 ""] \n]
+    list [regexp -line {^alter va dc=0$} $d] [regexp -line {^alter ven dc=0$} $d] \
+         [regexp -line {^alter vst dc=0$} $d] [regexp -line {^alter vps dc=0.9$} $d] \
+         [regexp -line {^ac dec 1 1e\+06 1e\+09$} $d] [regexp -line {^wrdata ccomp_off.raw f_hz ipad_re ipad_im$} $d]
+} -result {1 1 1 1 1 1}
 
 # Why: an Output's high state holds the pad at Vcc (3.3 V for out33_8ma) with A high.
-test deck-1.2 {the filled deck of an Output's high state} -body {
-    set d [::newt::ccomp::deck [cell out33_8ma] high 3.3 "* header" "* netlist"]
-    list [regexp -line {^vpad pad 0 dc 3.3 ac 1$} $d] [regexp -line {^va a 0 \{vsup_v\}$} $d]
+test ac-1.2 {the AC lines of an Output's high state} -body {
+    set d [join [::newt::ccomp::ac_lines [cell out33_8ma] high 3.3 ""] \n]
+    list [regexp -line {^alter vps dc=3.3$} $d] [regexp -line {^alter va dc=3.3$} $d]
 } -result {1 1}
 
-# ---------------------------------------------------------------------------------------------
-# ::newt::ccomp::from_table on tables written here.
+# Why: the iv deck's pad source carries the AC magnitude, and every C_comp state is measured
+# twice, once more after the tighter reltol (recheck_ccomp_STATE), for the pool to compare.
+test ac-1.3 {the iv deck: pad source with ac 1, each state's table and its recheck} -body {
+    set r [::newt::sweep::run_spec [cell out18_4ma] $typ "* header" "* netlist"]
+    set d [dict get $r text]
+    list [regexp -line {^vpad pad padd dc 0 ac 1$} $d] \
+         [regexp -all -line {^wrdata (recheck_)?ccomp_(low|high)\.raw f_hz ipad_re ipad_im$} $d] \
+         [dict get $r outputs ccomp_low] [dict get $r outputs ccomp_high]
+} -result {1 4 ac ac}
+
+# from_table on tables written here
 
 # Why: C is Im(-i(vpad)) / (2 pi f) at 100 MHz, the frequency it is read at: here 1 MHz..1 GHz
 # carry 500, 501, 502, 503 fF, so 502 fF is the answer and a read at any other frequency shows.
 test table-1.1 {C at 100 MHz from Im(-i(vpad)) / (2 pi f)} -body {
-    near [::newt::ccomp::from_table [put good.txt [table {500e-15 501e-15 502e-15 503e-15}]] x/typ/ccomp_off] 502e-15
+    near [::newt::ccomp::from_table [put good.txt [table {500e-15 501e-15 502e-15 503e-15}]] x/typ/iv:ccomp_off] 502e-15
 } -result 1
 
 # Why: the sign. A pad current out of the pad (i(vpad) leading by +90 degrees) is a negative
@@ -109,8 +113,8 @@ test table-1.2 {a negative or zero C fails naming the run} -body {
     set r {}
     foreach {name c} {neg -5e-13 zero 0.0} {
         set f [put $name.txt [table [list $c $c $c $c]]]
-        catch {::newt::ccomp::from_table $f in_pad/typ/ccomp_off} e
-        lappend r [regexp "[at $f 4]C_comp \[-0-9.e+\]+ F at 1e\\+08 Hz is not positive \\(run in_pad/typ/ccomp_off\\)" $e]
+        catch {::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off} e
+        lappend r [regexp "[at $f 4]C_comp \[-0-9.e+\]+ F at 1e\\+08 Hz is not positive \\(run in_pad/typ/iv:ccomp_off\\)" $e]
     }
     set r
 } -result {1 1}
@@ -122,8 +126,8 @@ test table-1.3 {a non-finite C fails naming the run} -body {
     set lines [split $t \n]
     lset lines 3 [lreplace [lindex $lines 3] 3 3 1e309]
     set f [put inf.txt [join $lines \n]]
-    ::newt::ccomp::from_table $f in_pad/typ/ccomp_off
-} -returnCodes error -match regexp -result {:4: C_comp -?Inf F at 1e\+08 Hz is not finite \(run in_pad/typ/ccomp_off\)$}
+    ::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off
+} -returnCodes error -match regexp -result {:4: C_comp -?Inf F at 1e\+08 Hz is not finite \(run in_pad/typ/iv:ccomp_off\)$}
 
 # Why: the spread limit, 5 % of C at 100 MHz between the run's frequencies: 4.9 % passes, 5.1 %
 # fails, with the odd value at 1 GHz above C and at 1 MHz below it (max and min in both orders).
@@ -134,8 +138,8 @@ test table-2.1 {spread 4.9 % passes, 5.1 % fails, high at 1 GHz or low at 1 MHz}
         hi_in  [list $c $c $c [expr {$c * 1.049}]] hi_out [list $c $c $c [expr {$c * 1.051}]] \
         lo_in  [list [expr {$c * 0.951}] $c $c $c] lo_out [list [expr {$c * 0.949}] $c $c $c]] {
         set f [put $name.txt [table $cs]]
-        if {[catch {::newt::ccomp::from_table $f out18_4ma/typ/ccomp_low} e]} {
-            lappend r [regexp "[at $f 0]C_comp moves with frequency .* more than 5 % \\(run out18_4ma/typ/ccomp_low\\)$" $e]
+        if {[catch {::newt::ccomp::from_table $f out18_4ma/typ/iv:ccomp_low} e]} {
+            lappend r [regexp "[at $f 0]C_comp moves with frequency .* more than 5 % \\(run out18_4ma/typ/iv:ccomp_low\\)$" $e]
         } else {
             lappend r [near $e $c]
         }
@@ -145,7 +149,7 @@ test table-2.1 {spread 4.9 % passes, 5.1 % fails, high at 1 GHz or low at 1 MHz}
 
 # Why: a table that is not there fails with its path, never a zero or a default.
 test table-3.1 {a missing table fails with its path} -body {
-    ::newt::ccomp::from_table [file join $tmp tables none.txt] in_pad/typ/ccomp_off
+    ::newt::ccomp::from_table [file join $tmp tables none.txt] in_pad/typ/iv:ccomp_off
 } -returnCodes error -match regexp -result "none\\.txt:0: missing file$"
 
 # Why: garbled tables fail with their path and line: a number that is not one, a row short, a
@@ -155,42 +159,41 @@ test table-3.2 {garbled tables fail with path and line} -body {
     set lines [split $good \n]
     set r {}
     set f [put nan.txt [join [lreplace $lines 2 2 [lreplace [lindex $lines 2] 3 3 nan]] \n]]
-    catch {::newt::ccomp::from_table $f in_pad/typ/ccomp_off} e
+    catch {::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off} e
     lappend r [regexp "[at $f 3]not a number: nan" $e]
     set f [put short.txt [join [lreplace $lines 4 4] \n]]
-    catch {::newt::ccomp::from_table $f in_pad/typ/ccomp_off} e
+    catch {::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off} e
     lappend r [regexp "[at $f 4]3 rows, not 4" $e]
     set f [put nocol.txt [string map {ipad_im ipad_xx} $good]]
-    catch {::newt::ccomp::from_table $f in_pad/typ/ccomp_off} e
+    catch {::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off} e
     lappend r [regexp "[at $f 1]no column ipad_im" $e]
     set f [put freq.txt [string map {1.0000000000e+08 2.0000000000e+08} $good]]
-    catch {::newt::ccomp::from_table $f in_pad/typ/ccomp_off} e
-    lappend r [regexp "[at $f 4]frequency 2.*e\\+0?8 Hz where the run asks 1.*e\\+0?8 Hz \\(run in_pad/typ/ccomp_off\\)" $e]
+    catch {::newt::ccomp::from_table $f in_pad/typ/iv:ccomp_off} e
+    lappend r [regexp "[at $f 4]frequency 2.*e\\+0?8 Hz where the run asks 1.*e\\+0?8 Hz \\(run in_pad/typ/iv:ccomp_off\\)" $e]
 } -result {1 1 1 1}
 
-# ---------------------------------------------------------------------------------------------
-# ::newt::ccomp::combine: the value of a cell from its states.
+# combine
 
 # Why: an Output's C_comp is the mean of its low and high values (architecture part 7.2), here
 # unequal (30 fF and 60 fF: the mean is 45 fF, neither one nor the other, nor their sum), and its
-# id names both runs.
-test combine-1.1 {Output: the mean of low and high, the id names both runs} -body {
-    set v [::newt::ccomp::combine [cell out18_4ma] typ {low 30e-15 high 60e-15}]
-    list [near [dict get $v c] 45e-15] [dict get $v id] [dict get $v runs] [dict get $v states]
-} -result {1 out18_4ma/typ/ccomp_low+ccomp_high {out18_4ma/typ/ccomp_low out18_4ma/typ/ccomp_high} {low 3e-14 high 6e-14}}
+# id names both tables of the run.
+test combine-1.1 {Output: the mean of low and high, the id names both tables} -body {
+    set v [::newt::ccomp::combine [cell out18_4ma] out18_4ma/typ/iv {low 30e-15 high 60e-15}]
+    list [near [dict get $v c] 45e-15] [dict get $v id] [dict get $v states]
+} -result {1 out18_4ma/typ/iv:ccomp_low+ccomp_high {low 3e-14 high 6e-14}}
 
-# Why: an Input's C_comp is its off value, its id the one run.
-test combine-1.2 {Input: the off value, a single id} -body {
-    set v [::newt::ccomp::combine [cell in_pad] min {off 6e-13}]
-    list [dict get $v c] [dict get $v id] [dict get $v runs]
-} -result {6e-13 in_pad/min/ccomp_off in_pad/min/ccomp_off}
+# Why: an Input's C_comp is its off value, its id the one table.
+test combine-1.2 {Input: the off value, a single table} -body {
+    set v [::newt::ccomp::combine [cell in_pad] in_pad/min/iv {off 6e-13}]
+    list [dict get $v c] [dict get $v id]
+} -result {6e-13 in_pad/min/iv:ccomp_off}
 
 # Why: a state's value that is no positive number of farads (a value that failed, a negative one)
 # fails naming the cell: no mean is taken over it.
 test combine-1.4 {a state's value NA or negative fails} -body {
     set r {}
     foreach x {NA -3e-14} {
-        catch {::newt::ccomp::combine [cell out18_4ma] typ [list low 30e-15 high $x]} e
+        catch {::newt::ccomp::combine [cell out18_4ma] out18_4ma/typ/iv [list low 30e-15 high $x]} e
         lappend r [regexp "[atcell out18_4ma]C_comp of out18_4ma in state high is $x, not a positive" $e]
     }
     set r
@@ -198,19 +201,30 @@ test combine-1.4 {a state's value NA or negative fails} -body {
 
 # Why: an Output with one state's value missing has no C_comp: no mean of one.
 test combine-1.3 {an Output with only one state fails} -body {
-    ::newt::ccomp::combine [cell out18_4ma] typ {low 30e-15}
+    ::newt::ccomp::combine [cell out18_4ma] out18_4ma/typ/iv {low 30e-15}
 } -returnCodes error -match regexp -result "[atcell out18_4ma]C_comp of out18_4ma needs the states low, high; got low$"
 
-# ---------------------------------------------------------------------------------------------
-# C_comp of every cell of tests/cases at typ (tt, 25 C, vdd 1.80 V, vddio 3.30 V), fresh.
+# C_comp of every cell of tests/cases at typ (tt, 25 C, vdd 1.80 V, vddio 3.30 V), fresh
+set names {in_pad bidir18 out18_4ma out18_8ma out33_8ma}
 set values {}
-foreach n {in_pad bidir18 out18_4ma out18_8ma out33_8ma} {
-    # Why: each cell's C_comp runs, positive and finite; an Output's is the mean of its two runs,
-    # and each run folder keeps its deck, log, table and meta line.
-    test value-1.$n "$n typ: C_comp positive, finite, from its own runs" -body {
+
+# Why: each cell's iv run, which holds its C_comp states, runs through the pool.
+test value-1.0 {the iv runs of every cell at typ} -body {
+    set ::env(NEWT_ROOT) $tmp
+    ::newt::pool::run [lmap n $names {
+        ::newt::sweep::run_spec [cell $n] $typ [::newt::deck::header $typ] ".include \"[casefile $n]\""
+    }]
+    unset ::env(NEWT_ROOT)
+    lmap n $names { file isdirectory $tmp/build/runs/$n/typ/iv }
+} -result {1 1 1 1 1}
+
+foreach n $names {
+    # Why: each cell's C_comp is positive and finite; an Output's is the mean of its two states,
+    # and the run folder keeps its deck, log, tables and meta line.
+    test value-1.$n "$n typ: C_comp positive, finite, from its own run" -body {
         set c [cell $n]
-        set v [::newt::ccomp::value $c $typ [vcc $c] [::newt::deck::header $typ] \
-            ".include \"[casefile $n]\"" $tmp/runs]
+        set dir $tmp/build/runs/$n/typ/iv
+        set v [::newt::ccomp::of_run $c $n/typ/iv $dir]
         dict set ::values $n $v
         puts "ccomp: $n typ (tt, 25 C, [dict get $c header supply] [vcc $c] V): C_comp\
             [format %.4e [dict get $v c]] F (run [dict get $v id]); states:\
@@ -219,17 +233,14 @@ foreach n {in_pad bidir18 out18_4ma out18_8ma out33_8ma} {
         set ok [expr {[string is double -strict $cv] && $cv > 0 && $cv < 1e-9}]
         set mean 0.0
         foreach {s x} [dict get $v states] { set mean [expr {$mean + $x / [dict size [dict get $v states]]}] }
-        set files {}
-        foreach id [dict get $v runs] {
-            set rd [file join $tmp runs {*}[split $id /]]
-            lappend files [lmap f {deck.sp ngspice.log out.txt meta.tsv} {file isfile $rd/$f}] \
-                [string equal [lindex [split [::newt::util::slurp $rd/meta.tsv] \t] 0] $id]
-        }
-        list $ok [expr {abs($cv / $mean - 1) < 1e-12}] [dict get $v id] [lsort -unique $files]
-    } -result [list 1 1 [expr {$n in {in_pad bidir18} ? "$n/typ/ccomp_off" : "$n/typ/ccomp_low+ccomp_high"}] {1 {1 1 1 1}}]
+        set files [lmap f [concat deck.sp ngspice.log meta.tsv [lmap s [::newt::ccomp::states $c] {string cat ccomp_$s.txt}]] {
+            file isfile $dir/$f
+        }]
+        list $ok [expr {abs($cv / $mean - 1) < 1e-12}] [dict get $v id] [lsort -unique $files] \
+            [lindex [split [::newt::util::slurp $dir/meta.tsv] \t] 0]
+    } -result [list 1 1 [expr {$n in {in_pad bidir18} ? "$n/typ/iv:ccomp_off" : "$n/typ/iv:ccomp_low+ccomp_high"}] 1 $n/typ/iv]
 }
 
-# ---------------------------------------------------------------------------------------------
 # The hand check (architecture part 12): in_pad's C_comp at typ against a second simulation,
 # tests/cases/inputs/ccomp_step.sp: the pad held at Vcc/2 only through 1 Gohm, then 1 uA into it for
 # 10 ns; C = I dt / dV over the 10 ns after the first 1 ns of the step. A transient integrates the
@@ -250,13 +261,13 @@ test hand-1.1 {in_pad typ: AC C_comp within 2 % of I dt / dV from a transient} -
     set c [cell in_pad]
     set v [vcc $c]
     set i 1e-6; set ton 1e-9; set tstop 12e-9
-    set rd $tmp/hand
-    file mkdir $rd
-    set tab [::newt::ngspice::run_deck $rd [::newt::deck::fill \
+    set held {}
+    dict for {src x} [::newt::sweep::levels $c off $v] { lappend held "$src [dict get {va a ven en} $src] 0 $x" }
+    set tab [::second::run_deck $tmp/hand [::newt::deck::fill \
         [file join $::newt::root tests cases inputs ccomp_step.sp] [dict create \
         HEADER "[::newt::deck::header $typ]\n.param vsup_v=$v" NETLIST ".include \"[casefile in_pad]\"" \
         INSTANCE [::newt::deck::instance $c] SUPPLY {{vsup_v}} \
-        STATE [::newt::sweep::state_lines $c off] BIAS [expr {$v / 2.0}] \
+        STATE [join $held \n] BIAS [expr {$v / 2.0}] \
         ISTEP $i TON $ton TRISE 1e-11 TSTOP $tstop TMAX 1e-11 OUT out.raw]] {time v(pad)} ""]
     set t1 [expr {$ton + 1e-9}]
     set v1 [at_time [dict get $tab time] [dict get $tab v(pad)] $t1]
@@ -264,24 +275,25 @@ test hand-1.1 {in_pad typ: AC C_comp within 2 % of I dt / dV from a transient} -
     set ctr [expr {$i * ($tstop - $t1) / ($v2 - $v1)}]
     set cac [dict get $::values in_pad c]
     puts "ccomp hand check: in_pad typ (tt, 25 C, vdd $v V), driver off, pad at Vcc/2: AC\
-        [format %.4e $cac] F at 100 MHz (run in_pad/typ/ccomp_off); transient 1 uA for\
+        [format %.4e $cac] F at 100 MHz (run in_pad/typ/iv:ccomp_off); transient 1 uA for\
         [format %.0f [expr {($tstop - $t1) * 1e9}]] ns, pad [format %.6f $v1] V -> [format %.6f $v2] V,\
         C = I dt / dV = [format %.4e $ctr] F; AC / transient [format %.5f [expr {$cac / $ctr}]]"
     expr {abs($cac / $ctr - 1) < 0.02}
 } -result 1
 
-# ---------------------------------------------------------------------------------------------
-# A run whose deck fails: in_pad's netlist built on the made-up model nokit.
+# a run whose deck fails: in_pad's netlist built on the made-up model nokit
 
-# Why: ngspice can't find the model; the run fails naming its deck in its run folder (so the run
-# id in_pad/typ/ccomp_off), and leaves no out.txt: no C_comp, no default.
+# Why: ngspice can't find the model; the run fails naming its deck in its run folder, and leaves
+# no ccomp_off.txt: no C_comp, no default.
 test run-1.1 {a deck that fails (model nokit) fails naming the run} -body {
-    set c [cell in_pad]
     set net ".subckt in_pad PAD Y VDD VSS\nd1 VSS PAD nokit\n.ends in_pad"
-    set rc [catch {::newt::ccomp::measure $c off $typ 1.8 "* no kit" $net $tmp/bad} e]
-    list $rc [regexp {in_pad/typ/ccomp_off/deck\.sp:0: ngspice: } $e] \
-        [file exists $tmp/bad/in_pad/typ/ccomp_off/out.txt]
-} -result {1 1 0}
+    set ::env(NEWT_ROOT) $tmp
+    set st [::newt::pool::run_many [list [::newt::sweep::run_spec [cell in_pad] $typ "* no kit" $net nokit/in_pad/typ/iv]]]
+    unset ::env(NEWT_ROOT)
+    set e [dict get $st nokit/in_pad/typ/iv]
+    list [regexp {^build/runs/nokit/in_pad/typ/iv/deck\.sp:0: ngspice: } $e] \
+        [file exists $tmp/build/runs/nokit/in_pad/typ/iv/ccomp_off.txt]
+} -result {1 0}
 
 file delete -force $tmp
 cleanupTests

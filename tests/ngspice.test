@@ -1,4 +1,3 @@
-# Tests of lib/newt/ngspice.tcl: the table reader, the log check, and a run that can't converge.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
@@ -94,42 +93,65 @@ test ngspice-2.9 {check_log: a non-zero exit fails} -body {
     ::newt::ngspice::check_log [put clean.log "ngspice-45 done\n"] $deck 1
 } -returnCodes error -match regexp -result "[at $deck 0]ngspice exited with an error"
 
+# a project root of its own for the pool's runs
+file mkdir $tmp/root/decks
+file copy [file join $::newt::root decks spiceinit] $tmp/root/decks/spiceinit
+proc pooled {script} {
+    set ::env(NEWT_ROOT) $::tmp/root
+    catch {uplevel 1 $script} out opts
+    unset ::env(NEWT_ROOT)
+    return -options $opts $out
+}
+
 # Why: a deck with no operating point must fail, naming the deck, within its own count bounds
 # (itl1, gmin and source steps, the transient-op fallback off): the run returning at all is the
 # check, so no timeout is set. The log shows each bounded method gave up.
-test ngspice-3.1 {run: a deck that can't converge fails naming the deck and finishes} -body {
-    set d [file join $tmp nc]; file mkdir $d
-    file copy -force [file join $::newt::root tests cases inputs nonconverging.sp] $d
-    set rc [catch {::newt::ngspice::run $d nonconverging.sp} e]
-    set log [::newt::util::slurp [file join $d ngspice.log]]
-    list $rc [regexp "[at [file join $d nonconverging.sp] 0]ngspice: " $e] \
+test ngspice-3.1 {pool: a deck that can't converge fails naming the deck and finishes} -body {
+    set text [::newt::util::slurp [file join $::newt::root tests cases inputs nonconverging.sp]]
+    set e [pooled { dict get [::newt::pool::run_many [list [dict create id nc text $text outputs {}]]] nc }]
+    set log [::newt::util::slurp $tmp/root/build/runs/nc/ngspice.log]
+    list [regexp {^build/runs/nc/deck\.sp:0: ngspice: } $e] \
         [regexp {source stepping failed} $log] [regexp {DC solution failed} $log]
-} -result {1 1 1 1}
+} -result {1 1 1}
 
-file delete -force $tmp
-# Why: runs side by side still each keep their own folder and table, and the first failed run is
-# the error, naming its own deck, whatever order the runs finish in (one job at a time, and three).
-test ngspice-5.1 {run_many: good runs keep their tables; a failing one fails naming its deck} -body {
-    set ok "run_many good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset wr_singlescale\nset wr_vecnames\nwrdata out.raw v(a)\nquit\n.endc\n.end\n"
-    set bad "run_many bad\nv1 a 0 1\nr1 a 0 nokit_model\n.control\nop\nquit\n.endc\n.end\n"
-    set out {}
-    foreach jobs {1 3} {
-        ::newt::ngspice::run_many [list [list $tmp/m$jobs/a $ok] [list $tmp/m$jobs/b $ok]] $jobs
-        lappend out [dict get [::newt::ngspice::read_table $tmp/m$jobs/b/out.raw {v(a)} 1] v(a)]
-        lappend out [catch {::newt::ngspice::run_many [list [list $tmp/n$jobs/a $ok] [list $tmp/n$jobs/b $bad] [list $tmp/n$jobs/c $ok]] $jobs} m]
-        lappend out [string match "*n$jobs/b/deck.sp:0: *" $m] [file exists $tmp/n$jobs/c/out.raw]
+# kit-free decks for the pool: one op written with its recheck, and one ngspice refuses
+proc good {tag} {
+    return "pool runs, good deck $tag\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset wr_singlescale\nset wr_vecnames\nwrdata out.raw v(a)\noption reltol=1e-4\nop\nwrdata recheck_out.raw v(a)\nquit\n.endc\n.end\n"
+}
+proc bad {tag} {
+    return "pool runs, bad deck $tag\nv1 a 0 1\nr1 a 0 nokit_model\n.control\nop\nquit\n.endc\n.end\n"
+}
+proc runs {prefix tag} {
+    lmap name {a b c} text [list [good $tag] [bad $tag] [good $tag]] {
+        dict create id $prefix/$name text $text outputs {out iv}
     }
-    set out
-} -result {1.0 1 1 1 1.0 1 1 1}
+}
 
-# Why: the status form keeps going past a failed run: each run's folder maps to "" or its own
-# error, so one bad deck never hides the others' results.
-test ngspice-5.2 {run_many_status: "" for good runs, the error naming its deck for a bad one} -body {
-    set ok "run_many good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset wr_singlescale\nset wr_vecnames\nwrdata out.raw v(a)\nquit\n.endc\n.end\n"
-    set bad "run_many bad\nv1 a 0 1\nr1 a 0 nokit_model\n.control\nop\nquit\n.endc\n.end\n"
-    set st [::newt::ngspice::run_many_status [list [list $tmp/s/a $ok] [list $tmp/s/b $bad] [list $tmp/s/c $ok]] 2]
-    list [dict get $st [file normalize $tmp/s/a]] [string match "*s/b/deck.sp:0: *" [dict get $st [file normalize $tmp/s/b]]] \
-        [dict get $st [file normalize $tmp/s/c]] [dict size $st]
+# Why: runs side by side still each keep their own folder and table, and the first failed run is
+# the error, naming its own deck, whatever order the runs finish in (one worker, and two). Each
+# worker count gets decks of its own, so none is served from the cache.
+test ngspice-5.1 {pool::run: good runs keep their tables; a failing one fails naming its deck} -body {
+    set saved [expr {[info exists ::env(NEWT_JOBS)] ? $::env(NEWT_JOBS) : ""}]
+    set out {}
+    foreach jobs {1 2} {
+        set ::env(NEWT_JOBS) $jobs
+        pooled { ::newt::pool::run [lrange [runs m$jobs $jobs] 0 0] }
+        lappend out [dict get [::newt::ngspice::read_table $tmp/root/build/runs/m$jobs/a/out.txt {v(a)} 1] v(a)]
+        lappend out [catch {pooled { ::newt::pool::run [runs n$jobs $jobs] }} m]
+        lappend out [string match "build/runs/n$jobs/b/deck.sp:0: *" $m] \
+            [file exists $tmp/root/build/runs/n$jobs/a/out.txt] [file exists $tmp/root/build/runs/n$jobs/c/out.txt]
+    }
+    if {$saved ne ""} { set ::env(NEWT_JOBS) $saved } else { unset ::env(NEWT_JOBS) }
+    set out
+} -result {1.0 1 1 1 1 1.0 1 1 1 1}
+
+# Why: the status form keeps going past a failed run: each run's id maps to "" or its own error,
+# so one bad deck never hides the others' results.
+test ngspice-5.2 {pool::run_many: "" for good runs, the error naming its deck for a bad one} -body {
+    set st [pooled { ::newt::pool::run_many [runs s status] }]
+    list [dict get $st s/a] [string match "build/runs/s/b/deck.sp:0: *" [dict get $st s/b]] \
+        [dict get $st s/c] [dict size $st]
 } -result {{} 1 {} 3}
 
+file delete -force $tmp
 cleanupTests

@@ -1,44 +1,51 @@
-# Design review R1 (architecture part 11): with the kit diodes placed with rs_int=0, the pad current
-# (the sweep source's branch current) is the sum of the clamp paths' currents, and a kit diode's
-# current matches the diode equation worked by hand. Runs ngspice with the kit from $PDK_ROOT.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join [file dirname [info script]] cases inputs second_run.tcl]
 cd $::newt::root
 
 set spec signoff/newt_clamp.limits.toml
 set typ [::newt::spec::corner $spec typ]
-close [file tempfile tmp newt_r1]; file delete $tmp; file mkdir $tmp
+close [file tempfile tmp newt_r1]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit iv_sweep.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
 
-# The off-state ground-relative sweep of in_pad at typ, on a coarse axis of our own (118 points,
-# V = (i - 39) * 0.05 V, -1.95..3.9 V) so the run stays short.
 set cell [::newt::cells::read tests/cases/in_pad.sp]
-set ax {vmax 1.95 dv 0.05 n 118 i0 39}
+set ax [::newt::sweep::axis $cell]
 
-# Why: the product's own deck for this run fills, runs and reads (118 rows, on the axis).
-test r1-1.0 {in_pad typ off-state ground-relative sweep runs and reads} -body {
-    file mkdir $tmp/sweep
-    ::newt::util::write_atomic $tmp/sweep/deck.sp \
-        [::newt::sweep::deck $cell $typ iv_off_gnd $ax [::newt::deck::header $typ]]
-    ::newt::ngspice::run $tmp/sweep deck.sp
-    set ::r [::newt::sweep::read_out $tmp/sweep/out.raw $cell $typ iv_off_gnd $ax]
-    llength [dict get $::r ipad]
-} -result 118
+# Why: the product's own iv run of in_pad at typ runs through the pool, and both off-state sweeps
+# read on the cell's axis.
+test r1-1.0 {in_pad typ: the iv run's off-state sweeps run and read} -body {
+    set ::env(NEWT_ROOT) $tmp
+    ::newt::pool::run [list [::newt::sweep::run_spec $cell $typ [::newt::deck::header $typ] \
+        ".include \"[file normalize tests/cases/in_pad.sp]\""]]
+    unset ::env(NEWT_ROOT)
+    foreach name {off_gnd off_vcc} {
+        set ::r($name) [::newt::sweep::read_out $tmp/build/runs/in_pad/typ/iv/$name.txt $cell $typ $name $ax]
+    }
+    list [llength [dict get $::r(off_gnd) ipad]] [llength [dict get $::r(off_vcc) ipad]]
+} -result {5851 5851}
 
 # Why (R1): rs_int's tiny series resistance made the source's current differ from the devices';
-# placed with rs_int=0 the pad current must equal gnd + power (1 % or 1 nA) at every point.
+# placed with rs_int=0 the pad current must equal gnd + power (1 % or 1 nA) at every point of
+# both sweeps.
 test r1-1.1 {in_pad typ: pad current = gnd clamp + power clamp at every point} -body {
-    set bad {}
-    foreach v [dict get $r v] ip [dict get $r ipad] g [dict get $r gnd] p [dict get $r power] {
-        if {abs($ip - ($g + $p)) > max(0.01 * abs($ip), 1e-9)} { lappend bad [list $v $ip [expr {$g + $p}]] }
+    set out {}
+    foreach name {off_gnd off_vcc} {
+        set t $r($name)
+        set bad {}
+        foreach v [dict get $t v] ip [dict get $t ipad] g [dict get $t gnd] p [dict get $t power] {
+            if {abs($ip - ($g + $p)) > max(0.01 * abs($ip), 1e-9)} { lappend bad [list $v $ip [expr {$g + $p}]] }
+        }
+        lappend out [llength [dict get $t v]] $bad
     }
-    list [llength [dict get $r v]] $bad
-} -result {118 {}}
+    set out
+} -result {5851 {} 5851 {}}
 
 # Why: the sum check means something only where the clamps conduct: each path carries over 0.1 A
 # at its own end of the axis (ground clamp at -1.95 V, power clamp at 3.9 V), into the pad's sign.
 test r1-1.2 {in_pad typ: each clamp conducts at its end of the axis} -body {
-    list [expr {[lindex [dict get $r gnd] 0] < -0.1}] [expr {[lindex [dict get $r power] end] > 0.1}]
+    set t $r(off_gnd)
+    list [expr {[lindex [dict get $t gnd] 0] < -0.1}] [expr {[lindex [dict get $t power] end] > 0.1}]
 } -result {1 1}
 
 # The diode equation by hand. The card: JS, JSW, N and TREF of model ndiode inside
@@ -66,17 +73,14 @@ set vd 0.45; set area 400; set perim 80
 set dev @d.xd.dsky130_fd_pr__diode_pw2nd_05v5
 # Why: our own one-diode deck runs at .temp = TREF and gives the current, area and pj.
 test r1-2.0 {one kit diode at 0.45 V runs} -body {
-    file mkdir $tmp/diode
-    ::newt::util::write_atomic $tmp/diode/deck.sp [join [list \
+    set ::d [::second::run_deck $tmp/diode [join [list \
         "newt-clamp R1 hand check: one kit pw2nd diode forward-biased by a voltage source" \
         [::newt::deck::header [dict replace $typ temp [dict get $c tref]]] \
         "vd a 0 $vd" \
         "xd a 0 sky130_fd_pr__diode_pw2nd_05v5 area=$area perim=$perim rs_int=0" \
         ".control" "set num_threads=1" "save i(vd) $dev\[area\] $dev\[pj\]" "op" \
         "set wr_singlescale" "set wr_vecnames" "wrdata out.raw i(vd) $dev\[area\] $dev\[pj\]" \
-        "quit" ".endc" ".end"] \n]\n
-    ::newt::ngspice::run $tmp/diode deck.sp
-    set ::d [::newt::ngspice::read_table $tmp/diode/out.raw [list i(vd) $dev\[area\] $dev\[pj\]] 1]
+        "quit" ".endc" ".end"] \n]\n [list i(vd) $dev\[area\] $dev\[pj\]] 1]
     set ::isim [expr {-[dict get $::d i(vd)]}]
     expr {$::isim > 0}
 } -result 1

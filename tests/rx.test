@@ -1,18 +1,12 @@
-# Tests of lib/newt/rx.tcl, the receiver checks of bench rx (the review of the first landing, case 5): the trip levels of
-# a DC transfer (::newt::rx::trips) and the gaps of Vinl and Vinh to them (::newt::rx::gaps),
-# each worked by hand; then in_pad at typ run fresh: the product's transfer and trips against a
-# second simulation of our own (op points bisected, tests/cases/inputs/rx_bisect.sp), and the read
-# at hand-set Vinl and Vinh, the case of the review of the first landing among them. Runs ngspice with the kit from
-# $PDK_ROOT; every run folder is in a temporary folder.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join [file dirname [info script]] cases inputs second_run.tcl]
 
 close [file tempfile tmp newt_rx]; file delete $tmp; file mkdir $tmp
 # Figures to 6 decimals, so the hand values below compare as written.
 proc f6 {l} { lmap x $l { format %.6f $x } }
 
-# ---------------------------------------------------------------------------------------------
 # ::newt::rx::trips. Vcc 1.8 V, share 0.1: LO where Y first rises past 0.18 V, HI where it last
 # rises past 1.62 V. The pad steps are unequal, so a crossing is off the grid in V and in Y.
 set V {0.0 0.1 0.25 0.3 0.45 0.5}
@@ -73,7 +67,6 @@ test trips-2.4 {unequal lengths fail naming WHERE and both counts} -body {
          [catch {::newt::rx::trips {0.0 0.1} {0.0 0.1 1.8} 1.8 0.1 here} e2] $e2
 } -result {1 {here:0: a transfer of 6 and 5 points} 1 {here:0: a transfer of 2 and 3 points}}
 
-# ---------------------------------------------------------------------------------------------
 # ::newt::rx::gaps: (LO - Vinl) / Vcc and (Vinh - HI) / Vcc.
 
 # Why: by hand, Vcc 1.8 V, trips 0.69 V and 0.74 V: Vinl 0.60 V lies 0.09 V below LO, 0.05 of Vcc;
@@ -88,8 +81,9 @@ test gaps-1.2 {a Vinl above LO or a Vinh below HI gives a negative gap} -body {
     list [f6 [::newt::rx::gaps 0.70 0.80 0.69 0.74 1.8]] [f6 [::newt::rx::gaps 0.60 0.72 0.69 0.74 1.8]]
 } -result {{-0.005556 0.033333} {0.050000 -0.011111}}
 
-# ---------------------------------------------------------------------------------------------
-# in_pad at typ (tt, 25 C, Vdd 1.80 V from the spec copy), run fresh.
+# in_pad at typ (tt, 25 C, Vdd 1.80 V from the spec copy), run fresh
+file mkdir $tmp/decks
+foreach f {spiceinit iv_sweep.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 set typ [::newt::spec::corner $spec typ]
 set cellfile [file join $::newt::root tests cases in_pad.sp]
@@ -97,42 +91,53 @@ set cell [::newt::cells::read $cellfile]
 set vcc [::newt::spec::supply $typ vdd]
 set netlist ".include \"$cellfile\""
 
-# Why: the product's own transfer runs (pad 0..1.8 V, 1 mV, 1,801 points) and its trips read at
-# the product's own share (the bench's: ::newt::rx::share), so a wrong share fails bisect-1.1.
+# the bench's dc run of in_pad with Vinl and Vinh set by hand, one start each
+proc model {vinl vinh} { dict create name in_pad polarity "" vinl $vinl vinh $vinh }
+set reads {hand {0.60 0.80} halved_doubled {0.41 1.83} model {0.682 0.726}}
+proc rundir {name} { return $::tmp/build/runs/rx/$name }
+
+# Why: the product's own transfer runs (the off state's unseen points inside 0..Vcc, 1 mV apart
+# and half a step off the grid: 1,800 points from 0.5 mV to 1.7995 V) and its trips read at the
+# product's own share (the bench's: ::newt::rx::share), so a wrong share fails bisect-1.1.
 test transfer-1.0 {in_pad typ: the product's transfer and trips} -body {
     set hdr [::newt::deck::header $typ]
-    set ::tr [::newt::rx::transfer $cell $typ $vcc $hdr $netlist $tmp/run]
+    set ::env(NEWT_ROOT) $tmp
+    ::newt::pool::run [lmap {name v} $reads {
+        ::newt::bench::dc_spec $cell [model {*}$v] $typ $vcc $hdr $netlist rx/$name
+    }]
+    unset ::env(NEWT_ROOT)
+    set ::tr [::newt::rx::transfer $cell [rundir hand] $vcc]
     set ::trips [::newt::rx::trips [dict get $::tr v] [dict get $::tr y] $vcc $::newt::rx::share rx_transfer]
-    puts "rx transfer: in_pad typ (tt, 25 C, Vcc $vcc V), run in_pad/typ/rx_transfer:\
+    puts "rx transfer: in_pad typ (tt, 25 C, Vcc $vcc V), run rx/hand table points_off:\
         LO [format %.7f [lindex $::trips 0]] V, HI [format %.7f [lindex $::trips 1]] V"
-    list [llength [dict get $::tr v]] [format %.3f [lindex [dict get $::tr v] end]] \
+    list [llength [dict get $::tr v]] [format %.4f [lindex [dict get $::tr v] 0]] \
+        [format %.4f [lindex [dict get $::tr v] end]] \
         [expr {[lindex $::trips 0] > 0 && [lindex $::trips 0] < [lindex $::trips 1] && [lindex $::trips 1] < $vcc}]
-} -result {1801 1.800 1}
+} -result {1800 0.0005 1.7995 1}
 
 # The second simulation: tests/cases/inputs/rx_bisect.sp halves the bracket 0..Vcc 30 times, each
-# point a fresh op of the netlist; 1.8 V / 2^30 is 1.7 nV. Returns {pad V, Y V} at the end.
+# point a fresh op of the netlist; 1.8 V / 2^30 is 1.7 nV. Returns {pad V, Y V} at the end. The
+# input and enable, where the cell has them, are held at the off state's levels.
 proc bisect {level name} {
-    set d $::tmp/bisect/$name
-    file mkdir $d
-    ::newt::util::write_atomic $d/deck.sp [::newt::deck::fill \
+    set held {}
+    dict for {src v} [::newt::sweep::levels $::cell off $::vcc] { lappend held "$src [dict get {va a ven en} $src] 0 $v" }
+    set t [::second::run_deck $::tmp/bisect/$name [::newt::deck::fill \
         [file join $::newt::root tests cases inputs rx_bisect.sp] [dict create \
         HEADER [::newt::deck::header $::typ] NETLIST $::netlist \
-        INSTANCE [::newt::deck::instance $::cell] SUPPLY $::vcc \
-        STATE [::newt::sweep::state_lines $::cell off] \
-        LEVEL [format %.6g $level] LO 0 HI $::vcc COUNT 30 OUT out.raw]]
-    ::newt::ngspice::run $d deck.sp
-    set t [::newt::ngspice::read_table $d/out.raw {v(pad) v(y)} 1]
+        INSTANCE [::newt::deck::instance $::cell] SUPPLY $::vcc STATE [join $held \n] \
+        LEVEL [format %.6g $level] LO 0 HI $::vcc COUNT 30 OUT out.raw]] {v(pad) v(y)} 1]
     return [list [dict get $t v(pad)] [dict get $t v(y)]]
 }
 
 # The tolerance, 0.2 mV: the product's trip is linear between 1 mV points. Around LO the transfer
-# is convex (Y 0.098, 0.133, 0.209, 0.351 V at 0.715..0.718 V: secant slopes 35, 76 and 142 mV/mV,
-# so Y'' is about 54 mV/mV^2), and the chord from 0.716 V to 0.717 V lies above the curve where it
-# crosses 0.18 V by (Y''/2) h^2 x (1 - x) = 27 mV/mV^2 x (1 mV)^2 x 0.62 x 0.38 = 6.4 mV of Y
-# (x = 0.62, the crossing's place in the step); Y rises about 82 mV/mV there, so the chord crosses
-# early by 6.4 / 82 = 0.08 mV. Seen on this machine: 0.096 mV at LO, 0.086 mV at HI. 0.2 mV is
-# twice that and a fifth of the step. The wrong levels lie far past it: 20 % (a factor of 2)
-# 1.3 mV, 5 % 2.1 mV, and the 90 % level taken for the 10 % one 8.6 mV (test bisect-1.3).
+# is convex (Y 0.113, 0.162, 0.274, 0.434 V at 0.7155..0.7185 V: secant slopes 49, 112 and
+# 160 mV/mV, so Y'' is about 55 mV/mV^2), and the chord from 0.7165 V to 0.7175 V lies above the
+# curve where it crosses 0.18 V by (Y''/2) h^2 x (1 - x) = 28 mV/mV^2 x (1 mV)^2 x 0.16 x 0.84 =
+# 3.7 mV of Y (x = 0.16, the crossing's place in the step). Y rises about 93 mV/mV there, so the
+# chord crosses early by 3.7 / 93 = 0.04 mV. This test's runs (rx/hand against the bisections)
+# show 0.059 mV at LO and 0.046 mV at HI, and 0.2 mV is over three times that and a fifth of the
+# step. The wrong levels lie far past it: 20 % (a factor of 2) 1.3 mV, 5 % 2.1 mV, and the 90 %
+# level taken for the 10 % one 8.7 mV (test bisect-1.3).
 set tol 0.2e-3
 
 # Why: the bisection ends on the level asked (Y within 0.1 mV of 0.18 V: the bracket held Y low at
@@ -166,28 +171,26 @@ test bisect-1.3 {a factor of 2 in the level, or the 90 % trip for the 10 % one, 
          [expr {abs([lindex $::trips 1] - $vp) > $tol}]
 } -result {1 1 1}
 
-# ---------------------------------------------------------------------------------------------
-# ::newt::rx::read_check: the netlist with the pad at the written Vinl and Vinh, Y / Vcc at each.
-proc model {vinl vinh} { dict create name in_pad vinl $vinl vinh $vinh }
-proc read_at {vinl vinh name} {
-    ::newt::rx::read_check $::cell [model $vinl $vinh] $::typ $::vcc [::newt::deck::header $::typ] \
-        $::netlist $::tmp/read_$name
+# ::newt::rx::read_check: Y / Vcc at the written Vinl and Vinh, from the same dc runs
+proc read_at {name} {
+    ::newt::rx::read_check [rundir $name] [model {*}[dict get $::reads $name]] $::vcc
 }
 
 # Why: Vinl 0.60 V and Vinh 0.80 V, set by hand either side of the trips (about 0.717 V and 0.725 V):
 # Y reads low (under 10 % of Vcc) at Vinl and high (over 90 %) at Vinh.
 test read-1.1 {in_pad typ, Vinl 0.60 V and Vinh 0.80 V: Y low, then high} -body {
-    lassign [read_at 0.60 0.80 hand] a b
+    lassign [read_at hand] a b
     puts "rx read: in_pad typ, Y/Vcc [format %.3g $a] at 0.60 V, [format %.6f $b] at 0.80 V"
     list [expr {$a < 0.1}] [expr {$b > 0.9}]
 } -result {1 1}
 
-# Why: the case of the review of the first landing. The model's Vinl and Vinh are about 0.682 V and 0.726 V; Vinl halved
-# (0.41 V) and Vinh doubled (1.83 V) still read correctly, so the read alone passes them; the gaps
-# to this corner's trips catch them: (0.717 - 0.41) / 1.8 = 0.17 and (1.83 - 0.725) / 1.8 = 0.61,
-# each over the rows' 0.05 (rx_vinl_gap, rx_vinh_gap).
+# Why: the case of the review of the first landing. The model's Vinl and Vinh are about 0.682 V
+# and 0.726 V (the flow's thresholds of in_pad over typ, min and max); Vinl halved (0.41 V) and
+# Vinh doubled (1.83 V) still read correctly, so the read alone passes them. The gaps to this
+# corner's trips catch them: (0.717 - 0.41) / 1.8 = 0.17 and (1.83 - 0.725) / 1.8 = 0.61, each
+# over the rows' 0.05 (rx_vinl_gap, rx_vinh_gap).
 test read-1.2 {review of the first landing: Vinl 0.41 V and Vinh 1.83 V read correctly, and their gaps are over 0.05} -body {
-    lassign [read_at 0.41 1.83 halved_doubled] a b
+    lassign [read_at halved_doubled] a b
     lassign [::newt::rx::gaps 0.41 1.83 {*}$::trips $vcc] g1 g2
     puts "rx read: in_pad typ, review case: Y/Vcc [format %.3g $a] at 0.41 V, [format %.6f $b] at 1.83 V;\
         gaps [format %.4f $g1] and [format %.4f $g2] of Vcc"
@@ -198,14 +201,14 @@ test read-1.2 {review of the first landing: Vinl 0.41 V and Vinh 1.83 V read cor
 # Why: the model's own Vinl and Vinh (about 0.682 V and 0.726 V) pass both ways at typ: read
 # correctly, and each within 0.05 of Vcc of its trip, on the right side (gaps above 0).
 test read-1.3 {the model's Vinl 0.682 V and Vinh 0.726 V: read correctly, gaps 0..0.05} -body {
-    lassign [read_at 0.682 0.726 model] a b
+    lassign [read_at model] a b
     lassign [::newt::rx::gaps 0.682 0.726 {*}$::trips $vcc] g1 g2
     list [expr {$a < 0.1}] [expr {$b > 0.9}] [expr {$g1 > 0 && $g1 < 0.05}] [expr {$g2 > 0 && $g2 < 0.05}]
 } -result {1 1 1 1}
 
 # Why: a model without Vinh has nothing to read: it fails naming the model, before any run.
 test read-2.1 {a model without Vinh fails naming it} -body {
-    ::newt::rx::read_check $cell [dict create name in_pad vinl 0.6] $typ $vcc {} $netlist $tmp/none
+    ::newt::bench::dc_spec $cell [dict create name in_pad polarity "" vinl 0.6] $typ $vcc {} $netlist rx/none
 } -returnCodes error -result {ibis:0: [Model] in_pad has no Vinh}
 
 file delete -force $tmp

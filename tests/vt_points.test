@@ -1,16 +1,11 @@
-# Tests of lib/newt/vt_points.tcl: resampling, and the greedy choice of waveform-table time points
-# judged by crossing-time error (architecture part 7.1). The last tests (design review R9) run
-# ngspice with the kit from $PDK_ROOT on tests/cases/inputs/vt_r9.sp, in a temporary folder, and
-# check that the chosen points keep the fine run's 50 % delay and 20-80 % slew within a quarter
-# of the allowance max(5 %, 2 ps).
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
+source [file join [file dirname [info script]] cases inputs second_run.tcl]
 
 proc near {a b} { expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))} }
 set eps 1e-12
 
-# ---------------------------------------------------------------------------------------------
 # resample
 
 # Why: off the grid (17.5 ps: 0.3 + 0.6 * 7.5 / 15 = 0.6 V), in the last interval (80 ps:
@@ -27,7 +22,6 @@ test resample-1.2 {resample: a grid that runs back fails; a garbled waveform fai
          [catch {::newt::vtp::resample {0 1e-12} {0 1} {0 x}} e3] $e3
 } -result {1 {vt_points:0: the grid falls at 2e-13 s, 1e-13 s} 1 {vt_points:0: a waveform of 2 times and 3 values} 1 {vt_points:0: 'x' is not a number (s)}}
 
-# ---------------------------------------------------------------------------------------------
 # greedy on synthetic waveforms
 
 # A fine axis of N points every DT (s) and a tanh edge of SWING (V) at T0 (s), time constant TAU.
@@ -185,7 +179,6 @@ test table-1.1 {table: the chosen points by name; a miss as it stands; names mus
         [catch {::newt::vtp::table $TT [list $TENT] {typ min}} e] $e
 } -result {{t v} {1 1 1} {typ {0.0 0.5 0.0} max {0.0 1.0 0.0}} {miss 100} 1 {vt_points:0: 2 names for 1 columns}}
 
-# ---------------------------------------------------------------------------------------------
 # R9: real waveforms. One driver edge into 50 ohm to ground (tests/cases/inputs/vt_r9.sp), every 1 ps
 # over 2 ns; the greedy's points, resampled back onto the fine axis, keep the fine waveform's 50 %
 # delay (t_in 50 ps, the middle of the 100 ps input ramp) and 20-80 % slew within a quarter of
@@ -202,7 +195,7 @@ proc fine {cell cn v0 v1} {
         HEADER [::newt::deck::header $c] \
         NETLIST ".include \"[file join $::newt::root tests cases $cell.sp]\"" CELL $cell VCC $vcc \
         V0 [expr {$v0 eq "vcc" ? $vcc : $v0}] V1 [expr {$v1 eq "vcc" ? $vcc : $v1}] OUT out.raw]]
-    set tab [::newt::ngspice::run_deck [file join $::tmp $cell-$cn-$v0-$v1] $text {time v(pad)} 2001]
+    set tab [::second::run_deck [file join $::tmp $cell-$cn-$v0-$v1] $text {time v(pad)} 2001]
     return [list [dict get $tab time] [dict get $tab v(pad)]]
 }
 
