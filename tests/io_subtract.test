@@ -1,59 +1,49 @@
-# An I/O model's [Pulldown] is I_low - I_off, point by point, same frame and corner
-# (lib/newt/sweep.tcl, `sources` and `table`): its clamp tables carry the off-state current and a
-# simulator sums all four tables, so the whole low-state pad current would count I_off twice.
-# Here one point of bidir18's [Pulldown] at typ (tt, 25 C, vdd 1.80 V), as ::newt::sweep::table
-# gives it from the product's runs, is checked against a second simulation: two instances of
-# bidir18 in one deck of our own (tests/cases/inputs/io_subtract_pair.sp), one driving low
-# (EN = Vcc, A = 0), one with its driver off (EN = 0), both pads held at the same voltage by
-# their own sources; the difference of their pad currents must equal [Pulldown] within 1e-4 of
-# its value. Points: V = 0.8 V, where the nfet pulls down and I_off is leakage, and V = -0.5 V,
-# where the ground clamp conducts and I_off is far from negligible, so a missing subtraction shows.
-# The runs are fresh, in a copy of the project; sweep::table reads all three corners' runs.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 source [file join $::newt::root tests cases inputs project_copy.tcl]
+source [file join $::newt::root tests cases inputs second_run.tcl]
 
 set copy [::project_copy::make $::newt::root newt_io]
 set ::env(NEWT_ROOT) $copy
 set spec $copy/signoff/newt_clamp.limits.toml
-set corners [::newt::spec::corners $spec]
 set typ [::newt::spec::corner $spec typ]
 set cellfile $copy/tests/cases/bidir18.sp
 set cell [::newt::cells::read $cellfile]
-set ax [::newt::sweep::axis $cell $corners]
-# The points (V, on the fine grid; gnd frame, so pad = V) and the tolerance, relative to [Pulldown].
+set ax [::newt::sweep::axis $cell]
+
+# points (V, ground frame, so pad = V) and the tolerance relative to [Pulldown]
+# At 0.8 V the nfet pulls down and I_off is leakage. At -0.5 V the ground clamp conducts, so a
+# [Pulldown] that still holds I_off shows there.
 set vs {-0.5 0.8}
 set tol 1e-4
 
 # |I - [Pulldown]| within tol of [Pulldown].
 proc within {i pd} { expr {abs($i - $pd) <= $::tol * abs($pd)} }
 
-# Why: the [Pulldown] column comes from fresh runs of the product's own command, never the
-# checkout's build/; a run that fails fails here, and the cases after it error.
-test io-0.1 {the six ground-relative sweeps of bidir18 (low and off, three corners) run in a copy} -body {
-    set ids {}
-    # max first: its runs take longest (dynamic gmin stepping at every point).
-    foreach cn {max min typ} { foreach a {iv_low_gnd iv_off_gnd} { lappend ids bidir18/$cn/$a } }
-    ::project_copy::runs $copy $ids
-} -result 6
+# Why: the [Pulldown] column comes from fresh iv runs of the product, built as the flow builds
+# them, never the checkout's build/ (sweep::table reads all three corners); a run that fails fails
+# here, and the cases after it error.
+test io-0.1 {the iv runs of bidir18 at the three corners run in a copy} -body {
+    ::project_copy::iv_runs $copy bidir18
+} -result {bidir18/typ/iv bidir18/min/iv bidir18/max/iv}
 
-# Why: the column under test is the product's: sweep::table names its typ run as the low-state
-# run minus the off-state run of the same frame and corner.
-test io-0.2 {[Pulldown] of bidir18 at typ is bidir18/typ/iv_low_gnd minus iv_off_gnd} -body {
+# Why: the column under test is the product's: sweep::table names its typ column as the low-state
+# sweep minus the off-state sweep of the same frame, both of the typ iv run.
+test io-0.2 {[Pulldown] of bidir18 at typ is bidir18/typ/iv:low_gnd minus off_gnd} -body {
     set ::pd [::newt::sweep::table $cell Pulldown $spec]
     dict get $::pd runs typ
-} -result bidir18/typ/iv_low_gnd-iv_off_gnd
+} -result bidir18/typ/iv:low_gnd-off_gnd
 
 # Why: the second simulation must reach the two points: both pads at -0.5 V and at 0.8 V (1 uV).
 test io-1.0 {the pair deck runs at typ with both pads at -0.5 V and 0.8 V} -body {
     set text [::newt::deck::fill [file join $::newt::root tests cases inputs io_subtract_pair.sp] [dict create \
         HEADER [::newt::deck::header $typ] NETLIST ".include \"$cellfile\"" \
         SUPPLY [::newt::spec::supply $typ vdd] START -0.5 STOP 0.8 STEP 1.3 OUT out.raw]]
-    set t [::newt::ngspice::run_deck $copy/build/io_subtract/typ $text {v(padlow) v(padoff) i(vplow) i(vpoff)} 2]
+    set t [::second::run_deck $copy/build/io_subtract/typ $text {v(padlow) v(padoff) i(vplow) i(vpoff)} 2]
     ::newt::playback::check_pads [dict get $t v(padlow)] $vs $copy/build/io_subtract/typ/out.raw
     ::newt::playback::check_pads [dict get $t v(padoff)] $vs $copy/build/io_subtract/typ/out.raw
-    # Currents into the cell (A), by V.
+    # currents into the cell, by V
     foreach v $vs a [dict get $t i(vplow)] b [dict get $t i(vpoff)] {
         dict set ::ilow $v [expr {-$a}]; dict set ::ioff $v [expr {-$b}]
     }
@@ -70,7 +60,7 @@ proc pulldown {v} {
 proc show {v} {
     set p [pulldown $v]; set l [dict get $::ilow $v]; set o [dict get $::ioff $v]
     puts [format "io bidir18 typ (tt, 25 C, Vcc 1.80 V) V = %.1f V: \[Pulldown\] %.10e A\
-        (bidir18/typ/iv_low_gnd-iv_off_gnd); pair deck I_low %.10e A, I_off %.10e A,\
+        (bidir18/typ/iv:low_gnd-off_gnd); pair deck I_low %.10e A, I_off %.10e A,\
         I_low - I_off %.10e A, off by %.2e of \[Pulldown\]" $v $p $l $o [expr {$l - $o}] \
         [expr {abs($l - $o - $p) / abs($p)}]]
 }

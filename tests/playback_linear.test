@@ -1,28 +1,24 @@
-# The playback under test on a cell whose tables are known by hand (architecture part 12): the
-# fixture linear_out (two kit resistors), its [Pulldown] and [Pullup] worked from the kit's numbers
-# (tests/cases/inputs/linear_out_hand.tcl), written and read back by the product's writer and reader,
-# and played back by ::newt::playback::cell_corner: its B source lines, its decks, its ngspice
-# runs, against the netlist run fresh with the kit from $PDK_ROOT. Straight tables play back
-# exactly, so the figure is the file's rounding alone; a [Pullup] in the wrong frame is far off.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 source [file join $::newt::root tests cases inputs linear_out_hand.tcl]
 
+# a project root of its own, so the pool's build/ is never the checkout's
+close [file tempfile tmp newt_linear]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit iv_sweep.sp iv_playback.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
+set ::env(NEWT_ROOT) $tmp
+
 set fixture [file join $::newt::root tests cases inputs cells linear_out.sp]
 set spec [file join $::newt::root signoff newt_clamp.limits.toml]
-close [file tempfile tmp newt_linear]; file delete $tmp; file mkdir $tmp
-
 set cell [::newt::cells::read $fixture]
 set corners [::newt::spec::corners $spec]
-set ax [::newt::sweep::axis $cell $corners]
+set ax [::newt::sweep::axis $cell]
 set rows [::linear::rows [dict get $ax vmax]]
 set netlist ".include \"$fixture\""
 
-# Bound of a straight table's figure: the file keeps 6 digits (%.5e), so each written current is
-# within 5e-6 of itself; the largest here is 12.0 mA (max, -1.95 V), so the interpolated current
-# is within 60 nA of the line, 0.06 of the 1 uA floor and far less of 5 % of a larger current.
-# ngspice's own error on a linear circuit is some digits below that.
+# The file keeps 6 digits (%.5e), so each written current is within 5e-6 of itself. The largest
+# here is 12.0 mA (max, -1.95 V), so a straight table plays back within 60 nA of the line, 0.06 of
+# the 1 uA floor. ngspice's own error on a linear circuit is some digits below that.
 set near 0.1
 
 # The figures of one playback: {table worst ...} in the order cell_corner gives them.
@@ -37,12 +33,13 @@ proc below {res bound} {
     foreach r $res { lappend out [dict get $r table] [expr {[dict get $r worst] < $bound}] }
     return $out
 }
-# Playback of the model in the file IBS at corner CN into run folder DIR; prints the figures.
-proc play {ibs cn dir} {
+# playback of the model in file IBS at corner CN against the iv run there, model side under PREFIX
+proc play {ibs cn prefix} {
     set comp [::newt::ibis::read $ibs]
     set m [::newt::bench::model_of $comp linear_out $ibs]
     set c [::newt::spec::corner $::spec $cn]
-    set res [::newt::playback::cell_corner $::cell $m $c $::ax [::newt::deck::header $c] $::netlist $dir $ibs]
+    set id linear_out/$cn/iv
+    set res [::newt::playback::cell_corner $::cell $m $c [::newt::pool::run_dir $id] $id $prefix $ibs]
     foreach r $res {
         puts [format "linear_out \[%s\] %s (%s, %s C, Vcc %s V): worst %.4g at %.4f V over %d points" \
             [dict get $r table] $cn [dict get $c process] [dict get $c temp] [dict get $c vdd] \
@@ -64,6 +61,16 @@ test linear-0.2 {the spec copy's corners and the axis the hand tables assume} -b
         [dict get $ax vmax] $rows
 } -result {{{typ tt 1.80 25} {min ss 1.60 100} {max ff 1.95 -40}} 1.95 {-1.95 -0.4 1.1 3.9}}
 
+# Why: the transistor side of the playback is the flow's own iv run of the fixture, run fresh
+# through the pool at the two corners played below; a run that fails fails here.
+test linear-0.3 {the iv runs of linear_out at typ and max run through the pool} -body {
+    ::newt::pool::run [lmap cn {typ max} {
+        set c [::newt::spec::corner $spec $cn]
+        ::newt::sweep::run_spec $cell $c [::newt::deck::header $c] $netlist
+    }]
+    lmap cn {typ max} { file isfile $tmp/build/runs/linear_out/$cn/iv/points_low.txt }
+} -result {1 1}
+
 # Why: the written file reads back with both tables, each within the file's 6 digits of the hand
 # values, and [Pullup] Vcc-relative: its typ row at V = -0.4 V is the current at pad 2.2 V.
 test linear-1.0 {hand tables write and read back} -body {
@@ -82,12 +89,12 @@ test linear-1.0 {hand tables write and read back} -body {
         [expr {abs([lindex [dict get $pu i typ] 1] - [::linear::ipad 2.2 1.80 25]) < 5e-6 * 2e-3}]
 } -result {{Pulldown Pullup} 1 1}
 
-# Why: the netlist the playback runs is the hand calculation: its pad current at typ, at every
-# unseen point of [Pulldown] (driver low), is pad/rd + (pad - Vcc)/ru within 1e-7 of itself or
+# Why: the netlist side the playback reads is the hand calculation: its pad current at typ, at
+# every unseen point of the driver-low state, is pad/rd + (pad - Vcc)/ru within 1e-7 of itself or
 # 1 pA (wrdata keeps 10 digits here). A kit or fixture that moved shows here.
 test linear-1.1 {hand calculation: the netlist's pad current at typ} -body {
-    set ::typres [play $::good typ $tmp/typ]
-    set t [::newt::ngspice::read_table $tmp/typ/linear_out/typ/iv_points_low/out.txt {v(pad) i(vpad)}]
+    set ::typres [play $::good typ good]
+    set t [::newt::ngspice::read_table $tmp/build/runs/linear_out/typ/iv/points_low.txt {v(pad) i(vpad)}]
     set bad {}; set n 0
     foreach p [dict get $t v(pad)] i [dict get $t i(vpad)] {
         incr n
@@ -106,7 +113,7 @@ test linear-1.2 {playback at typ: each table's worst ratio near 0} -body {
 # Why: the same at max (ff, -40 C, Vcc 1.95 V): the corner whose Vcc is Vmax, so [Pullup]'s rows
 # run exactly -Vcc..2Vcc, and its own supply places the Vcc-relative frame.
 test linear-1.3 {playback at max: each table's worst ratio near 0} -body {
-    below [play $::good max $tmp/max] $near
+    below [play $::good max good] $near
 } -result {Pulldown 1 Pullup 1}
 
 # Why: a [Pullup] written in the wrong frame (hand values at pad = V) is far off when played back
@@ -115,10 +122,11 @@ test linear-1.3 {playback at max: each table's worst ratio near 0} -body {
 # were V(pad) or V(pad)-V(vcc): the right table would then be the one far off.
 test linear-2.1 {a [Pullup] in the wrong frame gives a figure far above 1} -body {
     set bad [::linear::write [::linear::model $rows $corners gnd] $tmp/bad/linear_fix.ibs]
-    set res [play $bad typ $tmp/bad_typ]
+    set res [play $bad typ bad]
     set f [figures $res]
     list [expr {[dict get $f Pulldown] < $near}] [expr {[dict get $f Pullup] > 10}]
 } -result {1 1}
 
+unset ::env(NEWT_ROOT)
 file delete -force $tmp
 cleanupTests

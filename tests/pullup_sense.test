@@ -1,51 +1,49 @@
-# Hand check of one Vcc-relative point (architecture part 12): the [Pullup] column of out18_4ma at
-# typ, read at V = 0.4 V in the table's frame, is the netlist's pad current with the pad at
-# Vcc - V = 1.4 V, not at 0.4 V. Runs ngspice with the kit from $PDK_ROOT.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-cd $::newt::root
+source [file join [file dirname [info script]] cases inputs second_run.tcl]
 
-set spec signoff/newt_clamp.limits.toml
+close [file tempfile tmp newt_pullup]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit iv_sweep.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
+set spec [file join $::newt::root signoff newt_clamp.limits.toml]
 set typ [::newt::spec::corner $spec typ]
-set cell [::newt::cells::read tests/cases/out18_4ma.sp]
+set casefile [file join $::newt::root tests cases out18_4ma.sp]
+set cell [::newt::cells::read $casefile]
 set vcc [::newt::spec::supply $typ [dict get $cell header supply]]
-close [file tempfile tmp newt_pullup]; file delete $tmp; file mkdir $tmp
+set ax [::newt::sweep::axis $cell]
 
-# The driver-high Vcc-relative sweep at typ on a coarse axis of our own (V = (i - 39) * 0.05 V);
-# V = 0.4 V is point 47.
-set ax {vmax 1.95 dv 0.05 n 118 i0 39}
+# the table's point V = 0.4 V on the fine axis
 set V 0.4
-set k [expr {39 + round($V / 0.05)}]
+set k [expr {[dict get $ax i0] + round($V / [dict get $ax dv])}]
 
-# Why: the product's own deck for this run fills, runs and reads.
-test pullup-1.0 {out18_4ma typ driver-high Vcc-relative sweep runs and reads} -body {
-    file mkdir $tmp/sweep
-    ::newt::util::write_atomic $tmp/sweep/deck.sp \
-        [::newt::sweep::deck $cell $typ iv_high_vcc $ax [::newt::deck::header $typ]]
-    ::newt::ngspice::run $tmp/sweep deck.sp
-    set ::r [::newt::sweep::read_out $tmp/sweep/out.raw $cell $typ iv_high_vcc $ax]
+# Why: the product's own iv run of out18_4ma at typ runs through the pool, and its driver-high
+# Vcc-relative table reads on the fine axis.
+test pullup-1.0 {out18_4ma typ iv run: the high_vcc table runs and reads} -body {
+    set ::env(NEWT_ROOT) $tmp
+    try {
+        ::newt::pool::run [list [::newt::sweep::run_spec $cell $typ [::newt::deck::header $typ] ".include \"$casefile\""]]
+    } finally {
+        unset ::env(NEWT_ROOT)
+    }
+    set ::r [::newt::sweep::read_out $tmp/build/runs/out18_4ma/typ/iv/high_vcc.txt $cell $typ high_vcc $ax]
     set ::itab [lindex [dict get $::r ipad] $k]
     llength [dict get $::r ipad]
-} -result 118
+} -result [dict get $ax n]
 
-# Our own op deck: A high, the pad held by a source at Vcc - V (the table's point) and, beside
-# it, a second copy with the pad at V (the ground-relative reading a swapped sense would give).
+# Our own op deck (a second simulation): A high, the pad held by a source at Vcc - V (the table's
+# point) and, beside it, a second copy with the pad at V (the reading a swapped sense would give).
 # Why: it runs and gives both pad currents (IBIS sign: into the buffer, minus the branch current).
 test pullup-1.1 {the hand-written op deck runs} -body {
-    file mkdir $tmp/op
-    ::newt::util::write_atomic $tmp/op/deck.sp [join [list \
+    set o [::second::run_deck $tmp/op [join [list \
         "newt-clamp pullup hand check: out18_4ma driving high, the pad held at Vcc - V and at V" \
         [::newt::deck::header $typ] \
-        ".include \"[file normalize tests/cases/out18_4ma.sp]\"" \
+        ".include \"$casefile\"" \
         "vsup vcc 0 $vcc" "va a 0 $vcc" \
         "xvcc a padv vcc 0 out18_4ma" "vpadv padv 0 [expr {$vcc - $V}]" \
         "xgnd a padg vcc 0 out18_4ma" "vpadg padg 0 $V" \
         ".control" "set num_threads=1" "save i(vpadv) i(vpadg)" "op" \
         "set wr_singlescale" "set wr_vecnames" "wrdata out.raw i(vpadv) i(vpadg)" \
-        "quit" ".endc" ".end"] \n]\n
-    ::newt::ngspice::run $tmp/op deck.sp
-    set o [::newt::ngspice::read_table $tmp/op/out.raw {i(vpadv) i(vpadg)} 1]
+        "quit" ".endc" ".end"] \n]\n {i(vpadv) i(vpadg)} 1]
     set ::ivcc [expr {-[dict get $o i(vpadv)]}]
     set ::ignd [expr {-[dict get $o i(vpadg)]}]
     puts "pullup check: out18_4ma typ (tt, [dict get $typ temp] C, Vcc $vcc V), V = $V V:\
@@ -62,8 +60,8 @@ test pullup-1.2 {[Pullup] at V = 0.4 V equals the netlist at pad = Vcc - 0.4 V w
 } -result {1 1 1}
 
 # Why: a swapped sense (pad = V) must be caught. At typ the pad-at-0.4-V current is 1.96x the
-# table's (-10.19 mA against -5.21 mA, run on this machine), so the test asks for over 1.5x, and
-# for the playback's own figure to read it as over 10 allowances (it reads about 19).
+# table's (-10.19 mA against -5.21 mA, as pullup-1.1 prints them), so the test asks for over 1.5x,
+# and for the playback's own figure to read it as over 10 allowances (it reads about 19).
 test pullup-1.3 {the ground-relative reading (pad = 0.4 V) is off by over 1.5x and 10 allowances} -body {
     list [expr {$ignd / $itab > 1.5}] [expr {[::newt::sample::ratio $ignd $itab] > 10}]
 } -result {1 1}

@@ -1,31 +1,8 @@
-# Design review R5, "clamp split by voltage counts current twice" (doc/design_review.rst): at the min
-# corner (ss, 100 C, vdd 1.60 V) the power clamp (pd2nw) already conducts at pad 1.6..2.1 V, a
-# range inside both clamp tables, so a split by voltage there would count its current twice. In
-# that range the WRITTEN [GND Clamp] and [POWER Clamp] of bidir18 and of in_pad, summed as a
-# simulator sums them, must give the off-state netlist current within 1 % or 1 nA: tighter than
-# the acceptance (5 % or 1 uA), so a double count shows.
-#
-# The path, as the product's: the off runs (iv_off_gnd, iv_off_vcc) of both cells at typ, min and
-# max, run fresh in a copy of the project (the sampler shares one V axis over the three columns);
-# each table built as lib/newt/tables.tcl builds it (::newt::sweep::table, then
-# ::newt::sample::greedy with 0 V kept); both models written by ::newt::ibis::write as a small
-# component and read back by ::newt::ibis::read; the two tables of a model placed as playback's
-# ::newt::playback::bsource writes them in decks/iv_playback.sp and run by ngspice at Vcc 1.60 V;
-# the netlist run fresh at the same pad voltages by ::newt::playback::netlist_points, driver off.
-#
-# Where the sum is compared: only at the pad voltages in 1.6..2.1 V where a written table has a
-# row, in its own frame ([GND Clamp]: pad = V; [POWER Clamp]: pad = Vcc - V, Vcc = 1.60 V at
-# min), every such row of either table. The sampler keeps each table only within half its
-# allowance, max(5 % of |I|, 1 uA), so between rows a table's linear interpolation may be off by
-# up to half that allowance (half a microampere below 20 uA): within the acceptance, far over
-# 1 nA. At a row, the table that owns the row is exact (to the file's 6 digits) and the other
-# table is interpolated between its own rows; so the comparison sees the interpolated table's
-# error at the other's rows, not between.
-# Each case prints how many points came from each table.
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 source [file join $::newt::root tests cases inputs project_copy.tcl]
+source [file join $::newt::root tests cases inputs second_run.tcl]
 
 set copy [::project_copy::make $::newt::root newt_r5]
 set ::env(NEWT_ROOT) $copy
@@ -34,7 +11,11 @@ set corners [::newt::spec::corners $spec]
 set min [::newt::spec::corner $spec min]
 set vcc [::newt::spec::supply $min vdd]
 set cellnames {bidir18 in_pad}
-# The pad range of the review's case (V), and the tolerance: 1 % of |I_netlist| or 1 nA.
+
+# the pad range of design review R5 at min, and the tolerance
+# The power clamp already conducts at pad 1.6..2.1 V, a range inside both clamp tables, so a split
+# by voltage would count its current there twice. 1 % or 1 nA is far tighter than the acceptance
+# (5 % or 1 uA), so a double count shows.
 set padlo 1.6; set padhi 2.1
 set rel 0.01; set floor 1e-9
 
@@ -52,36 +33,37 @@ proc sampled {keyword runs v cols ax} {
     return [dict remove [lindex $res 1] fit]
 }
 
-# The clamp tables of cell NAME as the product makes them: sweep::table (with its split check),
-# then the sampler.
+# The clamp tables of cell NAME as the product makes its model, the sampler's worst dropped as
+# bin/newt-clamp's ibis drops it; a clamp table the model leaves out is an error.
 proc clamp_tables {name} {
-    set cell [::newt::cells::read [cellfile $name]]
-    set ax [::newt::sweep::axis $cell $::corners]
+    set r [::newt::tables::model [::newt::cells::read [cellfile $name]] $::spec]
+    foreach m [dict get $r misses] {
+        if {[dict get $m table] in {{GND Clamp} {POWER Clamp}}} { error "model: \[[dict get $m table]\] of $name missed: $m" }
+    }
     set out {}
-    foreach k {{GND Clamp} {POWER Clamp}} {
-        set t [::newt::sweep::table $cell $k $::spec]
-        lappend out [sampled $k [dict get $t runs] [dict get $t v] [dict get $t i] $ax]
+    foreach t [dict get $r model tables] {
+        if {[dict get $t keyword] in {{GND Clamp} {POWER Clamp}}} { lappend out [dict remove $t fit] }
     }
     return $out
 }
 
-# The fault R5 names, made in memory from the same off runs: [GND Clamp] is the whole off-state
-# pad current (iv_off_gnd) for pad <= 1.95 V and 0 above; [POWER Clamp] the whole pad current
-# (iv_off_vcc) for pad >= 1.6 V and 0 below, at each corner's own Vcc. So 1.6..1.95 V is counted
+# The fault R5 names, made in memory from the same off-state sweeps: [GND Clamp] is the whole
+# pad current (off_gnd) for pad <= 1.95 V and 0 above; [POWER Clamp] the whole pad current
+# (off_vcc) for pad >= 1.6 V and 0 below, at each corner's own Vcc. So 1.6..1.95 V is counted
 # twice. Sampled as the good tables are.
 proc split_by_voltage {name} {
     set cell [::newt::cells::read [cellfile $name]]
-    set ax [::newt::sweep::axis $cell $::corners]
+    set ax [::newt::sweep::axis $cell]
     set v [::newt::sweep::axis_v $ax]
     set out {}
-    # keyword, run, and the side of the split (V) the table keeps: below (<=) or above (>=) it.
-    foreach {k a side split} {{GND Clamp} iv_off_gnd below 1.95 {POWER Clamp} iv_off_vcc above 1.6} {
+    # keyword, sweep, and the side of the split (V) the table keeps: below (<=) or above (>=) it
+    foreach {k a side split} {{GND Clamp} off_gnd below 1.95 {POWER Clamp} off_vcc above 1.6} {
         set cols {}; set runs {}
         foreach c $::corners {
             set cn [dict get $c name]
             set s [::newt::spec::supply $c vdd]
-            set r [::newt::sweep::read_out $::copy/build/runs/$name/$cn/$a/out.txt $cell $c $a $ax]
-            dict set runs $cn $name/$cn/$a
+            set r [::newt::sweep::read_out [::newt::sweep::output $name/$cn/iv $a] $cell $c $a $ax]
+            dict set runs $cn $name/$cn/iv:$a
             dict set cols $cn [lmap x $v i [dict get $r ipad] {
                 set pad [::newt::sweep::pad [::newt::sweep::frame $a] $s $x]
                 set keep [expr {$side eq "below" ? $pad <= $split + 1e-9 : $pad >= $split - 1e-9}]
@@ -124,6 +106,9 @@ proc write_read {file tabs} {
 # The comparison points of MODEL: the pad voltage of every row, of either clamp table, that lies
 # in padlo..padhi at min. Returns {pads counts}: pads sorted, one per voltage (1 nV apart or
 # more), counts {keyword N ...} of the rows each table gave.
+# The sum is compared at rows only. The sampler keeps a table within half its allowance, so between
+# rows its interpolation may be off by half a microampere, far over 1 nA. At a row the table that
+# owns it is exact to the file's 6 digits, and the other table is read between its own rows.
 proc points {model} {
     set marks {}; set counts {}
     foreach t [dict get $model tables] {
@@ -142,20 +127,39 @@ proc points {model} {
     return [list $pads $counts]
 }
 
-# Cell NAME's MODEL at min, at PADS: the netlist run fresh (driver off) and the written tables
-# summed by ngspice B sources, each in run folders under build/r5/TAG. Returns one
-# {pad I_netlist I_model ratio} per pad; currents in A, into the buffer.
+# A deck of our own that holds the pad at each of PADS in turn, one dc sweep over an index, with
+# LINES above the pad source; its table out.raw holds v(pad) and i(vpad).
+proc points_deck {title lines pads} {
+    set idx {}
+    for {set k 0} {$k < [llength $pads]} {incr k} { lappend idx $k }
+    return [join [list $title {*}$lines \
+        "vidx idx 0 0" "bpadv padd 0 V = pwl(V(idx), [::newt::playback::pwl_pairs $idx $pads])" "vpad pad padd 0" \
+        ".options itl1=200 itl2=100" ".control" "set num_threads=1" "optran 1 1 10 0 1n 0" \
+        "save v(pad) i(vpad)" "dc vidx 0 [expr {[llength $pads] - 1}] 1" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata out.raw v(pad) i(vpad)" "quit" ".endc" ".end"] \n]\n
+}
+
+# One side at PADS in folder DIR, its pads checked: {v(pad) {...} i(vpad) {...}}.
+proc points_run {dir text pads} {
+    set t [::second::run_deck $dir $text {v(pad) i(vpad)} [llength $pads]]
+    ::newt::playback::check_pads [dict get $t v(pad)] $pads $dir/out.raw
+    return $t
+}
+
+# Cell NAME's MODEL at min, at PADS, both sides second simulations in build/r5/TAG/NAME: the
+# netlist with its driver off, and the written tables summed by the product's B source lines.
+# Returns one {pad I_netlist I_model ratio} per pad; currents in A, into the buffer.
 proc compare {name model pads tag} {
     set cell [::newt::cells::read [cellfile $name]]
     set dir $::copy/build/r5/$tag/$name
-    set net [::newt::playback::netlist_points $cell off $::vcc $pads [::newt::sweep::saves $cell] \
-        [::newt::deck::header $::min] ".include \"[cellfile $name]\"" $dir/iv_points_off]
+    set state {}
+    dict for {src v} [::newt::sweep::levels $cell off $::vcc] { lappend state "$src [dict get {va a ven en} $src] 0 $v" }
+    set net [points_run $dir/netlist [points_deck "newt-clamp r5 check: $name driver off, min" \
+        [list [::newt::deck::header $::min] ".include \"[cellfile $name]\"" [::newt::deck::instance $cell] \
+            "vsup vcc 0 $::vcc" {*}$state] $pads] $pads]
     set srcs [lmap t [dict get $model tables] {::newt::playback::bsource $t min}]
-    set mod [::newt::playback::run_points $dir/iv_playback_off \
-        [::newt::deck::fill $::copy/decks/iv_playback.sp [dict create SUPPLY $::vcc \
-            PADS [::newt::playback::index_pairs $pads] LAST [expr {[llength $pads] - 1}] \
-            SOURCES [join $srcs \n] OUT out.raw]] \
-        $pads {i(vsup) i(vgnd)}]
+    set mod [points_run $dir/tables [points_deck "newt-clamp r5 check: the clamp tables of $name summed, min" \
+        [list "vsup vcc 0 $::vcc" "vgnd gret 0 0" {*}$srcs] $pads] $pads]
     set out {}
     foreach p $pads a [dict get $net i(vpad)] b [dict get $mod i(vpad)] {
         set inet [expr {-$a}]; set imod [expr {-$b}]
@@ -175,18 +179,12 @@ proc report {name what counts res} {
     return [lmap x $res { expr {[lindex $x 3] > 1 ? $x : [continue]} }]
 }
 
-# Why: every table below comes from fresh runs of the product's own command, never the checkout's
-# build/; a run that fails fails here, and the cases after it error for want of its tables.
-test r5-0.1 {the twelve off-state sweeps of bidir18 and in_pad run in a copy} -body {
-    set ids {}
-    # max first: its runs take longest (dynamic gmin stepping at many points).
-    foreach cn {max min typ} {
-        foreach name $cellnames {
-            foreach a {iv_off_gnd iv_off_vcc} { lappend ids $name/$cn/$a }
-        }
-    }
-    ::project_copy::runs $copy $ids
-} -result 12
+# Why: every table below comes from fresh iv runs of the product, built as the flow builds them,
+# never the checkout's build/; a run that fails fails here, and the cases after it error for want
+# of its tables.
+test r5-0.1 {the iv runs of bidir18 and in_pad at the three corners run in a copy} -body {
+    ::project_copy::iv_runs $copy $cellnames
+} -result {bidir18/typ/iv bidir18/min/iv bidir18/max/iv in_pad/typ/iv in_pad/min/iv in_pad/max/iv}
 
 # Why: the review's case is the min corner: ss, 100 C, vdd 1.60 V, as the spec copy gives it.
 test r5-0.2 {the min corner is ss, 100 C, vdd 1.60 V} -body {

@@ -1,25 +1,19 @@
-# Tests of lib/newt/vt_playback.tcl: the loads, the IBIS side of the V-t playback on a model known
-# by hand, the levels and thresholds of a terminated load (design review R8), a load that never
-# crosses, a swing under 40 % of Vcc, and the worst pick over loads and edges.
-# The model is made up (tests/cases/inputs/kukd_models.tcl: [Pullup] and [Pulldown] straight lines,
-# RU 100 ohm and RD 60 ohm at typ) and its waveform tables are integrated from known Ku(t), Kd(t)
-# (tests/cases/inputs/kukd_forward.tcl), so every settled level is a resistor divider worked by hand.
-# The IBIS side runs ngspice without the kit (about a second).
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
 source [file join [file dirname [info script]] cases inputs kukd_models.tcl]
 source [file join [file dirname [info script]] cases inputs kukd_forward.tcl]
 
+# a project root of its own for the pool; the IBIS side needs no kit
+close [file tempfile tmp newt_vtplay]; file delete $tmp; file mkdir $tmp/decks
+foreach f {spiceinit vt_playback.sp} { file copy [file join $::newt::root decks $f] $tmp/decks/$f }
+
 set vcc 1.8
 set cc 0.5e-12
-set tmp [file join [pwd] build tests vt_playback]
-file delete -force $tmp
-file mkdir $tmp
 
-# The waveform tables of one edge of the linear model at typ: the two fixtures (50 ohm to 0 and to
-# Vcc), each integrated every 1 ps over 2 ns and cut to its greedy points, all three columns equal
-# (only typ is played here). Falling: Ku and Kd of the fixture's rising edge, exchanged.
+# waveform tables of one edge of the linear model at typ
+# Each fixture (50 ohm to 0 and to Vcc) is integrated from the known Ku(t), Kd(t) every 1 ps over
+# 2 ns and cut to its greedy points, all three columns equal. The falling edge exchanges Ku and Kd.
 proc edge_tables {edge} {
     global vcc cc
     set rs [dict get [::kukdfix::linear_r] typ]
@@ -48,7 +42,24 @@ set model [::kukdfix::linear 1.95]
 dict set model polarity Non-Inverting
 dict set model c_comp [list $cc $cc $cc]
 dict set model waveforms [concat [edge_tables rise] [edge_tables fall]]
-set ibis [::newt::vtplay::ibis_side $model typ $vcc $tmp test.ibs]
+
+# IBIS sides through the pool under this test's root
+proc ibis_sides {items} {
+    set ::env(NEWT_ROOT) $::tmp
+    try {
+        return [::newt::vtplay::ibis_batch $items vtplay ibis test.ibs]
+    } finally {
+        unset ::env(NEWT_ROOT)
+    }
+}
+
+# Why: the model made here (RU 100 ohm, RD 60 ohm at typ, tables integrated from known Ku and Kd)
+# plays through the pool on both edges into every load; the cases below read this one run.
+test vtplay-1.0 {the IBIS side of the linear model runs, both edges, three loads} -body {
+    set ::ibis [dict get [ibis_sides [list [list lin $model typ $vcc {rise fall}]]] lin]
+    list [dict exists $::ibis error] [lsort [dict keys $::ibis]] [lsort [dict keys [dict get $::ibis rise]]] \
+        [file isfile $tmp/build/runs/vtplay/kukd_lin/typ/ibis/loads.txt]
+} -result {0 {fall rise} {c10p r100 tline} 1}
 
 # Why (R8): a terminated load settles where the divider puts it, never at the rails. The linear
 # model at typ (RU 100 ohm, RD 60 ohm) into 100 ohm to Vcc/2 = 0.9 V: low (Kd = 1) at
@@ -171,7 +182,7 @@ test vtplay-4.2 {ibis_batch: a model without tables is an error under its key, t
     set m2 $model
     dict unset m2 waveforms
     dict set m2 name kukd_lin2
-    set sides [::newt::vtplay::ibis_batch [list [list good $model typ $vcc {rise}] [list bad $m2 typ $vcc {rise}]] $tmp test.ibs]
+    set sides [ibis_sides [list [list good $model typ $vcc {rise}] [list bad $m2 typ $vcc {rise}]]]
     list [dict exists $sides bad error] [string match "*kukd_lin2 has 0*" [dict get $sides bad error]] \
         [dict exists $sides good error] [lsort [dict keys [dict get $sides good]]] [lsort [dict keys [dict get $sides good rise]]]
 } -result {1 1 0 rise {c10p r100 tline}}
