@@ -96,6 +96,44 @@ test pool-2.4 {recheck: another scale, a missing row or a word fails} -body {
     lmap f {g h i} { list [catch {::newt::pool::Recheck $tmp/r/e.raw $tmp/r/$f.raw iv} m] [regsub {^\S+:\d+: } $m {}] }
 } -result {{1 {the scale v-sweep is 2, not 1}} {1 {1 rows, e.raw has 2}} {1 {not a number: nan}}}
 
+# a waveform table: time 0..STOP every ps, V(t) = 1.8 V ramp of RISE s starting at T0 + SHIFT
+proc wave {path t0 rise shift stop} {
+    set fh [open $path w]
+    puts $fh " time v(p)"
+    for {set k 0} {$k <= round($stop / 1e-12)} {incr k} {
+        set x [expr {$k * 1e-12}]
+        set f [expr {min(max(($x - $t0 - $shift) / $rise, 0.0), 1.0)}]
+        puts $fh " [format %.12e $x] [format %.12e [expr {1.8 * $f}]]"
+    }
+    close $fh
+    return $path
+}
+
+# Why (part 17): a crossing may move 2 ps: a fast edge (1.8 V in 20 ps) moved 1.9 ps passes, 2.1 ps
+# fails; a slow edge (2 ns) moved 8 ps, over 0.5 % of its crossing times, fails though no point
+# moves more than 0.5 % of the swing.
+test pool-2.5 {recheck of a waveform: 2 ps at a fast edge, 0.5 % of the time at a slow one} -body {
+    set f [wave $tmp/r/fast.raw 500e-12 20e-12 0 1e-9]
+    set a [lindex [::newt::pool::Recheck $f [wave $tmp/r/fast19.raw 500e-12 20e-12 1.9e-12 1e-9] tran] 0]
+    set b [lindex [::newt::pool::Recheck $f [wave $tmp/r/fast21.raw 500e-12 20e-12 2.1e-12 1e-9] tran] 0]
+    set s [wave $tmp/r/slow.raw 500e-12 2e-9 0 4e-9]
+    set c [::newt::pool::Recheck $s [wave $tmp/r/slow8.raw 500e-12 2e-9 8e-12 4e-9] tran]
+    list [expr {$a <= 1}] [expr {$b > 1}] [expr {[lindex $c 0] > 1}] [string match "v(p) crossing *" [lindex $c 1]]
+} -result {1 1 1 1}
+
+# Why: reltol holds for every later analysis of a start, so the recheck rests on the deck's shape:
+# one `option reltol=1e-4`, every table before it and its recheck after it.
+test pool-2.6 {lint: no reltol line, two of them, or a table written after it fails} -body {
+    set good [deck]
+    set none [string map {"option reltol=1e-4\n" ""} $good]
+    set two [string map {"option reltol=1e-4\n" "option reltol=1e-4\noption reltol=1e-4\n"} $good]
+    set late [string map {"wrdata sweep.raw cur\noption reltol=1e-4" "option reltol=1e-4\nwrdata sweep.raw cur"} $good]
+    list [::newt::pool::Lint t/g $good sweep] \
+        [catch {::newt::pool::Lint t/n $none sweep} m1] [string match "*must set `option reltol=1e-4` once*" $m1] \
+        [catch {::newt::pool::Lint t/w $two sweep}] \
+        [catch {::newt::pool::Lint t/l $late sweep} m3] [string match "*must write sweep.raw before*" $m3]
+} -result {{} 1 1 1 1 1}
+
 # Why (part 17): a truncated result or a missing log in the cache is a miss that re-runs.
 test pool-3.1 {a garbled cache entry re-runs and gives the fresh table} -body {
     set fresh [::newt::util::slurp $tmp/build/runs/t/a/sweep.txt]

@@ -88,60 +88,75 @@ proc ::newt::bench::model_of {comp name ibs} {
 }
 
 # The transistor side of the iv, rx and vt benches of CELL at CORNER, one start (run id ID): the
-# pad swept over the corner's unseen points in each driver state, the pulldown current at 0.4 V,
-# the receiver at the file's Vinl and Vinh, and C_comp by AC. Every state is set by MODEL's
-# Polarity. Each bench runs it under an id of its own; the text is the same, so the pool serves the
-# second from its cache.
-proc ::newt::bench::dc_spec {cell model corner vcc header netlist id} {
+# pad swept over the corner's unseen points with the driver off (points_off) and with the input
+# low and high, the enable active (points_in0, points_in1), the pad current at 0.4 V with the input
+# low and high (strength_in0, strength_in1), and C_comp by AC. Nothing in it comes from the file
+# judged, so a fault that changes only the file finds it in the cache: the bench maps the file's
+# Polarity onto the input levels afterwards (table_of). Each bench runs it under an id of its own;
+# the text is the same, so the pool serves the second from its cache.
+proc ::newt::bench::dc_spec {cell corner vcc header netlist id} {
     set ax [::newt::sweep::axis $cell]
     set g [::newt::playback::grid $vcc $ax]
-    set states [::newt::playback::states $cell]
-    set pol [dict get $model polarity]
-    set driver [expr {[dict get $cell header Model_type] ne "Input"}]
-    set receiver [dict exists $cell header receiver_out]
+    set type [dict get $cell header Model_type]
+    set saves [::newt::sweep::saves $cell]
+    # input levels as the Non-Inverting states give them: low is A at 0 V, high A at Vcc
+    set ramps {}
+    if {$type ne "Output"} { lappend ramps points_off off }
+    if {$type ne "Input"} { lappend ramps points_in0 low points_in1 high }
     set outputs {}
-    foreach s $states { dict set outputs points_$s iv }
-    if {$driver} { dict set outputs strength iv }
-    if {$receiver} {
-        foreach k {vinl vinh} {
-            if {![dict exists $model $k] || [dict get $model $k] eq ""} {
-                error "ibis:0: \[Model\] [dict get $model name] has no [string totitle $k]"
-            }
-            dict set outputs $k iv
-        }
-    }
-    foreach s [::newt::ccomp::states $cell] { dict set outputs ccomp_$s ac }
+    dict for {name state} $ramps { lappend outputs {*}[::newt::sweep::ramp_outputs $name] }
+    if {$type ne "Input"} { lappend outputs strength_in0 iv strength_in1 iv }
+    foreach s [::newt::ccomp::states $cell] { lappend outputs ccomp_$s ac }
     set blocks {}
     foreach prefix {"" recheck_} {
-        set b [::newt::playback::points_lines $cell $vcc $g $states $prefix $pol]
-        if {$driver} {
-            lappend b {*}[::newt::sweep::point_lines $cell low $vcc $::newt::drive::strength_v ${prefix}strength.raw {} $pol]
+        set b {}
+        dict for {name state} $ramps {
+            lappend b {*}[::newt::sweep::ramp_lines $cell $state $vcc [dict get $g start] [dict get $g step] \
+                [dict get $g n] $prefix $name $saves Non-Inverting]
         }
-        if {$receiver} {
-            foreach k {vinl vinh} {
-                lappend b {*}[::newt::sweep::point_lines $cell off $vcc [dict get $model $k] ${prefix}$k.raw v(y) $pol]
+        if {$type ne "Input"} {
+            foreach k {0 1} state {low high} {
+                lappend b {*}[::newt::sweep::point_lines $cell $state $vcc $::newt::drive::strength_v \
+                    ${prefix}strength_in$k.raw {} Non-Inverting]
             }
         }
-        foreach s [::newt::ccomp::states $cell] { lappend b {*}[::newt::ccomp::ac_lines $cell $s $vcc $prefix $pol] }
+        foreach s [::newt::ccomp::states $cell] { lappend b {*}[::newt::ccomp::ac_lines $cell $s $vcc $prefix] }
         lappend blocks [join $b \n]
     }
     set text [::newt::sweep::deck $cell $vcc $header $netlist [dict get $g n] [lindex $blocks 0] [lindex $blocks 1]]
-    return [dict create id $id text $text outputs $outputs]
+    return [dict create id $id text $text outputs $outputs \
+        accept [list ::newt::sweep::check_ramps [dict keys $ramps]]]
+}
+
+# The table of the bench's dc run that holds driver STATE (off, low, high) of a file whose
+# Polarity is POLARITY: an Inverting driver is low with its input high.
+proc ::newt::bench::table_of {state polarity} {
+    switch -- $state {
+        off  { return points_off }
+        low  { return [expr {$polarity eq "Inverting" ? "points_in1" : "points_in0"}] }
+        high { return [expr {$polarity eq "Inverting" ? "points_in0" : "points_in1"}] }
+    }
+    error "bench:0: no driver state '$state' (off, low, high)"
+}
+
+# The dc runs of CELLS for bench BENCH at CORNER: {runs {RUN ...} dirs {name {id ID dir DIR}}}.
+proc ::newt::bench::dc_specs {bench cells corner comp ibs header netlist} {
+    set runs {}; set out {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set vcc [ranges [model_of $comp $name $ibs] $cell $corner $ibs]
+        set id bench/$bench/$name/[dict get $corner name]/dc
+        lappend runs [dc_spec $cell $corner $vcc $header $netlist $id]
+        dict set out $name [dict create id $id dir [::newt::pool::run_dir $id]]
+    }
+    return [dict create runs $runs dirs $out]
 }
 
 # The dc runs of CELLS for bench BENCH at CORNER, through the pool; returns {name {id ID dir DIR}}.
 proc ::newt::bench::dc_runs {bench cells corner comp ibs header netlist} {
-    set runs {}; set out {}
-    foreach cell $cells {
-        set name [dict get $cell name]
-        set m [model_of $comp $name $ibs]
-        set vcc [ranges $m $cell $corner $ibs]
-        set id bench/$bench/$name/[dict get $corner name]/dc
-        lappend runs [dc_spec $cell $m $corner $vcc $header $netlist $id]
-        dict set out $name [dict create id $id dir [::newt::pool::run_dir $id]]
-    }
-    ::newt::pool::run $runs
-    return $out
+    set s [dc_specs $bench $cells $corner $comp $ibs $header $netlist]
+    ::newt::pool::run [dict get $s runs]
+    return [dict get $s dirs]
 }
 
 # Bench iv at one corner: the I-V playback of each cell's tables, the tables left out, and, for
@@ -169,16 +184,18 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist} {
             lappend left "$name \[$k\]"
             lappend notes "$name \[$k\] $cn: left out of the file or NA in its $cn column"
         }
-        foreach r [::newt::playback::cell_corner $cell $m $corner $dir [dict get $dc $name id] {bench iv} $ibs] {
+        set pol [dict get $m polarity]
+        set tables [dict create off points_off low [table_of low $pol] high [table_of high $pol]]
+        foreach r [::newt::playback::cell_corner $cell $m $corner $dir [dict get $dc $name id] {bench iv} $ibs $tables] {
             lappend results $r
             lappend notes [format "%s \[%s\] %s: worst %.3f at %.4f V" $name [dict get $r table] $cn \
                 [dict get $r worst] [dict get $r at]]
         }
         if {[dict get $cell header Model_type] ne "Input"} {
-            set lv [::newt::drive::levels $cell $dir $vcc]
+            set lv [::newt::drive::levels $cell $dir $vcc $tables]
             lappend low [list [dict get $lv low] $name]
             lappend high [list [dict get $lv high] $name]
-            lassign [::newt::drive::strength $cell $dir] ratio i
+            lassign [::newt::drive::strength $cell $dir [string map {points strength} [dict get $tables low]]] ratio i
             lappend strength [list $ratio $name]
             lappend notes [format "%s %s: pad open, low at %.4f Vcc, high at %.4f Vcc (Polarity %s);\
                 %.4f mA at 0.4 V, %.3f of nominal" $name $cn [dict get $lv low] [dict get $lv high] \
@@ -213,8 +230,8 @@ proc ::newt::bench::rx {cells corner comp ibs header netlist} {
         set m [model_of $comp $name $ibs]
         set vcc [ranges $m $cell $corner $ibs]
         set dir [dict get $dc $name dir]
-        lassign [::newt::rx::read_check $dir $m $vcc] a b
         set t [::newt::rx::transfer $cell $dir $vcc]
+        lassign [::newt::rx::read_check $t $m $vcc] a b
         lassign [::newt::rx::trips [dict get $t v] [dict get $t y] $vcc $::newt::rx::share \
             [::newt::util::rel $dir/points_off.txt]] lo hi
         lassign [::newt::rx::gaps [dict get $m vinl] [dict get $m vinh] $lo $hi $vcc] g1 g2
@@ -269,7 +286,8 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         if {[dict get $cell header Model_type] eq "Input"} continue
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
-        lappend runs [::newt::waveform::run_spec $cell $corner $header $netlist bench/vt/$name/$cn/vt [dict get $m polarity]]
+        # the header's Polarity, as the flow's runs have it: the deck stays the same whatever file is judged
+        lappend runs [::newt::waveform::run_spec $cell $corner $header $netlist bench/vt/$name/$cn/vt]
     }
     ::newt::pool::run $runs
     # the IBIS sides, from the file alone

@@ -3,15 +3,16 @@ namespace eval ::newt::drive {
     variable strength_v 0.4
 }
 
-# The settled pad level of CELL in the low and in the high state with its pad open, from the bench's
-# dc run in DIR: where the pad current of that state's sweep crosses zero rising (a pad pulled
-# above it draws current in and falls back). Returns {low V_pad/Vcc high V_pad/Vcc}.
-proc ::newt::drive::levels {cell dir vcc} {
+# The settled pad level of CELL in the low and in the high state with its pad open, from the
+# tables TABLES names for those states in run folder DIR: where the pad current of that state's
+# sweep crosses zero rising (a pad pulled above it draws current in and falls back). Returns
+# {low V_pad/Vcc high V_pad/Vcc}.
+proc ::newt::drive::levels {cell dir vcc {tables {low points_low high points_high}}} {
     set g [::newt::playback::grid $vcc [::newt::sweep::axis $cell]]
     set pads [::newt::playback::pads $g]
     set out {}
     foreach state {low high} {
-        set path $dir/points_$state.txt
+        set path $dir/[dict get $tables $state].txt
         set t [::newt::playback::read_points $path $pads [::newt::sweep::saves $cell]]
         set i [lmap x [dict get $t i(vpad)] {expr {-$x}}]
         dict set out $state [expr {[open_level $pads $i $path] / $vcc}]
@@ -44,12 +45,12 @@ proc ::newt::drive::nominal {cell} {
     return [expr {[dict get $h strength_ma] * 1e-3}]
 }
 
-# The pulldown current of CELL at 0.4 V in the low state (into the pad), from the bench's dc run in
-# DIR, over its nominal: {ratio current_A}. It is the whole pad current of that state; for a cell
-# with clamps it includes their current at 0.4 V, which [Pulldown] subtracts.
-proc ::newt::drive::strength {cell dir} {
+# The pulldown current of CELL at 0.4 V in the low state (into the pad), table TABLE of the bench's
+# dc run in DIR, over its nominal: {ratio current_A}. It is the whole pad current of that state; for
+# a cell with clamps it includes their current at 0.4 V, which [Pulldown] subtracts.
+proc ::newt::drive::strength {cell dir table} {
     variable strength_v
-    set t [::newt::playback::read_points $dir/strength.txt [list $strength_v] {}]
+    set t [::newt::playback::read_points $dir/$table.txt [list $strength_v] {}]
     set i [expr {-[lindex [dict get $t i(vpad)] 0]}]
     return [list [expr {$i / [nominal $cell]}] $i]
 }

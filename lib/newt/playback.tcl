@@ -62,7 +62,7 @@ proc ::newt::playback::points_lines {cell vcc g states prefix {polarity ""}} {
     set out {}
     foreach s $states {
         lappend out {*}[::newt::sweep::ramp_lines $cell $s $vcc [dict get $g start] [dict get $g step] \
-            [dict get $g n] ${prefix}points_$s.raw [::newt::sweep::saves $cell] $polarity]
+            [dict get $g n] $prefix points_$s [::newt::sweep::saves $cell] $polarity]
     }
     return $out
 }
@@ -162,19 +162,19 @@ proc ::newt::playback::histogram {ratios} {
 }
 
 # The transistor side's points of CELL at one corner: the table of STATE in run folder DIR.
-proc ::newt::playback::transistor {cell dir state pads} {
-    return [read_points $dir/points_$state.txt $pads [::newt::sweep::saves $cell]]
+proc ::newt::playback::transistor {cell dir table pads} {
+    return [read_points $dir/$table.txt $pads [::newt::sweep::saves $cell]]
 }
 
 # One cell at one corner. MODEL: the [Model] read back from the file IBS; NETDIR: the run folder
-# of the transistor side's points (points_STATE tables); PREFIX: the id the model side's decks
-# run under (PREFIX/CELL/CORNER/playback_STATE). Returns a list of result dicts, one per table
+# of the transistor side's points, a table a driver state (points_STATE, or as NAMES gives them);
+# PREFIX: the id the model side's decks run under (PREFIX/CELL/CORNER/playback_STATE). Returns a list of result dicts, one per table
 # present at this corner:
 #   {cell C table K corner N rows R points P worst W at V split S hist {...} misses {{V ratio} ...}
 #    column ID runs {...}}
 # A driver table's figure is its state's sum against the pad current; a clamp table's is the off
 # state's sum, and its split that table alone against its own clamp path.
-proc ::newt::playback::cell_corner {cell model corner netdir netid prefix ibs} {
+proc ::newt::playback::cell_corner {cell model corner netdir netid prefix ibs {names {}}} {
     set name [dict get $cell name]
     set cn [dict get $corner name]
     set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
@@ -195,7 +195,8 @@ proc ::newt::playback::cell_corner {cell model corner netdir netid prefix ibs} {
     ::newt::pool::run $runs
     set results {}
     foreach s $states {
-        set net [transistor $cell $netdir $s $pads]
+        set table [expr {[dict exists $names $s] ? [dict get $names $s] : "points_$s"}]
+        set net [transistor $cell $netdir $table $pads]
         set mid [join [concat $prefix [list $name $cn playback_$s]] /]
         set mod [read_points [::newt::pool::run_dir $mid]/points.txt $pads {i(vsup) i(vgnd)}]
         set inet [lmap x [dict get $net i(vpad)] {expr {-$x}}]
@@ -207,7 +208,7 @@ proc ::newt::playback::cell_corner {cell model corner netdir netid prefix ibs} {
             set fr [kind $k frame]
             set at [lmap p $pads {expr {$fr eq "gnd" ? $p : $vcc - $p}}]
             set r [Result $name $k $cn $t $sum $at]
-            dict set r runs [list $netid:points_$s $mid]
+            dict set r runs [list $netid:$table $mid]
             # a clamp table alone against its own clamp path: in the off state only the clamps are
             # summed, so the model's ground return carries [GND Clamp] alone and its supply
             # [POWER Clamp] alone; a table on the wrong rail reads 0 there

@@ -117,6 +117,7 @@ proc ::newt::pool::run_many {runs} {
         }
         set id [dict get $r id]
         if {[dict exists $out $id]} { error "pool:0: run $id given twice" }
+        Lint $id [dict get $r text] [dict keys [dict get $r outputs]]
         set dir [run_dir $id]
         set text [expand [dict get $r text] [file join [::newt::util::root] deck.sp]]
         set key [key $text]
@@ -177,6 +178,25 @@ proc ::newt::pool::Ended {ch r} {
 proc ::newt::pool::run {runs} {
     dict for {id err} [run_many $runs] {
         if {$err ne ""} { error $err }
+    }
+}
+
+# The deck's shape the recheck rests on: one `option reltol=1e-4`, every table written before it
+# and its recheck after it. reltol holds for every later analysis of the start, so a first pass
+# after it would be rechecked against itself.
+proc ::newt::pool::Lint {id text outputs} {
+    set lines [split $text \n]
+    set at [lsearch -all -regexp $lines {^\s*option\s+reltol\s*=}]
+    if {[llength $at] != 1 || ![regexp {^\s*option\s+reltol\s*=\s*1e-4\s*$} [lindex $lines [lindex $at 0]]]} {
+        error "pool:0: run $id: its deck must set `option reltol=1e-4` once, before the recheck"
+    }
+    set k [lindex $at 0]
+    foreach name $outputs {
+        set first [lsearch -regexp $lines "^\\s*wrdata\\s+$name\\.raw\\s"]
+        set again [lsearch -regexp $lines "^\\s*wrdata\\s+recheck_$name\\.raw\\s"]
+        if {$first < 0 || $first > $k || $again < $k} {
+            error "pool:0: run $id: its deck must write $name.raw before `option reltol=1e-4` and recheck_$name.raw after"
+        }
     }
 }
 
@@ -247,8 +267,20 @@ proc ::newt::pool::Recheck {path again kind} {
         }
     }
     set worst 0.0; set at ""
+    # a waveform: a point may also move by 2 ps along it, and every crossing of its 20, 50 and 80 %
+    # levels moves by at most max(0.5 %, 2 ps)
+    set rowsa [dict get $a rows]
+    if {$kind eq "tran"} {
+        set time [lmap row $rowsa {lindex $row 0}]
+        for {set c 1} {$c < $cols} {incr c} {
+            set va [lmap row $rowsa {lindex $row $c}]
+            set vb [lmap row [dict get $b rows] {lindex $row $c}]
+            lassign [Crossings $time $va $vb] w what
+            if {$w > $worst} { set worst $w; set at "[lindex $names $c] $what" }
+        }
+    }
     set n 1
-    foreach ra [dict get $a rows] rb [dict get $b rows] {
+    foreach ra $rowsa rb [dict get $b rows] {
         incr n
         for {set c 0} {$c < $cols} {incr c} {
             set x [lindex $ra $c]; set y [lindex $rb $c]
@@ -260,11 +292,60 @@ proc ::newt::pool::Recheck {path again kind} {
                 continue
             }
             set allow [expr {max($recheck_share * max(abs($x), abs($y)), [lindex $floor $c])}]
-            set r [expr {abs($x - $y) / $allow}]
+            set d [expr {abs($x - $y)}]
+            if {$kind eq "tran" && $d > $allow} {
+                # the distance from the recheck's value to what the first pass reads within 2 ps
+                set k [expr {$n - 2}]
+                set t0 [lindex $ra 0]
+                set lo $x; set hi $x
+                foreach dir {-1 1} {
+                    for {set j [expr {$k + $dir}]} {$j >= 0 && $j < [llength $rowsa]} {incr j $dir} {
+                        set row [lindex $rowsa $j]
+                        if {abs([lindex $row 0] - $t0) > 2e-12 * (1 + 1e-9)} break
+                        set lo [expr {min($lo, [lindex $row $c])}]; set hi [expr {max($hi, [lindex $row $c])}]
+                    }
+                }
+                set d [expr {$y < $lo ? $lo - $y : ($y > $hi ? $y - $hi : 0.0)}]
+            }
+            set r [expr {$d / $allow}]
             if {$r > $worst} { set worst $r; set at "[lindex $names $c] row $n ([lindex $names 0] [lindex $ra 0])" }
         }
     }
     return [list $worst $at]
+}
+
+# The worst shift of the crossings of the 20, 50 and 80 % levels of VA's range between VA and VB
+# (on times T) as a share of max(0.5 % of the later time, 2 ps): {ratio "at"}. Crossings that
+# differ in number count as a failure.
+proc ::newt::pool::Crossings {t va vb} {
+    set lo [tcl::mathfunc::min {*}$va]; set hi [tcl::mathfunc::max {*}$va]
+    set worst 0.0; set at ""
+    if {$hi - $lo <= 0} { return [list 0.0 ""] }
+    foreach f {0.2 0.5 0.8} {
+        set level [expr {$lo + $f * ($hi - $lo)}]
+        set ca [Levels $t $va $level]; set cb [Levels $t $vb $level]
+        if {[llength $ca] != [llength $cb]} {
+            return [list 1e9 "crossing [expr {int($f * 100)}] % level [llength $ca] times, [llength $cb] at the tighter reltol"]
+        }
+        foreach x $ca y $cb {
+            set r [expr {abs($x - $y) / max(0.005 * max($x, $y), 2e-12)}]
+            if {$r > $worst} { set worst $r; set at "crossing [expr {int($f * 100)}] % at [format %.6g $x] s" }
+        }
+    }
+    return [list $worst $at]
+}
+
+# the times V crosses LEVEL, linear between points
+proc ::newt::pool::Levels {t v level} {
+    set out {}
+    for {set k 1} {$k < [llength $v]} {incr k} {
+        set a [expr {[lindex $v $k-1] - $level}]; set b [expr {[lindex $v $k] - $level}]
+        if {($a < 0 && $b >= 0) || ($a > 0 && $b <= 0)} {
+            set ta [lindex $t $k-1]; set tb [lindex $t $k]
+            lappend out [expr {$ta + ($tb - $ta) * $a / ($a - $b)}]
+        }
+    }
+    return $out
 }
 
 # a wrdata table as {names {...} rows {{...} ...}}, every value a number

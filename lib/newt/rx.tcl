@@ -3,13 +3,23 @@ namespace eval ::newt::rx {
     variable share 0.10
 }
 
-# The receiver at the written Vinl and Vinh (the review of the plan, case 3), from the bench's dc
-# run in DIR: {Y/Vcc at Vinl, Y/Vcc at Vinh}.
-proc ::newt::rx::read_check {dir model vcc} {
+# The receiver at the written Vinl and Vinh (the review of the plan, case 3): {Y/Vcc at Vinl, Y/Vcc
+# at Vinh} on the fresh transfer T (transfer's dict), linear between its points 1 mV apart. The
+# bench's run holds no point at the file's values, so that its deck stays the same whatever file
+# is judged.
+proc ::newt::rx::read_check {t model vcc} {
     set out {}
     foreach k {vinl vinh} {
-        set t [::newt::playback::read_points $dir/$k.txt [list [dict get $model $k]] v(y)]
-        lappend out [expr {[lindex [dict get $t v(y)] 0] / $vcc}]
+        if {![dict exists $model $k] || [dict get $model $k] eq ""} {
+            error "ibis:0: \[Model\] [dict get $model name] has no [string totitle $k]"
+        }
+        set x [dict get $model $k]
+        set v [dict get $t v]
+        if {$x < [lindex $v 0] || $x > [lindex $v end]} {
+            error "ibis:0: \[Model\] [dict get $model name] has [string totitle $k] $x V, outside the transfer's\
+                [lindex $v 0]..[lindex $v end] V"
+        }
+        lappend out [expr {[::newt::vtm::at $v [dict get $t y] $x] / $vcc}]
     }
     return $out
 }

@@ -140,18 +140,59 @@ proc ::newt::sweep::index_source {n} {
 }
 
 # The control lines of one sweep: STATE set, the pad from START by STEP over N points, the table
-# written as FILE with the pad voltage and current and SAVES. Under the kit's start-up setting hsa,
-# ngspice solves every point of a `dc` sweep from a cold operating point, and at max (ff, -40 C)
-# each point of a 1.8 V driver needs gmin stepping (bidir18 low: 144 s a sweep), so the pad is
-# ramped instead, one step every 2^-10 s (about 1 V/s), each point from its neighbour's solution
-# (8.5 s; currents within 0.0022 of the allowance of the `dc` sweep's at every point).
-proc ::newt::sweep::ramp_lines {cell state vcc start step n file saves {polarity ""}} {
+# written as PREFIX NAME.raw with the pad voltage and current and SAVES, then an operating point at
+# the sweep's first, middle and last point, each written as PREFIX NAME_opK.raw (check_ramps
+# compares them). Under the kit's start-up setting hsa ngspice runs a whole operating point at
+# every point of a `dc` sweep, and at max (ff, -40 C) those of a 1.8 V driver need gmin stepping:
+# bidir18 low took 144 s a sweep, and 7.3 s with ngbehavior=a. So the pad is ramped instead, an
+# index step every 2^-10 s (about 1 V/s), each point starting from its neighbour's solution; the
+# transient lands on every point, a breakpoint (bidir18 low at max: 8.5 s, currents within 0.0022
+# of the allowance of the `dc` sweep's).
+proc ::newt::sweep::ramp_lines {cell state vcc start step n prefix name saves {polarity ""}} {
     variable tick
     set out [set_state $cell $state $vcc $polarity]
     lappend out "alter vps dc=[format %.10g $start]" "alter vst dc=[format %.10g $step]" \
         "tran $tick [expr {($n - 1) * $tick}] 0 $tick" "linearize v(pad) i(vpad) [join $saves]" \
-        "wrdata $file v(pad) i(vpad) [join $saves]"
+        "wrdata $prefix$name.raw v(pad) i(vpad) [join $saves]"
+    foreach k {0 1 2} i [list 0 [expr {$n / 2}] [expr {$n - 1}]] {
+        lappend out {*}[point_lines $cell $state $vcc [expr {$start + $i * $step}] $prefix${name}_op$k.raw $saves $polarity]
+    }
     return $out
+}
+
+# The tables one ramp writes, as the pool's outputs.
+proc ::newt::sweep::ramp_outputs {name} {
+    return [list $name iv ${name}_op0 iv ${name}_op1 iv ${name}_op2 iv]
+}
+
+# A ramp is a DC sweep only if its points are the operating points there: each current of each
+# ramp NAMES in run folder DIR equals, at the ramp's first, middle and last point, the current of
+# the operating point taken there, within a tenth of its allowance max(5 %, 1 uA).
+proc ::newt::sweep::check_ramps {names dir} {
+    foreach name $names {
+        set path $dir/$name.txt
+        set ramp [::newt::pool::Table $path]
+        set cols [dict get $ramp names]
+        set pc [lsearch -exact $cols v(pad)]
+        foreach k {0 1 2} {
+            set op [::newt::pool::Table $dir/${name}_op$k.txt]
+            set ocols [dict get $op names]
+            set orow [lindex [dict get $op rows] 0]
+            set pad [lindex $orow [lsearch -exact $ocols v(pad)]]
+            set row ""
+            foreach r [dict get $ramp rows] { if {abs([lindex $r $pc] - $pad) < 1e-6} { set row $r; break } }
+            if {$row eq ""} { error "[::newt::util::rel $path]:0: no point at pad $pad V, where ${name}_op$k is" }
+            foreach c $cols {
+                if {![string match i(* $c] && ![string match *\[i\] $c]} continue
+                set a [lindex $row [lsearch -exact $cols $c]]
+                set b [lindex $orow [lsearch -exact $ocols $c]]
+                if {abs($a - $b) > 0.1 * [::newt::sample::allow $b]} {
+                    error "[::newt::util::rel $path]:0: the ramp reads $c = $a A at pad $pad V, the operating\
+                        point there $b A, more than a tenth of the allowance apart"
+                }
+            }
+        }
+    }
 }
 
 # The arguments of `dc` from START to STOP by STEP. ngspice counts the points in floating point and
@@ -162,10 +203,11 @@ proc ::newt::sweep::dc_range {start stop step} {
 }
 
 # The control lines of one operating point of STATE with the pad at V, written as FILE.
+# After a transient in the same start, a one-point `dc` read a stale displacement current (a kit
+# diode at -1 V: -5.7e-9 A where a fresh one reads -1.2e-12 A), so single points are `op`s.
 proc ::newt::sweep::point_lines {cell state vcc v file saves {polarity ""}} {
     set out [set_state $cell $state $vcc $polarity]
-    set x [format %.10g $v]
-    lappend out "alter vst dc=0" "dc vps $x $x 1" "wrdata $file v(pad) i(vpad) [join $saves]"
+    lappend out "alter vst dc=0" "alter vps dc=[format %.10g $v]" "op" "wrdata $file v(pad) i(vpad) [join $saves]"
     return $out
 }
 
@@ -178,7 +220,7 @@ proc ::newt::sweep::sweep_lines {cell vcc ax names prefix} {
         lassign [parse $name] state frame
         set start [pad $frame $vcc [expr {-$vmax}]]
         set step [expr {$frame eq "gnd" ? $dv : -$dv}]
-        lappend out {*}[ramp_lines $cell $state $vcc $start $step [dict get $ax n] $prefix$name.raw [saves $cell]]
+        lappend out {*}[ramp_lines $cell $state $vcc $start $step [dict get $ax n] $prefix $name [saves $cell]]
     }
     return $out
 }
@@ -203,10 +245,10 @@ proc ::newt::sweep::run_spec {cell corner header netlist {id ""}} {
         if {$prefix eq ""} { set lines $block } else { set again $block }
     }
     set outputs {}
-    foreach n $names { dict set outputs $n iv }
-    foreach s $states { dict set outputs points_$s iv }
+    foreach n [concat $names [lmap s $states {string cat points_ $s}]] { lappend outputs {*}[ramp_outputs $n] }
     foreach s [::newt::ccomp::states $cell] { dict set outputs ccomp_$s ac }
-    return [dict create id $id outputs $outputs text [deck $cell $vcc $header $netlist \
+    return [dict create id $id outputs $outputs accept [list ::newt::sweep::check_ramps [concat $names [lmap s $states {string cat points_ $s}]]] \
+        text [deck $cell $vcc $header $netlist \
         [expr {max([dict get $ax n], [dict get $g n])}] [join $lines \n] [join $again \n]]]
 }
 

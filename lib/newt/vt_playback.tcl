@@ -289,16 +289,7 @@ proc ::newt::vtplay::judge {drivers corners ibs} {
     foreach p $plan {
         lassign $p name cn vcc edges
         set net [read_transistor $name/$cn/vt]
-        # A load the transistor side itself does not settle on, or keeps under the swing, can't
-        # judge the model there, so every edge of that corner is left out, named with the reason.
-        if {[catch {compare $name $cn $vcc $net [dict get $sides $name/$cn] [expr {$::newt::waveform::t_ramp / 2.0}] $edges} rs]} {
-            if {![string match "*(transistor)*" $rs]} { error $rs }
-            foreach e $edges {
-                lappend misses [dict create cell $name edge $e corner $cn delay - slew - \
-                    at "no judge: [string map [list \t { } \n { }] $rs]"]
-            }
-            continue
-        }
+        set rs [compare $name $cn $vcc $net [dict get $sides $name/$cn] [expr {$::newt::waveform::t_ramp / 2.0}] $edges]
         lappend results {*}$rs
         foreach e $edges {
             set mine [lmap r $rs {expr {[dict get $r edge] eq $e ? $r : [continue]}}]
