@@ -3,7 +3,8 @@ Design review
 
 Every failing case found in review of the design and of its landings is kept in the table below
 with its severity, its fix and the test or run that covers it. Rows R1 to R18 keep their numbers
-from the Design review of the architecture. Rows C1 to C4 are the cases of the second review of
+from the Design review of the architecture. Rows J1 to J5 are the cases of the review of the job pool's change to the plan, and N1 to N5 the
+cases met while it was built. Rows C1 to C4 are the cases of the second review of
 the plan, L1 to L13 are the cases of the review of the first landing, and P1 to P12 are failing
 cases of the parts that came later (the I/O cell, the 3.3 V cell and the V-t tables).
 
@@ -85,55 +86,125 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - Fault copies miss the cache (about 63 kit starts and 33 extra minutes a fault on 2 cores)
      - medium
      - Every include outside ``$PDK_ROOT`` written into the deck text before hashing
-     - Not built yet (no job pool)
+     - ``pool.test`` pool-4.1, ``pool_flow.test`` flow-2.2 (one bench deck under two roots: one
+       key; the cell patched: another)
    * - R11
      - Editing one corner re-runs the others (max vdd 1.95 V to 2.00 V changed every typ deck)
      - medium
      - Axis bound from the cell's own ``vmax``, and unseen points from the corner's fine grid
-     - Not built yet
+     - ``pool_flow.test`` flow-1.3 (max vdd 1.95 V to 1.90 V: one kit start, max's), ``cells.test``
+       cells-8.1 to cells-8.6, ``playback_points.test`` points-1.0 to points-1.3
    * - R12
      - A fault listed against a row that cannot see it ([Pullup] and [Pulldown] swapped leaves
        ``iv_level_low`` clean)
      - medium
      - That fault listed against ``iv_playback`` alone
-     - Not built yet (no swapped-tables fault in ``signoff/newt_clamp.toml``)
+     - Fault ``pullup_pulldown_swapped`` (``iv_playback``)
    * - R13
      - Bench runs take over the flow's run folders (the vt bench's ``vt_rise_gnd`` and
        ``vt_load`` ids)
      - medium
      - Bench runs under ids of their own (``bench/BENCH/...``), sharing results through the key
-     - Not built yet (the benches run in signoff's own folder today)
+     - ``pool_flow.test`` flow-2.1 (bench iv leaves every flow run folder unchanged)
    * - R14
      - The budget rested on an unmeasured start time (9.2 to 9.6 s of user time a kit load, and
        293.7 s wall time for 36 I-V starts on 8 cores)
      - medium
      - Budget measured as CI runs on two pinned cores, each run's seconds in the manifest
-     - Not built yet
+     - ``pool.test`` pool-6.1 (the manifest's columns); run: ``.ci/run`` under ``taskset -c 0,1``
+       (its wall time is in the closing note of the landing)
    * - R15
      - A line crossing is decided by a few mV of level (out18_4ma, min, rising: [Pullup] raised
        3.0 % reads slew ratio 0.11, raised 3.2 % reads 3.07)
      - high
      - Loads well conditioned, so a threshold moved 1 % of the swing moves the transistor
        crossing by at most half the allowance
-     - Not built yet
+     - Not built yet (pending row ``unbuilt:vt:conditioned_loads``)
    * - R16
      - Listed figures printed below their true values fail an unchanged build (1.490 against
        1.490265)
      - medium
      - Listed figures written by the code that reads them, rounded up, and worse only past 0.01
-     - Not built yet
+     - Not built yet (pending row ``unbuilt:vt:listed_counts``)
    * - R17
      - A typ miss removes passing min and max columns that nothing lists (three edges at max,
        passing at 0.194, 0.478 and 0.233)
      - high
      - A typ miss listed at every corner, matched per corner, and stale rows counted
-     - Not built yet
+     - Not built yet (pending row ``unbuilt:vt:listed_counts``)
    * - R18
      - The 1 % end-point limit is tighter than the sampler's stop rule (out18_8ma, max, rising
        into 50 ohm to 1.95 V: end point moved 22.0 mV, 1.13 % of Vcc)
      - medium
      - Every I-V table holds a row at each fixture's DC intersection
-     - Not built yet
+     - Not built yet (pending row ``unbuilt:vt:end_points``)
+   * - J1
+     - A load the transistor side can't settle left every edge of that corner out with a pending
+       row, so a driver could go unjudged with CI green
+     - high
+     - The judge stops on such a load again, naming it; the load is changed, never dropped
+     - ``vt_playback.test`` (a transistor load that never crosses is an error naming it)
+   * - J2
+     - The recheck of a waveform compared points only: a slow edge's crossing could move 20 ps
+       unseen, and a fast edge failed on 1 ps; and reltol holds for every later analysis, so a
+       first pass after the option would be checked against itself
+     - high
+     - Waveform points may move 2 ps along the waveform, and the 20, 50 and 80 % crossings move at
+       most max(0.5 %, 2 ps); the pool lints each deck: one ``option reltol=1e-4``, every table
+       before it and its recheck after
+     - ``pool.test`` pool-2.5 (1.9 ps passes, 2.1 ps fails, 8 ps on a 2 ns edge fails), pool-2.6
+   * - J3
+     - The bench's transistor run held the file's Vinl and Vinh and was driven by its Polarity, so
+       a fault that changes only the file re-ran it
+     - medium
+     - The run holds nothing of the file: the input is swept low and high and mapped by the file's
+       Polarity afterwards, and Vinl and Vinh are read on the fresh transfer
+     - ``sweep_ramp.test`` ramp-3.1 (two files differing in Vinl, Vinh, Polarity and C_comp: one
+       key), ramp-3.2
+   * - J4
+     - A one-point ``dc`` after a ramp in the same start reads a stale displacement current (kit
+       diode at -1 V: -5.7e-9 A where a fresh start reads -1.2e-12 A)
+     - high
+     - Single points are ``op``
+     - ``sweep_ramp.test`` ramp-1.1 (after a ramp: 1.6601e-12 A, fresh: 1.6601e-12 A)
+   * - J5
+     - The ramp's agreement with ``dc`` was measured once and guarded by nothing
+     - medium
+     - Every ramp is checked against operating points at its first, middle and last point, within
+       a tenth of the allowance, or its run fails
+     - ``sweep_ramp.test`` ramp-2.1, ramp-2.2; every ``iv`` and bench ``dc`` run
+   * - N1
+     - Under ``ngbehavior=hsa`` a ``dc`` sweep solves every point from a cold operating point, and
+       at max each point of a 1.8 V driver needs gmin stepping (bidir18 low: 144 s, 7.3 s with
+       ``ngbehavior=a``)
+     - medium
+     - Sweeps are ramps of the pad in a transient, a breakpoint on every point (8.5 s, currents
+       within 0.0022 of the allowance of the ``dc`` sweep's)
+     - J5's check on every run
+   * - N2
+     - Breakpoints in decimal milliseconds fell a rounding error off the transient's time and
+       stopped a ramp ("timestep too small" at 1.85 s, in_pad typ)
+     - medium
+     - Index steps at binary fractions of a second (2^-10 s)
+     - Every ``iv`` run
+   * - N3
+     - A ``dc`` sweep at reltol 1e-3 was 0.75 % off at one point (out18_4ma typ, high, pad
+       2.9505 V) while its neighbours agreed to every digit
+     - high
+     - The convergence recheck fails such a run; the ramps meet it (worst 0.18 of its bound)
+     - ``pool.test`` pool-2.1; the manifest's worst recheck of every run
+   * - N4
+     - ngspice 45 crashed on ``quit`` after a transient when the deck sets ``.option seed`` (exit
+       139, its tables written), as signoff's header does
+     - high
+     - Decks end without ``quit``
+     - Every bench run
+   * - N5
+     - ngspice's ``dc`` dropped the last point of a sweep it counted in floating point (0.9373125 V
+       to 1.0873125 V by 37.5 mV gave 4 of 5)
+     - medium
+     - The stop is a quarter step past the last point
+     - ``interp.test`` interp-1.0, interp-1.1
    * - C1
      - Receiver crossover current lands in the clamp tables and cancels in their sum (in_pad
        draws 20.4 uA from the supply at pad 0.9 V, typ)
