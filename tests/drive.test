@@ -11,14 +11,18 @@ set vcc [::newt::spec::supply $typ vdd]
 proc cellfile {name} { file join $::newt::root tests cases inputs cells $name.sp }
 proc casefile {name} { file join $::newt::root tests cases $name.sp }
 
-# the bench's dc run of CELL at typ, driven by POLARITY, through the pool under this test's root
-proc dc {cell file polarity name} {
+# the bench's dc run of CELL at typ through the pool under this test's root, and the tables of
+# its low and high states for a file whose Polarity is POLARITY
+proc dc {cell file name} {
     set ::env(NEWT_ROOT) $::tmp
     set id drive/$name
-    ::newt::pool::run [list [::newt::bench::dc_spec $cell [dict create name [dict get $cell name] polarity $polarity] \
-        $::typ $::vcc [::newt::deck::header $::typ] ".include \"$file\"" $id]]
+    ::newt::pool::run [list [::newt::bench::dc_spec $cell $::typ $::vcc [::newt::deck::header $::typ] \
+        ".include \"$file\"" $id]]
     unset ::env(NEWT_ROOT)
     return $::tmp/build/runs/$id
+}
+proc tables {polarity} {
+    dict create low [::newt::bench::table_of low $polarity] high [::newt::bench::table_of high $polarity]
 }
 
 # levels on inv_out: one inverter from A to PAD, its header Non-Inverting (the case "out18_4ma
@@ -29,13 +33,15 @@ set inv [::newt::cells::read [cellfile inv_out]]
 # each state: low near Vcc, high near 0 V, so the bench's rows iv_level_low (at most 0.1) and
 # iv_level_high (at least 0.9) both fail. A wrong Polarity shows.
 test levels-1.1 {inverting cell driven Non-Inverting: low near 1, high near 0} -body {
-    set l [::newt::drive::levels $inv [dc $inv [cellfile inv_out] Non-Inverting non] $vcc]
+    set ::invdir [dc $inv [cellfile inv_out] inv]
+    set l [::newt::drive::levels $inv $::invdir $vcc [tables Non-Inverting]]
     list [lsort [dict keys $l]] [expr {[dict get $l low] > 0.9}] [expr {[dict get $l high] < 0.1}]
 } -result {{high low} 1 1}
 
-# Why: driven by the Polarity the netlist has (Inverting), the same cell settles where it should.
+# Why: read by the Polarity the netlist has (Inverting), the same run settles where it should: the
+# file's Polarity picks the tables, never the run.
 test levels-1.2 {inverting cell driven Inverting: low near 0, high near 1} -body {
-    set ::inverting [::newt::drive::levels $inv [dc $inv [cellfile inv_out] Inverting inv] $vcc]
+    set ::inverting [::newt::drive::levels $inv $::invdir $vcc [tables Inverting]]
     list [expr {[dict get $::inverting low] < 0.1}] [expr {[dict get $::inverting high] > 0.9}]
 } -result {1 1}
 
@@ -94,7 +100,7 @@ test nominal-1.2 {a cell without strength_ma fails naming its file and name} -bo
 set out [::newt::cells::read [casefile out18_4ma]]
 
 test strength-1.0 {out18_4ma typ: the product's strength runs} -body {
-    set ::st [::newt::drive::strength $out [dc $out [casefile out18_4ma] Non-Inverting out18]]
+    set ::st [::newt::drive::strength $out [dc $out [casefile out18_4ma] out18] strength_in0]
     list [llength $::st] [expr {[lindex $::st 1] > 0}]
 } -result {2 1}
 
@@ -108,7 +114,7 @@ test strength-1.1 {the op deck runs} -body {
         "quit" ".endc" ".end"] \n]\n i(vpad) 1]
     set ::iop [expr {-[dict get $t i(vpad)]}]
     puts "drive strength: out18_4ma typ (tt, 25 C, Vcc $vcc V), pad 0.4 V: product\
-        [format %.6e [lindex $::st 1]] A (run drive/out18, table strength), op [format %.6e $::iop] A,\
+        [format %.6e [lindex $::st 1]] A (run drive/out18, table strength_in0), op [format %.6e $::iop] A,\
         ratio to 4 mA [format %.4f [lindex $::st 0]]"
     expr {$::iop > 0}
 } -result 1

@@ -48,12 +48,12 @@ test interp-1.0 {the playback deck of the off state runs} -body {
         [::newt::playback::model_deck [dict create tables [list $gt $pt]] typ $vcc off $grid] outputs {points iv}]]
     unset ::env(NEWT_ROOT)
     set ::t [::newt::playback::read_points $tmp/build/runs/interp/off/points.txt $pads {i(vsup) i(vgnd)}]
-    llength [dict get $::t v-sweep]
+    llength [dict get $::t v(pad)]
 } -result 5
 
 # Why: the sweep must place the pad exactly at each voltage asked, or every point is elsewhere.
 test interp-1.1 {the sweep places the pad at the voltages asked} -body {
-    lmap got [dict get $t v-sweep] want $pads { expr {abs($got - $want) < 1e-9} }
+    lmap got [dict get $t v(pad)] want $pads { expr {abs($got - $want) < 1e-9} }
 } -result {1 1 1 1 1}
 
 # Why: the ground-relative table is read as pwl(V(pad)), linear inside its last interval, and its

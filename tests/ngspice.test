@@ -107,7 +107,9 @@ proc pooled {script} {
 # (itl1, gmin and source steps, the transient-op fallback off): the run returning at all is the
 # check, so no timeout is set. The log shows each bounded method gave up.
 test ngspice-3.1 {pool: a deck that can't converge fails naming the deck and finishes} -body {
-    set text [::newt::util::slurp [file join $::newt::root tests cases inputs nonconverging.sp]]
+    # the pool runs only decks shaped for the recheck
+    set text [string map {"op\nquit" "op\noption reltol=1e-4\nquit"} \
+        [::newt::util::slurp [file join $::newt::root tests cases inputs nonconverging.sp]]]
     set e [pooled { dict get [::newt::pool::run_many [list [dict create id nc text $text outputs {}]]] nc }]
     set log [::newt::util::slurp $tmp/root/build/runs/nc/ngspice.log]
     list [regexp {^build/runs/nc/deck\.sp:0: ngspice: } $e] \
@@ -119,7 +121,7 @@ proc good {tag} {
     return "pool runs, good deck $tag\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nset wr_singlescale\nset wr_vecnames\nwrdata out.raw v(a)\noption reltol=1e-4\nop\nwrdata recheck_out.raw v(a)\nquit\n.endc\n.end\n"
 }
 proc bad {tag} {
-    return "pool runs, bad deck $tag\nv1 a 0 1\nr1 a 0 nokit_model\n.control\nop\nquit\n.endc\n.end\n"
+    return "pool runs, bad deck $tag\nv1 a 0 1\nr1 a 0 nokit_model\n.control\nop\nwrdata out.raw v(a)\noption reltol=1e-4\nop\nwrdata recheck_out.raw v(a)\nquit\n.endc\n.end\n"
 }
 proc runs {prefix tag} {
     lmap name {a b c} text [list [good $tag] [bad $tag] [good $tag]] {

@@ -104,12 +104,11 @@ test flow-2.1 {bench iv leaves every flow run folder unchanged} -body {
 test flow-2.2 {one bench deck under two roots: one key; a patched cell: another} -body {
     set cell [::newt::cells::read $prj/tests/cases/clamp_pad.sp]
     set typ [::newt::spec::corner $prj/signoff/newt_clamp.limits.toml typ]
-    set model {name clamp_pad polarity "" vinl 0.1 vinh 1.7}
     foreach r {a b} {
         file mkdir $prj/roots/$r
         file copy -force $prj/tests/cases/clamp_pad.sp $prj/roots/$r/clamp_pad.sp
         bench_files $prj/roots/$r $prj/roots/$r/clamp_pad.sp
-        set text [dict get [::newt::bench::dc_spec $cell $model $typ 1.8 \
+        set text [dict get [::newt::bench::dc_spec $cell $typ 1.8 \
             ".include \"$prj/roots/$r/header.sp\"" ".include \"$prj/roots/$r/netlist.sp\"" bench/iv/clamp_pad/typ/dc] text]
         set deck($r) $text
         set key($r) [::newt::pool::key [::newt::pool::expand $text $prj/deck.sp]]

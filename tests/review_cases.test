@@ -19,7 +19,7 @@ set k [expr {[dict get $ax i0] + round(0.9 / [dict get $ax dv])}]
 set columns {v(pad) i(vsup) i(vpad) @r.xdut.rgnd[i] @r.xdut.rpwr[i]}
 
 # The product's iv run keeps no supply current, so i(vsup) is added to its saves, to every
-# linearize and to both off_gnd tables. An edit that finds nothing fails, so a change in the
+# linearize, to both off_gnd tables and to every operating point the ramps are checked against. An edit that finds nothing fails, so a change in the
 # deck's lines shows here and not as a missing column.
 proc with_supply {text} {
     foreach {from to want} {
@@ -27,6 +27,9 @@ proc with_supply {text} {
         "linearize v(pad) i(vpad)"         "linearize i(vsup) v(pad) i(vpad)"         any
         "wrdata off_gnd.raw v(pad)"        "wrdata off_gnd.raw i(vsup) v(pad)"        1
         "wrdata recheck_off_gnd.raw v(pad)" "wrdata recheck_off_gnd.raw i(vsup) v(pad)" 1
+        "_op0.raw v(pad)"                  "_op0.raw i(vsup) v(pad)"                  any
+        "_op1.raw v(pad)"                  "_op1.raw i(vsup) v(pad)"                  any
+        "_op2.raw v(pad)"                  "_op2.raw i(vsup) v(pad)"                  any
     } {
         set n [regsub -all -- ***=$from $text $to text]
         if {$n == 0 || ($want ne "any" && $n != $want)} { error "review_cases:0: '$from' found $n times in the iv run" }

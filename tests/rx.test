@@ -91,7 +91,7 @@ set cell [::newt::cells::read $cellfile]
 set vcc [::newt::spec::supply $typ vdd]
 set netlist ".include \"$cellfile\""
 
-# the bench's dc run of in_pad with Vinl and Vinh set by hand, one start each
+# the bench's dc run of in_pad, and Vinl and Vinh set by hand to be read on it
 proc model {vinl vinh} { dict create name in_pad polarity "" vinl $vinl vinh $vinh }
 set reads {hand {0.60 0.80} halved_doubled {0.41 1.83} model {0.682 0.726}}
 proc rundir {name} { return $::tmp/build/runs/rx/$name }
@@ -102,9 +102,7 @@ proc rundir {name} { return $::tmp/build/runs/rx/$name }
 test transfer-1.0 {in_pad typ: the product's transfer and trips} -body {
     set hdr [::newt::deck::header $typ]
     set ::env(NEWT_ROOT) $tmp
-    ::newt::pool::run [lmap {name v} $reads {
-        ::newt::bench::dc_spec $cell [model {*}$v] $typ $vcc $hdr $netlist rx/$name
-    }]
+    ::newt::pool::run [list [::newt::bench::dc_spec $cell $typ $vcc $hdr $netlist rx/hand]]
     unset ::env(NEWT_ROOT)
     set ::tr [::newt::rx::transfer $cell [rundir hand] $vcc]
     set ::trips [::newt::rx::trips [dict get $::tr v] [dict get $::tr y] $vcc $::newt::rx::share rx_transfer]
@@ -171,9 +169,9 @@ test bisect-1.3 {a factor of 2 in the level, or the 90 % trip for the 10 % one, 
          [expr {abs([lindex $::trips 1] - $vp) > $tol}]
 } -result {1 1 1}
 
-# ::newt::rx::read_check: Y / Vcc at the written Vinl and Vinh, from the same dc runs
+# ::newt::rx::read_check: Y / Vcc at the written Vinl and Vinh, on the same transfer
 proc read_at {name} {
-    ::newt::rx::read_check [rundir $name] [model {*}[dict get $::reads $name]] $::vcc
+    ::newt::rx::read_check [::newt::rx::transfer $::cell [rundir hand] $::vcc 1] [model {*}[dict get $::reads $name]] $::vcc
 }
 
 # Why: Vinl 0.60 V and Vinh 0.80 V, set by hand either side of the trips (about 0.717 V and 0.725 V):
@@ -206,10 +204,32 @@ test read-1.3 {the model's Vinl 0.682 V and Vinh 0.726 V: read correctly, gaps 0
     list [expr {$a < 0.1}] [expr {$b > 0.9}] [expr {$g1 > 0 && $g1 < 0.05}] [expr {$g2 > 0 && $g2 < 0.05}]
 } -result {1 1 1 1}
 
-# Why: a model without Vinh has nothing to read: it fails naming the model, before any run.
+# Why: a model without Vinh has nothing to read: it fails naming the model.
 test read-2.1 {a model without Vinh fails naming it} -body {
-    ::newt::bench::dc_spec $cell [dict create name in_pad polarity "" vinl 0.6] $typ $vcc {} $netlist rx/none
+    ::newt::rx::read_check $::tr [dict create name in_pad polarity "" vinl 0.6] $vcc
 } -returnCodes error -result {ibis:0: [Model] in_pad has no Vinh}
+
+# Why: a Vinl outside the transfer can't be read on it, and fails rather than holds an end value.
+test read-2.2 {a Vinl below the transfer's first point fails, on either transfer} -body {
+    list [catch {::newt::rx::read_check $::tr [model -0.1 0.8] $vcc} m] [string match "*has Vinl -0.1 V, outside the transfer's*" $m] \
+        [catch {::newt::rx::read_check [::newt::rx::transfer $cell [rundir hand] $vcc 1] [model -1.81 0.8] $vcc}]
+} -result {1 1 1}
+
+# Why: Y at a written level is read between the transfer's points 1 mV apart; at the model's Vinh
+# (0.726 V, where Y is steepest near the trip) it equals a fresh operating point there, a second
+# simulation, within 1 % of Vcc, a tenth of the 10 % the rows read Y against.
+test read-3.1 {Y read at 0.726 V on the transfer against a fresh op at 0.726 V} -body {
+    set held {}
+    dict for {src v} [::newt::sweep::levels $cell off $vcc] { lappend held "$src [dict get {va a ven en} $src] 0 $v" }
+    set t [::second::run_deck $tmp/op726 [join [list "newt-clamp rx test: in_pad at pad 0.726 V, typ" \
+        [::newt::deck::header $typ] $netlist [::newt::deck::instance $cell] "vsup vcc 0 $vcc" {*}$held \
+        "vpad pad 0 0.726" ".control" "set num_threads=1" "op" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata out.raw v(y)" ".endc" ".end"] \n]\n v(y) 1]
+    set op [lindex [dict get $t v(y)] 0]
+    set read [expr {[lindex [read_at model] 1] * $vcc}]
+    puts "rx read: in_pad typ, Y at 0.726 V: [format %.5f $read] V on the transfer, [format %.5f $op] V by op"
+    expr {abs($read - $op) < 0.01 * $vcc}
+} -result 1
 
 file delete -force $tmp
 cleanupTests

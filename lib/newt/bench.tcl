@@ -231,7 +231,7 @@ proc ::newt::bench::rx {cells corner comp ibs header netlist} {
         set vcc [ranges $m $cell $corner $ibs]
         set dir [dict get $dc $name dir]
         set t [::newt::rx::transfer $cell $dir $vcc]
-        lassign [::newt::rx::read_check $t $m $vcc] a b
+        lassign [::newt::rx::read_check [::newt::rx::transfer $cell $dir $vcc 1] $m $vcc] a b
         lassign [::newt::rx::trips [dict get $t v] [dict get $t y] $vcc $::newt::rx::share \
             [::newt::util::rel $dir/points_off.txt]] lo hi
         lassign [::newt::rx::gaps [dict get $m vinl] [dict get $m vinh] $lo $hi $vcc] g1 g2

@@ -4,7 +4,7 @@ namespace eval ::newt::rx {
 }
 
 # The receiver at the written Vinl and Vinh (the review of the plan, case 3): {Y/Vcc at Vinl, Y/Vcc
-# at Vinh} on the fresh transfer T (transfer's dict), linear between its points 1 mV apart. The
+# at Vinh} on the fresh transfer T over -Vcc..2Vcc, linear between its points 1 mV apart. The
 # bench's run holds no point at the file's values, so that its deck stays the same whatever file
 # is judged.
 proc ::newt::rx::read_check {t model vcc} {
@@ -24,15 +24,16 @@ proc ::newt::rx::read_check {t model vcc} {
     return $out
 }
 
-# The receiver's DC transfer at this corner over 0..Vcc, from the off state's points of the bench's
-# dc run in DIR (1 mV apart). Returns {v {V ...} y {V ...}}.
-proc ::newt::rx::transfer {cell dir vcc} {
+# The receiver's DC transfer at this corner from the off state's unseen points of the bench's dc
+# run in DIR (1 mV apart, over -Vcc..2Vcc), or with WHOLE 0 over 0..Vcc alone, where its trips lie.
+# Returns {v {V ...} y {V ...}}.
+proc ::newt::rx::transfer {cell dir vcc {whole 0}} {
     set g [::newt::playback::grid $vcc [::newt::sweep::axis $cell]]
     set pads [::newt::playback::pads $g]
     set t [::newt::playback::read_points $dir/points_off.txt $pads v(y)]
     set v {}; set y {}
     foreach p $pads x [dict get $t v(y)] {
-        if {$p >= 0 && $p <= $vcc} { lappend v $p; lappend y $x }
+        if {$whole || ($p >= 0 && $p <= $vcc)} { lappend v $p; lappend y $x }
     }
     return [dict create v $v y $y]
 }

@@ -184,6 +184,7 @@ proc ::newt::sweep::check_ramps {names dir} {
             if {$row eq ""} { error "[::newt::util::rel $path]:0: no point at pad $pad V, where ${name}_op$k is" }
             foreach c $cols {
                 if {![string match i(* $c] && ![string match *\[i\] $c]} continue
+                if {[lsearch -exact $ocols $c] < 0} { error "[::newt::util::rel $dir/${name}_op$k.txt]:1: no column $c" }
                 set a [lindex $row [lsearch -exact $cols $c]]
                 set b [lindex $orow [lsearch -exact $ocols $c]]
                 if {abs($a - $b) > 0.1 * [::newt::sample::allow $b]} {
