@@ -4,7 +4,8 @@ Design review
 Every failing case found in review of the design and of its landings is kept in the table below
 with its severity, its fix and the test or run that covers it. Rows R1 to R18 keep their numbers
 from the Design review of the architecture. Rows J1 to J5 are the cases of the review of the job pool's change to the plan, and N1 to N5 the
-cases met while it was built. Rows C1 to C4 are the cases of the second review of
+cases met while it was built. Rows V1 to V8 are the cases of the review of the V-t checks' change
+to the plan. Rows C1 to C4 are the cases of the second review of
 the plan, L1 to L13 are the cases of the review of the first landing, and P1 to P12 are failing
 cases of the parts that came later (the I/O cell, the 3.3 V cell and the V-t tables).
 
@@ -72,8 +73,8 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - Thresholds at fractions of Vcc are never crossed on a terminated load (out18_4ma into
        100 ohm to Vcc/2 settles at 0.45 V and 1.35 V)
      - medium
-     - Thresholds from each waveform's own settled swing, and every load's swing at least 40 %
-       of Vcc
+     - Thresholds from the settled swing of the transistor waveform on each load (design review
+       V3), and every load's swing at least 40 % of Vcc
      - ``vt_playback.test`` vtplay-1.1, vtplay-1.2, vtplay-2.2, ``vt_measure.test`` edge-1.2,
        swing-1.1
    * - R9
@@ -117,27 +118,34 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - A line crossing is decided by a few mV of level (out18_4ma, min, rising: [Pullup] raised
        3.0 % reads slew ratio 0.11, raised 3.2 % reads 3.07)
      - high
-     - Loads well conditioned, so a threshold moved 1 % of the swing moves the transistor
-       crossing by at most half the allowance
-     - Not built yet (pending row ``unbuilt:vt:conditioned_loads``)
+     - Loads well conditioned on the transistor side at every corner, by the rule of V1; a
+       failing line is changed, never dropped (V2)
+     - Row ``vt_conditioning``; ``vt_checks.test`` conditioned-1.1, conditioned-2.1 to
+       conditioned-2.3; run: every load at every corner in ``reports/vt.md``
    * - R16
      - Listed figures printed below their true values fail an unchanged build (1.490 against
        1.490265)
      - medium
-     - Listed figures written by the code that reads them, rounded up, and worse only past 0.01
-     - Not built yet (pending row ``unbuilt:vt:listed_counts``)
+     - Listed figures written by the code that reads them (``newt-clamp pending``), rounded up,
+       and worse only past 0.01
+     - Rows ``vt_worse``, ``iv_worse``; ``listed.test`` listed-1.1, listed-4.1 to listed-4.3
    * - R17
      - A typ miss removes passing min and max columns that nothing lists (three edges at max,
        passing at 0.194, 0.478 and 0.233)
      - high
-     - A typ miss listed at every corner, matched per corner, and stale rows counted
-     - Not built yet (pending row ``unbuilt:vt:listed_counts``)
+     - A typ miss listed at every corner, matched per corner, and stale rows counted (V6)
+     - Rows ``vt_unlisted``, ``vt_stale``, ``iv_unlisted``, ``iv_stale``; ``listed.test``
+       listed-4.4, listed-4.5, listed-4.7; ``bench.test`` bench-5.6, bench-5.7, bench-5.10
    * - R18
      - The 1 % end-point limit is tighter than the sampler's stop rule (out18_8ma, max, rising
        into 50 ohm to 1.95 V: end point moved 22.0 mV, 1.13 % of Vcc)
      - medium
-     - Every I-V table holds a row at each fixture's DC intersection
-     - Not built yet (pending row ``unbuilt:vt:end_points``)
+     - Every I-V table of a driver holds a row at the nearest fine point to each fixture's DC
+       intersection, both states, every corner; each waveform table's ends checked against the
+       I-V tables' load line into its fixture (V4)
+     - Row ``vt_end_points``, fault ``r_fixture_48`` (``vt_end_points``); ``vt_checks.test``
+       load_point-1.1 to end_points-1.3, fixture_rows-1.1, fixture_rows-1.2; run: ``make`` fails
+       when a row lies more than one fine step from an end's load-line point
    * - J1
      - A load the transistor side can't settle left every edge of that corner out with a pending
        row, so a driver could go unjudged with CI green
@@ -205,6 +213,82 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - medium
      - The stop is a quarter step past the last point
      - ``interp.test`` interp-1.0, interp-1.1
+   * - V1
+     - The conditioning rule as the plan words it (each shift within half the allowance) fails
+       every smooth edge into 10 pF: on an RC tail the 80 % crossing moves 0.0513 tau for a 1 %
+       move, 1.48 times half the slew's allowance; and a rule on the difference of the two shifts
+       alone passes a tilted plateau that moves a crossing 150 ps both ways
+     - high
+     - Each threshold moved 1 % of the swing up and down: the larger shift of delay or slew is at
+       most its whole allowance (an RC edge: 0.74), and the two shifts' sizes differ by at most
+       half of it; the worse of the two is the figure ``conditioning``, bound at 1. A change of
+       the plan's wording, made here and open to the plan's owner
+     - Row ``vt_conditioning``; ``vt_checks.test`` conditioned-1.1 (RC, tau 500 ps),
+       conditioned-2.1 (plateau 5 mV above a level), conditioned-2.2 (tilted plateau)
+   * - V2
+     - The line load of 500 ps into 2 pF met thresholds on its reflection steps; 50 ps into 10 pF
+       holds but acts as an 11 pF lump, no line; lines of 100 ps to 500 ps ending in 100 ohm to
+       Vcc/2 with 0 to 10 pF (and a 50 ohm snubber) met a step or a slow top at one corner or
+       more, or did not settle in 10 ns (bidir18 typ falling, 500 ps into 2 pF and 100 ohm)
+     - high
+     - The line stays 50 ps into 10 pF, an LC ladder (20 sections, 50 ohm and 50 ps by
+       construction); every line tried is reported with its worst conditioning; a line whose
+       round trip is at least the drivers' own 20-80 % time into 50 ohm stands in
+       ``signoff/pending`` (``unbuilt:vt:line_load``)
+     - Run: ``reports/line_probe.md`` (``bin/line-probe``, 20 lines, 24 edges each);
+       ``vt_playback.test`` vtplay-1.4 (the ladder's sections add up to 50 ohm and 50 ps)
+   * - V3
+     - Thresholds from each side's own levels pass a squeezed or lifted IBIS edge; a first
+       crossing passes an edge that rings through a level and settles short of it; a miss scored
+       by the time left in the window could read below 1
+     - high
+     - Both sides timed by the transistor waveform's settled levels; each crossing the last in
+       the edge's direction; the window at least two allowances past each transistor crossing,
+       checked. The locked rows ``vt_delay`` and ``vt_slew`` still say "each waveform's own
+       settled levels": their words are the lock's to change
+     - ``vt_checks.test`` times-1.1 to times-1.6; ``vt_playback.test`` vtplay-2.1b
+   * - V4
+     - The end-point check must compare each end with its own state, read the fixture from the
+       file and read the tables as the playback does
+     - high
+     - First value against the starting state's load-line point, last against the final
+       state's; R_fixture and V_fixture from the file, Vcc from its [Voltage Range], the tables
+       through the playback's interpolation; rows at the intersections count toward the 100
+     - ``vt_checks.test`` end_points-1.1 to end_points-1.3 (a rising table holding falling data
+       fails); fault ``r_fixture_48``
+   * - V5
+     - A listed figure measured on a file that lacks the table can never count worse, and the
+       I-V sampler's own figure is the build judging itself
+     - high
+     - The candidate file holds every edge and the I-V tables the sampler missed (at its limit);
+       the benches play the listed items back from it against their fresh runs
+     - ``bench.test`` bench-5.9, bench-5.10; fault ``waveform_shift_8ps`` (``vt_unlisted``)
+   * - V6
+     - "Stale" as present only keeps a left-out edge that now passes on the list for ever; read
+       per corner, R17's passing max rows would be stale at once
+     - medium
+     - Stale: present in the file, or passing now at the corner that decides it (typ for an edge
+       with no table, else its own). An I-V table is stale only when present: the sampler's target
+       is half the allowance, so a playback figure under 1 does not say it would be kept. Items
+       stay keyed by edge, not by table: the judge keeps or drops an edge's two tables together
+     - ``listed.test`` listed-4.5, listed-4.7, listed-4.8
+   * - V7
+     - A 5 % tolerance on [Ramp] R_load passes 48 ohm, and R_fixture and V_fixture were not
+       checked at all
+     - high
+     - R_load, each waveform table's R_fixture and this corner's V_fixture equal to the fresh
+       runs' fixtures at 6 digits, counted as ``fixtures``; ramp_ratio keeps dV and dt
+     - Row ``vt_fixtures``, fault ``ramp_r_load_25`` (``vt_fixtures``)
+   * - V8
+     - A worst taken over nothing could read as no figure, and a file with no edge at a corner
+       printed ratios over zero items
+     - high
+     - Every worst of bench vt is picked over one item or more or the bench fails naming the
+       figure; a file with no edge of any driver at the corner fails
+     - ``vt_checks.test`` worsts-1.1, worsts-1.2; the unit tests of waveform::model and
+       waveform::ramp per corner: ``waveform_model.test``; the hand checks: ``kukd_hand.test``
+       (Ku and Kd of bidir18 typ rising at 202.5 ps and 210.5 ps against a second computation,
+       from ``tests/cases/bidir18_typ_rise.tcl``), ``ccomp.test`` hand-1.1 (C_comp of in_pad)
    * - C1
      - Receiver crossover current lands in the clamp tables and cancels in their sum (in_pad
        draws 20.4 uA from the supply at pad 0.9 V, typ)
@@ -277,7 +361,7 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - Bench iv counts the tables left out, and ``make`` fails on one that ``signoff/pending``
        does not name
      - Fault ``pullup_min_na`` (``iv_left_out``), ``span.test`` left-1.1 to left-1.4,
-       ``report.test`` unlisted-1.1 to unlisted-1.4
+       ``listed.test`` listed-2.6, listed-4.4, listed-6.1, ``bench.test`` bench-5.10
    * - L8
      - The strength (5.519 mA at 0.4 V, typ) was judged by nothing
      - high
@@ -378,7 +462,7 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - Fixtures exchanged
      - high
      - Playback on loads that were never fixtures (10 pF, 100 ohm to Vcc/2, a 50 ohm 500 ps line
-       into 2 pF)
+       into 2 pF and 100 ohm to Vcc/2)
      - Fault ``fixtures_exchanged`` (``vt_delay``), rows ``vt_delay``, ``vt_slew``,
        ``vt_playback.test`` vtplay-2.1, vtplay-2.1b
    * - P12

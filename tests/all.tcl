@@ -1,5 +1,6 @@
 # Runs every tests/*.test in its own interpreter and ends with the line 'N passed, N failed'.
-# A test file that errors out counts as a failure; nothing is skipped silently. Files run side by
+# A test file that errors out counts as a failure; nothing is skipped silently; a test listed in
+# tests/misses fails as a listed miss. Files run side by
 # side, as many at once as the machine has cores (each ngspice run in them takes one thread);
 # their summaries are printed in file order.
 package require Tcl 8.6
@@ -30,10 +31,45 @@ proc finish {job} {
         set fl 1
         puts "[file tail $f]: no tcltest summary (crashed?); see $out"
     }
+    # a listed miss (tests/misses) fails as listed and is counted apart; one that passes is stale
+    set failing [regexp -all -inline -line {^==== (\S+) FAILED$} $text]
+    set failing [lsort -unique [lmap {- n} $failing {set n}]]
+    set mine [dict filter $::misses script {k v} {expr {[lindex $k 0] eq [file tail $f]}}]
+    set listed 0
+    foreach n $failing {
+        if {[dict exists $mine [list [file tail $f] $n]]} {
+            incr listed
+            puts "listed miss: [file tail $f] $n: [dict get $mine [list [file tail $f] $n]]"
+        }
+    }
+    set fl [expr {$fl - $listed}]
+    incr ::listed_misses $listed
+    dict for {k v} $mine {
+        if {[lindex $k 1] ni $failing} {
+            puts "tests/misses: [lindex $k 0] [lindex $k 1] passes now; take it off the list"
+            incr fl
+        }
+    }
     if {$fl > 0} { puts [string trimright $text] }
     incr passed $p; incr failed $fl; incr skipped $s
     puts [format "%-28s %4d passed %3d failed %3d skipped" [file tail $f] $p $fl $s]
 }
+
+# tests/misses: FILE TEST REASON, one a line; a listed test's failure is a known miss of the
+# product, printed and counted apart, never a pass (the specification's rule for failing cases)
+set misses {}
+set listed_misses 0
+set fh [open [file join $here misses]]
+set n 0
+while {[gets $fh line] >= 0} {
+    incr n
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^(\S+\.test)\s+(\S+)\s+(\S.*)$} $line -> file name reason]} {
+        puts "tests/misses:$n: not 'FILE TEST REASON'"; exit 1
+    }
+    dict set misses [list $file $name] $reason
+}
+close $fh
 
 set running {}
 foreach f $files {
@@ -45,5 +81,6 @@ foreach f $files {
 }
 foreach job $running { finish $job }
 if {$skipped > 0} { puts "skipped tests are failures here: $skipped"; incr failed $skipped }
+puts "listed misses: $listed_misses (tests/misses)"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -200,6 +200,11 @@ file copy [file join $::newt::root decks] $prj/decks
 file copy $spec $prj/signoff/newt_clamp.limits.toml
 file copy $fixture $prj/tests/cases/linear_out.sp
 ::linear::write [::linear::model $rows $corners] $prj/build/ibis/newt_io.ibs
+# the build left nothing out, and the pending list lists nothing
+put $prj/build/ibis/misses.tsv "cell\ttable\tpoints\tworst_ratio\tat_V\n"
+file mkdir $prj/build/ibis/candidate
+file copy $prj/build/ibis/newt_io.ibs $prj/build/ibis/candidate/newt_io.ibs
+put $prj/signoff/pending "unbuilt:card:diode_cards  not built\n"
 set netfile [put $tmp/netlist.sp ".include \"$prj/tests/cases/linear_out.sp\"\n"]
 
 # Run the bench verb in the project folder with signoff's variables ENV (a dict); returns
@@ -234,13 +239,14 @@ test bench-5.0 {bench iv linear_out runs at typ and prints name = number lines} 
         dict set ::figs $k $v
     }
     list $rc [dict keys $::figs]
-} -result {0 {worst_ratio tables left_out level_low level_high strength}}
+} -result {0 {worst_ratio tables left_out unlisted worse stale level_low level_high strength}}
 
 # Why: straight tables play back exactly: the worst ratio is the file's 6-digit rounding, below
 # 0.1 (tests/playback_linear.test gives the bound); both tables played, none left out.
-test bench-5.1 {bench iv: worst_ratio near 0, tables 2, left_out 0} -body {
-    list [expr {[dict get $figs worst_ratio] < 0.1}] [dict get $figs tables] [dict get $figs left_out]
-} -result {1 2 0}
+test bench-5.1 {bench iv: worst_ratio near 0, tables 2, left_out 0, nothing unlisted, worse or stale} -body {
+    list [expr {[dict get $figs worst_ratio] < 0.1}] [dict get $figs tables] [dict get $figs left_out] \
+        [dict get $figs unlisted] [dict get $figs worse] [dict get $figs stale]
+} -result {1 2 0 0 0 0}
 
 # Why (hand calculation, settled level): with the pad open a linear cell sits at the divider in
 # both driver states, Vpad/Vcc = rd/(rd + ru) = 0.6667 by hand; within 1e-5 (the 6 digits printed).
@@ -293,6 +299,47 @@ test bench-5.5 {a bad [Voltage Range] of the second cell stops the bench before 
     list $rc $out [regexp {build/ibis/newt_io\.ibs:[0-9]+: \[Voltage Range\] of model linear_two reads 3\.3 in its typ column} $err] \
         [file exists $tmp/run2]
 } -result {1 {} 1 0}
+
+# the list of what is left out (architecture part 9): the same project with its pending list changed
+proc listed_figures {pending} {
+    put $::prj/signoff/pending $pending
+    lassign [bench [sigenv $::good SIGNOFF_NETLIST $::netfile SIGNOFF_DIR $::tmp/run3] bench iv linear_out] rc out err
+    put $::prj/signoff/pending "unbuilt:card:diode_cards  not built\n"
+    if {$rc} { return [list $rc $err] }
+    set f {}
+    foreach l [split [string trim $out] \n] { if {[regexp {^([a-z_]+) = (\S+)$} $l -> k v]} { dict set f $k $v } }
+    return [list $rc [dict get $f unlisted] [dict get $f worse] [dict get $f stale]]
+}
+
+test bench-5.6 {a table listed at typ that the file holds counts stale} -body {
+    listed_figures "newt_clamp:spec:iv_left_out  x Listed: linear_out \[Pullup\] typ 1.200\n"
+} -result {0 0 0 1}
+
+test bench-5.7 {a table listed at min only is not stale at typ} -body {
+    listed_figures "newt_clamp:spec:iv_left_out  x Listed: linear_out \[Pullup\] min 1.200\n"
+} -result {0 0 0 0}
+
+test bench-5.8 {a garbled listed item fails the bench naming the row} -body {
+    lassign [listed_figures "newt_clamp:spec:iv_left_out  x Listed: linear_out Pullup typ 1.2\n"] rc err
+    list $rc [string match "*signoff/pending:1: *is not 'CELL*" $err]
+} -result {1 1}
+
+test bench-5.9 {without the build's candidate file the bench fails} -body {
+    file rename $prj/build/ibis/candidate $prj/build/ibis/candidate.keep
+    lassign [bench [sigenv $good SIGNOFF_NETLIST $netfile SIGNOFF_DIR $tmp/run4] bench iv linear_out] rc out err
+    file rename $prj/build/ibis/candidate.keep $prj/build/ibis/candidate
+    list $rc [string match "*candidate/newt_io.ibs*" $err]
+} -result {1 1}
+
+test bench-5.10 {a [Pullup] left out of the file: unlisted 1, and 0 once listed at typ} -body {
+    set keep [::newt::util::slurp $prj/build/ibis/newt_io.ibs]
+    set m [::linear::model $rows $corners]
+    ::linear::write [dict replace $m tables [lmap t [dict get $m tables] {expr {[dict get $t keyword] eq "Pullup" ? [continue] : $t}}]] $prj/build/ibis/newt_io.ibs
+    set a [listed_figures "unbuilt:card:diode_cards  not built\n"]
+    set b [listed_figures "newt_clamp:spec:iv_left_out  x Listed: linear_out \[Pullup\] typ 0.500\n"]
+    put $prj/build/ibis/newt_io.ibs $keep
+    list $a $b
+} -result {{0 1 0 0} {0 0 0 0}}
 
 # Why (second review of the plan, case 4): the [Ramp] check must catch a dV written as the whole
 # swing (0.9 V where 60 % of a 1.5 V swing is), and an edge's entry in the other's place: rising

@@ -105,46 +105,5 @@ test extra-1.2 {rating: names without a voltage class give none} -body {
     list [::newt::report::rating sky130_fd_pr__res_generic_po] [::newt::report::rating sky130_fd_pr__pfet_g5v0d10v5]
 } -result {{} {gate 5.0 drain 10.5}}
 
-# ---------------------------------------------------------------------------------------------
-# ::newt::report::unlisted: a miss is listed when a row keyed newt_clamp:spec:iv_left_out names
-# "CELL [TABLE]" in its reason.
-proc miss {cell table} { dict create cell $cell table $table points 100 worst 1.5 at 0.5 }
-set pending {# signoff/pending (fabricated): the comment names in_pad [POWER Clamp] only here.
-newt_clamp:spec:iv_left_out    out18_4ma [Pullup] left out: worst 1.234 at 2.5 V with 100 points
-newt_clamp:spec:iv_tables      in_pad [GND Clamp] is named, but under another key
-newt_clamp:spec:iv_left_out_x  out18_4ma [Pulldown] under a key that only starts like it
-unbuilt:cell:out18_8ma         not built yet
-}
-
-# Why: a miss named in an iv_left_out row is listed; one named only in a comment, only under
-# another key, or under a key that merely starts with iv_left_out is not; one named nowhere is
-# not either. Those are returned, in the order given.
-test unlisted-1.1 {only an iv_left_out row's naming counts} -body {
-    set m [list [miss out18_4ma Pullup] [miss in_pad {POWER Clamp}] [miss in_pad {GND Clamp}] \
-        [miss out18_4ma Pulldown] [miss out33_8ma Pullup]]
-    lmap x [::newt::report::unlisted $m $pending] { list [dict get $x cell] [dict get $x table] }
-} -result {{in_pad {POWER Clamp}} {in_pad {GND Clamp}} {out18_4ma Pulldown} {out33_8ma Pullup}}
-
-# Why: the table is part of the name: out18_4ma [Pullup] listed does not list out18_4ma [Pulldown];
-# and a row may name several misses.
-test unlisted-1.2 {one row naming two misses lists both; the table must match} -body {
-    set p "newt_clamp:spec:iv_left_out  in_pad \[GND Clamp\] and in_pad \[POWER Clamp\] left out\n"
-    set m [list [miss in_pad {GND Clamp}] [miss in_pad {POWER Clamp}] [miss in_pad Pullup]]
-    lmap x [::newt::report::unlisted $m $p] { list [dict get $x cell] [dict get $x table] }
-} -result {{in_pad Pullup}}
-
-# Why: no misses: nothing to list, whatever the pending text holds.
-test unlisted-1.3 {no misses: none returned} -body {
-    ::newt::report::unlisted {} $pending
-} -result {}
-
-# Why: a name must be named whole: "xin_pad [GND Clamp]" in a row is another cell's table and does
-# not list in_pad's; the same row naming "in_pad [GND Clamp]" after it (or after a comma) does.
-test unlisted-1.4 {a longer cell name that ends in the name does not count} -body {
-    set m [list [miss in_pad {GND Clamp}]]
-    list [llength [::newt::report::unlisted $m "newt_clamp:spec:iv_left_out  xin_pad \[GND Clamp\] left out\n"]] \
-         [llength [::newt::report::unlisted $m "newt_clamp:spec:iv_left_out  xin_pad \[GND Clamp\],in_pad \[GND Clamp\]\n"]]
-} -result {1 0}
-
 file delete -force $tmp
 cleanupTests

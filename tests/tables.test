@@ -469,14 +469,36 @@ test model-1.2 {both tables, each with the run id of each column} -body {
     lmap t [dict get $::mres model tables] { list [dict get $t keyword] [dict get $t runs] }
 } -result {{Pulldown {typ good_output/typ/iv:low_gnd min good_output/min/iv:low_gnd max good_output/max/iv:low_gnd}} {Pullup {typ good_output/typ/iv:high_vcc min good_output/min/iv:high_vcc max good_output/max/iv:high_vcc}}}
 
-# Why: straight lines need only the sampler's start points (the ends and 0 V); each column's rows
-# are its own corner's line at those points (Pulldown typ 10 mS: -19.5 mA at -1.95 V, 39 mA at
-# 3.9 V; Pullup min -6 mS: 11.7 mA and -23.4 mA), typ, min and max all different.
-test model-1.3 {three rows a table; each column its own corner's line} -body {
-    lmap t [dict get $::mres model tables] {
-        list [f6 [dict get $t v]] [f6 [dict get $t i typ]] [f6 [dict get $t i min]] [f6 [dict get $t i max]]
+# Why: straight lines need only the sampler's start points (the ends and 0 V) and the rows at the
+# fixtures' DC intersections (design review R18), worked here by hand: low into 50 ohm to Vcc at
+# Vcc / (1 + 50 g_pd) (typ 1.8 / 1.5 = 1.2 V), high into 50 ohm to 0 at Vcc 50 |g_pu| / (1 + 50
+# |g_pu|) (typ 1.8 x 0.45 / 1.45 = 0.559 V), and 0 and Vcc, each corner's in each frame ([Pullup]
+# reads Vcc - pad). Each column's rows are its own corner's line at those points (Pulldown typ
+# 10 mS: -19.5 mA at -1.95 V, 39 mA at 3.9 V; Pullup min -6 mS: 11.7 mA and -23.4 mA).
+proc hand_rows {} {
+    set pd {}; set pu {}
+    foreach cn {typ min max} vcc {1.8 1.6 1.95} {
+        set gd [dict get $::slopes Pulldown $cn]; set gu [expr {-[dict get $::slopes Pullup $cn]}]
+        foreach pad [list 0.0 [expr {$vcc / (1 + 50 * $gd)}] [expr {$vcc * 50 * $gu / (1 + 50 * $gu)}] $vcc] {
+            lappend pd [format %.3f $pad]; lappend pu [format %.3f [expr {$vcc - $pad}]]
+        }
     }
-} -result {{{-1.950000 0.000000 3.900000} {-0.019500 0.000000 0.039000} {-0.013650 0.000000 0.027300} {-0.025350 0.000000 0.050700}} {{-1.950000 0.000000 3.900000} {0.017550 0.000000 -0.035100} {0.011700 0.000000 -0.023400} {0.023400 0.000000 -0.046800}}}
+    lmap r [list $pd $pu] { lsort -real -unique [lmap x [concat -1.95 0 3.9 $r] {format %.6f $x}] }
+}
+test model-1.3 {the ends, 0 V and the fixture rows worked by hand; each column its own corner's line} -body {
+    set rows [lmap t [dict get $::mres model tables] { f6 [dict get $t v] }]
+    set lines {}
+    foreach t [dict get $::mres model tables] {
+        foreach cn {typ min max} {
+            set s [dict get $::slopes [dict get $t keyword] $cn]
+            lappend lines [expr {[f6 [dict get $t i $cn]] eq [f6 [lmap v [dict get $t v] {expr {$s * $v}}]]}]
+        }
+    }
+    list [expr {$rows eq [hand_rows]}] [lsort -unique $lines] [lmap t [dict get $::mres model tables] {
+        set k [lsearch [f6 [dict get $t v]] 3.900000]
+        list [f6 [lindex [dict get $t i typ] $k]] [f6 [lindex [dict get $t i min] $k]]
+    }]
+} -result {1 1 {{0.039000 0.027300} {-0.035100 -0.023400}}}
 
 # Why: a column no 100 points can follow (10 uA on every other fine point of [Pullup] I(typ)) is not
 # written: the table is left out and comes back as a miss with its points (100, the IBIS 3.2
@@ -555,12 +577,15 @@ proc io_model {cell} {
     if {$rc} { return -options $opts $res }
     return [dict get $res model]
 }
-# The rows of table KW of model M, as {V I(typ) I(min) I(max)} at six decimals (mA scale: x1e3).
+# The rows of table KW of model M at the axis' ends and 0 V, as {V I(typ) I(min) I(max)} at six
+# decimals (mA scale: x1e3); the fixture rows between them are model-1.3's.
 proc io_rows {m kw} {
     foreach t [dict get $m tables] {
         if {[dict get $t keyword] ne $kw} continue
-        return [list [f6 [dict get $t v]] {*}[lmap c {typ min max} {
-            lmap x [dict get $t i $c] { format %.6f [expr {$x * 1e3 + 0.0}] } }]]
+        set v [dict get $t v]
+        set keep [list 0 [lsearch -exact [f6 $v] 0.000000] [expr {[llength $v] - 1}]]
+        return [list [f6 [lmap k $keep {lindex $v $k}]] {*}[lmap c {typ min max} {
+            lmap k $keep { format %.6f [expr {[lindex [dict get $t i $c] $k] * 1e3 + 0.0}] } }]]
     }
     error "no \[$kw\]"
 }

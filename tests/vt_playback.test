@@ -95,16 +95,24 @@ test vtplay-1.2 {the falling edge on r100 and both edges on c10p settle at the h
 # Why: the load's own level formula agrees with the divider worked above (typ, RU and RD).
 test vtplay-1.3 {level: r100 divider; c10p and tline at the driver's level} -body {
     list [format %.4f [::newt::vtplay::level r100 1.8 0.0 60.0]] [format %.4f [::newt::vtplay::level r100 1.8 1.8 100.0]] \
-        [::newt::vtplay::level c10p 1.8 1.8 100.0] [catch {::newt::vtplay::level nokit 1.8 0 1} m] $m
-} -result {0.3375 1.3500 1.8 1 {vt_playback:0: no load nokit (c10p, r100, tline)}}
+        [::newt::vtplay::level c10p 1.8 1.8 100.0] [::newt::vtplay::level tline 1.8 0.0 100.0] \
+        [catch {::newt::vtplay::level nokit 1.8 0 1} m] $m
+} -result {0.3375 1.3500 1.8 0.0 1 {vt_playback:0: no load nokit (c10p, r100, tline)}}
 
 # Why: the loads are what the architecture names (part 7.5), and an unknown one is refused.
-test vtplay-1.4 {load_lines: the three loads, and an unknown one fails} -body {
+test vtplay-1.4 {load_lines: the three loads; the line's sections add up to 50 ohm and 50 ps; an unknown load fails} -body {
+    set lines [split [::newt::vtplay::load_lines tline p 1.8] \n]
+    set l 0.0; set c 0.0
+    foreach x $lines {
+        if {[string match ls* $x]} { set l [expr {$l + [lindex $x 3]}] }
+        if {[string match cs* $x]} { set c [expr {$c + [lindex $x 3]}] }
+    }
     list [::newt::vtplay::load_lines c10p p 1.8] [::newt::vtplay::load_lines r100 p 1.8] \
-        [::newt::vtplay::load_lines tline p 1.8] [catch {::newt::vtplay::load_lines fx50 p 1.8} m] $m
+        [llength $lines] [lindex $lines 0] [lindex $lines end] \
+        [format %.2f [expr {sqrt($l / $c)}]] [format %.2f [expr {sqrt($l * $c) * 1e12}]] \
+        [catch {::newt::vtplay::load_lines fx50 p 1.8} m] $m
 } -result {{cl_p p 0 10p} {rl_p p h_p 100
-vh_p h_p 0 0.9} {tl_p p 0 f_p 0 z0=50 td=500p rel=1000 abs=1000
-cf_p f_p 0 2p} 1 {vt_playback:0: no load fx50 (c10p, r100, tline)}}
+vh_p h_p 0 0.9} 41 {ls1_p p s1_p 1.25e-10} {cf_p f_p 0 1e-11} 50.00 50.00 1 {vt_playback:0: no load fx50 (c10p, r100, tline)}}
 
 # Why: a transistor waveform that never crosses its 50 % level is an error naming its load, never a
 # delay of 0 (the reference is bad, so there is nothing to judge). Here the r100 rising edge is
@@ -129,7 +137,7 @@ test vtplay-2.1b {an IBIS edge never made reads as a failing bound with its load
     set d [dict get $r delay_net]
     list [expr {abs([dict get $r delay_ratio] - (10e-9 - 50e-12 - $d) / max(0.05 * $d, 2e-12)) < 1e-9}] \
         [expr {[dict get $r delay_ratio] > 1 && [dict get $r slew_ratio] > 1}] [dict get $r delay_ibis] \
-        [string match "never made within the window: lin typ rise into r100 (IBIS)*" [dict get $r note]]
+        [string match "never crosses the transistor side's levels within the window: lin typ rise into r100 (IBIS)*" [dict get $r note]]
 } -result {1 1 {} 1}
 
 # Why: a model that can't be played at all (its coefficients near-singular, or its deck failing)

@@ -181,7 +181,7 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist} {
         set vcc [ranges $m $cell $corner $ibs]
         set dir [dict get $dc $name dir]
         foreach k [::newt::playback::left_out $cell $m $cn] {
-            lappend left "$name \[$k\]"
+            lappend left [list $name $k]
             lappend notes "$name \[$k\] $cn: left out of the file or NA in its $cn column"
         }
         set pol [dict get $m polarity]
@@ -202,6 +202,27 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist} {
                 [dict get $m polarity] [expr {$i * 1e3}] $ratio]
         }
     }
+    # the tables left out against those signoff/pending lists at this corner (architecture part 9):
+    # each listed one played back from the candidate file at the fresh points. A table the
+    # sampler missed is stale only when the file holds it: its sampler target (half the allowance)
+    # is not this figure's, so a figure at most 1 does not say it would now be kept.
+    set listed [::newt::listed::read iv [::newt::util::slurp [file join [::newt::util::root] signoff pending]]]
+    set cand [file join [file dirname $ibs] candidate [file tail $ibs]]
+    set ccomp [::newt::ibis::read $cand]
+    set measured {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set want [lmap i $listed {expr {[dict get $i corner] eq $cn && [dict get $i cell] eq $name && [list $name [dict get $i keyword]] in $left ? [dict get $i keyword] : [continue]}}]
+        if {![llength $want]} continue
+        set cm [model_of $ccomp $name $cand]
+        set pol [dict get $cm polarity]
+        set tables [dict create off points_off low [table_of low $pol] high [table_of high $pol]]
+        foreach r [::newt::playback::cell_corner $cell $cm $corner [dict get $dc $name dir] [dict get $dc $name id] {bench iv} $cand $tables] {
+            if {[dict get $r table] in $want} { dict set measured [list $name [dict get $r table]] [dict get $r worst] }
+        }
+    }
+    set lm [::newt::listed::match $cn $left $listed $measured]
+    lappend notes {*}[::newt::listed::lines iv $cn $lm]
     set figs [list [list worst_ratio [lindex [::newt::sample::pick max [lmap r $results {list [dict get $r worst]}]] 0]]]
     # Output cells carry no clamp tables, so a set of Output cells has no split to print
     set splits [lmap r $results {expr {[dict exists $r split] ? [list [dict get $r split]] : [continue]}}]
@@ -210,7 +231,9 @@ proc ::newt::bench::iv {cells corner comp ibs header netlist} {
     } else {
         lappend notes "$cn: no clamp table played back, so no split_ratio"
     }
-    lappend figs [list tables [llength $results]] [list left_out [llength $left]]
+    lappend figs [list tables [llength $results]] [list left_out [llength $left]] \
+        [list unlisted [llength [dict get $lm unlisted]]] [list worse [llength [dict get $lm worse]]] \
+        [list stale [llength [dict get $lm stale]]]
     if {[llength $low]} {
         lappend figs [list level_low [lindex [::newt::sample::pick max $low] 0]] [list level_high [lindex [::newt::sample::pick min $high] 0]] \
             [list strength [lindex [::newt::sample::pick min $strength] 0]]
@@ -257,6 +280,18 @@ proc ::newt::bench::ramp_ratio {fdv fdt dv dt} {
     return [expr {max(abs($fdv - $dv) / (0.05 * $dv), abs($fdt - $dt) / (0.05 * $dt))}]
 }
 
+# The worst of each figure of PAIRS ({FIGURE ITEMS ...}, each item {value what...}) as {FIGURE
+# VALUE} pairs; a figure over no item fails naming BENCH, the figure and the corner CN (design
+# review V8): nothing to judge is never a figure.
+proc ::newt::bench::worsts {bench cn pairs} {
+    set figs {}
+    foreach {fig items} $pairs {
+        if {![llength $items]} { error "$bench: $fig at $cn: nothing to judge" }
+        lappend figs [list $fig [lindex [::newt::sample::pick max $items] 0]]
+    }
+    return $figs
+}
+
 # Bench vt at one corner (architecture part 7): for each cell, its written C_comp against a fresh
 # AC run; for each driver, its [Ramp] against fresh runs into R_load = 50 ohm (the rising edge to
 # ground, the falling edge to Vcc), and, on every edge whose two waveform tables the file holds at
@@ -267,7 +302,7 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
     variable columns
     set cn [dict get $corner name]
     set col [dict get $columns $cn]
-    set delay {}; set slew {}; set ramp {}; set cc {}; set nwave 0; set notes {}
+    set delay {}; set slew {}; set ramp {}; set cc {}; set nwave 0; set notes {}; set fixture_errors 0; set cond {}
     # the file against the corner first, for every cell: a bad file stops the bench before any run
     foreach cell $cells {
         set name [dict get $cell name]
@@ -299,7 +334,50 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         if {![llength $edges]} continue
         lappend items [list [dict get $cell name] $m $cn [::newt::spec::supply $corner [dict get $cell header supply]] $edges]
     }
+    # the edges the file leaves out at this corner, and the candidate's playback of those the
+    # pending list names, for their figures against the listed ones (architecture part 9)
+    set listed [::newt::listed::read vt [::newt::util::slurp [file join [::newt::util::root] signoff pending]]]
+    set names {}
+    foreach i $listed { if {[dict get $i corner] eq $cn} { lappend names [list [dict get $i cell] [dict get $i keyword]] } }
+    set cand [file join [file dirname $ibs] candidate [file tail $ibs]]
+    set ccomp [::newt::ibis::read $cand]
+    set left {}; set citems {}; set own {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        if {[dict get $cell header Model_type] eq "Input"} continue
+        set m [model_of $comp $name $ibs]
+        set present [::newt::vtplay::edges_present $m $cn]
+        set cm [model_of $ccomp $name $cand]
+        set cpresent [::newt::vtplay::edges_present $cm $cn]
+        set want {}
+        foreach e {rise fall} kw {{Rising Waveform} {Falling Waveform}} {
+            if {$e in $present} continue
+            lappend left [list $name $kw]
+            # an edge with no table in the file was left out at typ and is decided there
+            set tables [expr {[dict exists $m waveforms] ? [lmap w [dict get $m waveforms] {expr {[dict get $w keyword] eq $kw ? 1 : [continue]}}] : {}}]
+            if {$cn eq "typ" || [llength $tables]} { lappend own [list $name $kw] }
+            if {[list $name $kw] in $names && $e in $cpresent} { lappend want $e }
+        }
+        if {[llength $want]} {
+            lappend citems [list $name $cm $cn [::newt::spec::supply $corner [dict get $cell header supply]] $want]
+        }
+    }
+    if {![llength $items]} { error "bench vt: the file holds no edge of any driver at $cn: nothing to judge" }
     set sides [::newt::vtplay::ibis_batch $items {bench vt} vt_playback $ibs]
+    set csides [::newt::vtplay::ibis_batch $citems {bench vt} vt_candidate $cand]
+    set measured {}
+    foreach it $citems {
+        lassign $it name cm - vcc want
+        set net [::newt::vtplay::read_transistor bench/vt/$name/$cn/vt]
+        foreach r [::newt::vtplay::compare $name $cn $vcc $net [dict get $csides $name] [expr {$::newt::waveform::t_ramp / 2.0}] $want] {
+            set k [list $name [expr {[dict get $r edge] eq "rise" ? "Rising Waveform" : "Falling Waveform"}]]
+            set x [expr {max([dict get $r delay_ratio], [dict get $r slew_ratio])}]
+            if {![dict exists $measured $k] || $x > [dict get $measured $k]} { dict set measured $k $x }
+        }
+    }
+    set lm [::newt::listed::match $cn $left $listed $measured $own]
+    lappend notes {*}[::newt::listed::lines vt $cn $lm]
+    set ends {}
     foreach cell $cells {
         set name [dict get $cell name]
         set m [model_of $comp $name $ibs]
@@ -316,6 +394,27 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         # [Ramp]: dV and dt of each edge against its fresh fixture run into 50 ohm
         set rp [dict get $m ramp]
         set vtid bench/vt/$name/$cn/vt
+        # R_load, and each waveform table's R_fixture and this corner's V_fixture, equal to the
+        # fixtures of the fresh runs at the file's 6 digits (design review V7)
+        set same [list [format %.6g $::newt::waveform::r_fixture] [format %.6g $::newt::waveform::r_fixture] \
+            [format %.6g [::newt::waveform::v_fixture gnd $vcc]] [format %.6g [::newt::waveform::v_fixture vcc $vcc]]]
+        set written [list [format %.6g [dict get $rp r_load]]]
+        if {[dict exists $m waveforms]} {
+            foreach kw {{Rising Waveform} {Falling Waveform}} {
+                set ws [lmap w [dict get $m waveforms] {expr {[dict get $w keyword] eq $kw ? $w : [continue]}}]
+                set rs [lsort -unique [lmap w $ws {format %.6g [dict get $w r_fixture]}]]
+                set vs [lsort -real [lmap w $ws {format %.6g [dict get $w [lindex {v_fixture v_fixture_min v_fixture_max} $col]]}]]
+                set want [lrange $same 2 3]
+                if {[llength $ws] != 2 || $rs ne [list [lindex $same 0]] || $vs ne $want} {
+                    incr fixture_errors
+                    lappend notes "$name $cn \[$kw\]: R_fixture $rs ohm and V_fixture $vs V written at $cn, the fresh runs' [lindex $same 0] ohm and $want V"
+                }
+            }
+        }
+        if {[lindex $written 0] ne [lindex $same 0]} {
+            incr fixture_errors
+            lappend notes "$name $cn: \[Ramp\] R_load [lindex $written 0] ohm written, the fresh runs' fixture [lindex $same 0] ohm"
+        }
         foreach edge {rise fall} k {r f} fixture {gnd vcc} {
             set a ${edge}_$fixture
             set w [::newt::waveform::read_out [::newt::pool::run_dir $vtid]/$a.txt $a $vcc]
@@ -331,10 +430,18 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
             lappend notes [format "%s %s: dV/dt_%s written %.4g V / %.4g ps, fresh %.4g V / %.4g ps (%s), ratio %.3f" \
                 $name $cn $k $fdv [expr {$fdt * 1e12}] $dv [expr {$dt * 1e12}] "$vtid:$a" $r]
         }
-        # The waveform tables with data at this corner, and their playback on the loads.
+        # the waveform tables with data at this corner, their ends against the I-V tables' load
+        # line into their fixture, and their playback on the loads
         set have 0
         if {[dict exists $m waveforms]} {
-            foreach w [dict get $m waveforms] { if {"NA" ni [dict get $w v $cn]} { incr have } }
+            foreach w [dict get $m waveforms] {
+                if {"NA" in [dict get $w v $cn]} continue
+                incr have
+                lassign [::newt::vtplay::end_points $m $w $cn $vcc] share a at b bt
+                lappend ends [list $share $name [dict get $w keyword]]
+                lappend notes [format "%s %s \[%s\] into %g ohm to %g V: ends %.4f V and %.4f V, the I-V tables' load line %.4f V and %.4f V, %.4f of Vcc" \
+                    $name $cn [dict get $w keyword] [dict get $w r_fixture] [dict get $w [lindex {v_fixture v_fixture_min v_fixture_max} $col]] $a $b $at $bt $share]
+            }
         }
         incr nwave $have
         set edges [::newt::vtplay::edges_present $m $cn]
@@ -344,6 +451,7 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         set ibis [dict get $sides $name]
         foreach r [::newt::vtplay::compare $name $cn $vcc $net $ibis [expr {$::newt::waveform::t_ramp / 2.0}] $edges] {
             set what [list [dict get $r cell] [dict get $r edge] [dict get $r load]]
+            lappend cond [list [dict get $r conditioning] {*}$what]
             lappend delay [list [dict get $r delay_ratio] {*}$what]
             lappend slew [list [dict get $r slew_ratio] {*}$what]
             set ib [expr {[dict get $r delay_ibis] eq "" ? "never made" : [format "%.2f ps / %.2f ps" \
@@ -354,14 +462,10 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
                 [dict get $r delay_ratio] [dict get $r slew_ratio] [dict get $r swing] [dict get $r note]]
         }
     }
-    set figs [list [list ccomp_ratio [lindex [::newt::sample::pick max $cc] 0]]]
-    if {[llength $ramp]} { lappend figs [list ramp_ratio [lindex [::newt::sample::pick max $ramp] 0]] }
-    if {[llength $delay]} {
-        lappend figs [list delay_ratio [lindex [::newt::sample::pick max $delay] 0]] \
-            [list slew_ratio [lindex [::newt::sample::pick max $slew] 0]]
-    } else {
-        lappend notes "$cn: no driver's waveform tables played back, so no delay_ratio or slew_ratio"
-    }
-    lappend figs [list waveforms $nwave]
+    set figs [worsts "bench vt" $cn [list ccomp_ratio $cc ramp_ratio $ramp delay_ratio $delay slew_ratio $slew \
+        end_points $ends conditioning $cond]]
+    lappend figs [list waveforms $nwave] [list fixtures $fixture_errors] \
+        [list unlisted [llength [dict get $lm unlisted]]] [list worse [llength [dict get $lm worse]]] \
+        [list stale [llength [dict get $lm stale]]]
     return [list $figs $notes]
 }

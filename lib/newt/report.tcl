@@ -145,53 +145,47 @@ proc ::newt::report::extrapolation {cells corners} {
     return $md
 }
 
-# The misses (tables the sampler left out) that no row of the pending list PENDING (its text) names:
-# a row keyed newt_clamp:spec:iv_left_out whose reason holds "CELL [TABLE]".
-proc ::newt::report::unlisted {misses pending} {
-    set rows {}
-    foreach l [split $pending \n] {
-        if {[regexp {^\s*(#|$)} $l]} continue
-        if {[lindex [regexp -inline {^\S+} $l] 0] eq "newt_clamp:spec:iv_left_out"} { lappend rows $l }
-    }
-    set out {}
-    foreach m $misses {
-        set name "[dict get $m cell] \[[dict get $m table]\]"
-        set found 0
-        foreach r $rows { if {[Names $r $name]} { set found 1; break } }
-        if {!$found} { lappend out $m }
-    }
-    return $out
-}
-
-# 1 when TEXT names NAME as a whole: NAME starts TEXT or follows a space, comma, semicolon or
-# parenthesis (so "xin_pad [GND Clamp]" does not name "in_pad [GND Clamp]").
-proc ::newt::report::Names {text name} {
-    set from 0
-    while {[set k [string first $name $text $from]] >= 0} {
-        if {$k == 0 || [string index $text [expr {$k - 1}]] in {" " "\t" , ; (}} { return 1 }
-        set from [expr {$k + 1}]
-    }
-    return 0
-}
-
 # build/report/vt.md: the V-t playback figures per driver, corner, edge and load, with the runs,
 # and each driver's C_comp and [Ramp] as the file holds them.
-proc ::newt::report::vt {results misses comp path} {
+proc ::newt::report::vt {results misses ends comp path} {
     set md "# V-t tables: playback on loads that were never fixtures\n\n"
     append md "Made by `make` (bin/newt-clamp vtplay and vtreport) from build/ibis/newt_io.ibs, read back\n"
     append md "through lib/newt/ibis_read.tcl: Ku(t) and Kd(t) solved from the two waveform tables of each\n"
     append md "edge, the I-V tables and C_comp, played back in decks/vt_playback.sp; the transistor netlist\n"
     append md "on the same loads in decks/vt_tran.sp (run CELL/CORNER/vt, table loads). Loads: c10p (10 pF to ground),\n"
-    append md "r100 (100 ohm to Vcc/2), tline (50 ohm, 500 ps lossless line into 2 pF, read at its far end).\n"
-    append md "Delay: 50 % crossing from the input's 50 % time; slew: 20-80 %; thresholds from each\n"
-    append md "waveform's own settled levels. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n\n"
-    append md "| model | corner | edge | load | swing (share of Vcc) | delay net (ps) | delay IBIS (ps) | delay ratio | slew net (ps) | slew IBIS (ps) | slew ratio |\n"
-    append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append md "r100 (100 ohm to Vcc/2), tline (a 50 ohm line of 50 ps, 20 LC sections, into 10 pF, read at its\n"
+    append md "far end). Delay: 50 % crossing from the input's 50 % time; slew: 20-80 %; each crossing the\n"
+    append md "last in the edge's direction, at thresholds from the transistor waveform's settled levels on\n"
+    append md "that load, for both sides. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n"
+    append md "Conditioning of each load on the transistor side (design review R15 and V1): each threshold\n"
+    append md "moved 1 % of the swing up and down; move is the larger shift of the delay or slew as a share of\n"
+    append md "its allowance, apart the difference of the two shifts' sizes as a share of half the allowance;\n"
+    append md "a load is well conditioned when both are at most 1 (spec vt_conditioning).\n\n"
+    append md "The line is not the plan's 500 ps into 2 pF: that line, and every line of 100 ps or more tried\n"
+    append md "(open, or ending in 100 ohm to Vcc/2 with 0 to 10 pF), met a threshold on a reflection step or\n"
+    append md "a slow top at one corner or more (reports/line_probe.md, made by bin/line-probe). 50 ps into\n"
+    append md "10 pF holds, but acts nearly as a lumped 11 pF; a line whose round trip is at least the\n"
+    append md "drivers' own 20-80 % time into 50 ohm stands in signoff/pending (design review V2).\n\n"
+    append md "| model | corner | edge | load | swing (share of Vcc) | delay net (ps) | delay IBIS (ps) | delay ratio | slew net (ps) | slew IBIS (ps) | slew ratio | move (ratio) | apart (ratio) |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $results {
-        append md [format "| %s | %s | %s | %s | %.3f | %.2f | %s | %.3f | %.2f | %s | %.3f |\n" \
+        append md [format "| %s | %s | %s | %s | %.3f | %.2f | %s | %.3f | %.2f | %s | %.3f | %.3f | %.3f |\n" \
             [dict get $r cell] [dict get $r corner] [dict get $r edge] [dict get $r load] [dict get $r swing] \
             [expr {[dict get $r delay_net] * 1e12}] [Ps [dict get $r delay_ibis]] [dict get $r delay_ratio] \
-            [expr {[dict get $r slew_net] * 1e12}] [Ps [dict get $r slew_ibis]] [dict get $r slew_ratio]]
+            [expr {[dict get $r slew_net] * 1e12}] [Ps [dict get $r slew_ibis]] [dict get $r slew_ratio] \
+            [dict get $r move] [dict get $r apart]]
+    }
+    append md "\n## End points against the I-V tables\n\n"
+    append md "Each waveform table's first and last value against the pad voltage where the I-V tables of that\n"
+    append md "state (with the clamps) meet the load line of its fixture, as IBIS parsers check it; limit 1 %\n"
+    append md "of Vcc (spec vt_end_points).\n"
+    append md "Nearest row: the largest distance, over the tables of each end's state, from the load-line\n"
+    append md "point to the table's nearest row in its own frame (every table holds a row at each fixture's\n"
+    append md "DC intersection of the transistor's fine sweep, design review R18).\n\n"
+    append md "| model | corner | table | V_fixture (V) | start (V) | start, I-V tables (V) | end (V) | end, I-V tables (V) | worst (share of Vcc) | nearest row (mV) |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach e $ends {
+        append md [format "| %s | %s | \[%s\] | %.2f | %.4f | %.4f | %.4f | %.4f | %.4f | %.3f |\n" {*}$e]
     }
     set classes {}; set over {}
     foreach r $results {

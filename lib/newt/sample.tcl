@@ -57,8 +57,8 @@ proc ::newt::sample::interval_worst {v cols a b} {
 }
 
 # V: fine axis (ascending); COLS: list of current columns on it; START: indices always kept.
-# Returns {ok INDICES WORST} or {miss POINTS WORST V_AT_WORST}: WORST is the worst ratio over the
-# fine points with the points chosen (at the limit, for a miss).
+# Returns {ok INDICES WORST} or {miss POINTS WORST V_AT_WORST INDICES}: WORST is the worst ratio
+# over the fine points with the points chosen (at the limit, for a miss, with those points).
 proc ::newt::sample::greedy {v cols start {maxpts ""}} {
     variable target
     variable limit
@@ -75,7 +75,7 @@ proc ::newt::sample::greedy {v cols start {maxpts ""}} {
         dict for {a e} $iw { if {[lindex $e 1] > $w} { set w [lindex $e 1]; set wa $a } }
         if {$w <= $target} { return [list ok $pts $w] }
         lassign [dict get $iw $wa] b r k
-        if {[llength $pts] >= $maxpts} { return [list miss [llength $pts] $w [lindex $v $k]] }
+        if {[llength $pts] >= $maxpts} { return [list miss [llength $pts] $w [lindex $v $k] $pts] }
         lappend pts $k
         set pts [lsort -integer $pts]
         dict set iw $wa [list $k {*}[interval_worst $v $cols $wa $k]]
@@ -209,7 +209,7 @@ proc ::newt::sample::joint {v tables sums {maxpts ""}} {
         lassign [contributor $sum $residual $q] e t j
         set idx [lindex $results $t 1]
         if {[llength $idx] >= $maxpts} {
-            lset results $t [list miss [llength $idx] $w [lindex $v $j]]
+            lset results $t [list miss [llength $idx] $w [lindex $v $j] $idx]
         } else {
             set cols [lindex $fine $t]
             set res [greedy $v $cols [lsort -integer [concat $idx $j]] $maxpts]

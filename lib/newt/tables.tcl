@@ -7,7 +7,8 @@ namespace eval ::newt::tables {
     variable rail_share 0.10
 }
 
-# One model: returns {model MODEL misses {{cell C table K points P worst R at V} ...}}.
+# One model: returns {model MODEL misses {{cell C table K points P worst R at V candidate TABLE} ...}},
+# TABLE the missed table at the sampler's limit.
 proc ::newt::tables::model {cell spec} {
     set corners [::newt::spec::corners $spec]
     set h [dict get $cell header]
@@ -27,10 +28,15 @@ proc ::newt::tables::model {cell spec} {
         lappend keywords $k
         lappend tabs [::newt::sweep::table $cell $k $spec]
     }
-    foreach k $keywords res [joint $tabs $names $ax [dict get $m voltage_range]] {
+    # a driver's tables hold a row at each fixture's DC intersection (architecture part 7.5)
+    set rows {}
+    if {[dict get $h Model_type] ne "Input"} {
+        set rows [fixture_rows $keywords $tabs $names $ax [dict get $m voltage_range]]
+    }
+    foreach k $keywords res [joint $tabs $names $ax [dict get $m voltage_range] $rows] {
         if {[lindex $res 0] ne "ok"} {
             lappend misses [dict create cell [dict get $cell name] table $k \
-                points [lindex $res 1] worst [lindex $res 2] at [lindex $res 3]]
+                points [lindex $res 1] worst [lindex $res 2] at [lindex $res 3] candidate [lindex $res 4]]
             continue
         }
         dict lappend m tables [lindex $res 1]
@@ -44,7 +50,7 @@ proc ::newt::tables::model {cell spec} {
 
 # The table T of fine columns (sweep::table: keyword, runs, v, i {corner {...}}) at the points the
 # sampler chooses over the columns of corners NAMES, 0 V of axis AX always kept: {ok TABLE} with
-# TABLE as the writer takes it (and its worst as fit), or the sampler's {miss POINTS WORST V}.
+# TABLE as the writer takes it (and its worst as fit), or the sampler's {miss POINTS WORST V TABLE}.
 proc ::newt::tables::sampled {t names ax} {
     set res [::newt::sample::greedy [dict get $t v] [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]]
     return [chosen $t $names $res]
@@ -53,16 +59,66 @@ proc ::newt::tables::sampled {t names ax} {
 # The tables TABS of one model sampled together, so that each driver state's sum of tables also
 # meets the sampler's target at every corner (see sums). VCCS holds the supply of each corner of
 # NAMES. One result a table, as sampled gives it.
-proc ::newt::tables::joint {tabs names ax vccs} {
+proc ::newt::tables::joint {tabs names ax vccs {rows {}}} {
     if {![llength $tabs]} { return {} }
+    if {![llength $rows]} { set rows [lrepeat [llength $tabs] {}] }
     set v [dict get [lindex $tabs 0] v]
     foreach t $tabs {
         if {[dict get $t v] ne $v} { error "tables:0: \[[dict get $t keyword]\] is not on the axis of the other tables" }
     }
-    set tables [lmap t $tabs {list [lmap c $names {dict get $t i $c}] [list [dict get $ax i0]]}]
+    set tables [lmap t $tabs r $rows {list [lmap c $names {dict get $t i $c}] [lsort -integer -unique [concat [dict get $ax i0] $r]]}]
     set sums [sums [lmap t $tabs {dict get $t keyword}] $vccs $ax]
     set results [::newt::sample::joint $v $tables [dict values $sums]]
     return [lmap t $tabs res $results {chosen $t $names $res}]
+}
+
+# The fine points of each table of KEYWORDS (TABS as sweep::table gives them, corners NAMES with
+# supplies VCCS) where a driver state meets a fixture's load line: R_fixture to 0 and to Vcc, low and
+# high, at every corner, each table's nearest fine point in its own frame (at most 12 a table). The
+# end points of the waveform tables sit there, so the I-V tables are read where the check of
+# parsers reads them (design review R18). A state whose tables meet a load line other than once
+# over -Vcc..2Vcc is an error naming it. Returns one list of indices a table.
+proc ::newt::tables::fixture_rows {keywords tabs names ax vccs} {
+    set r $::newt::waveform::r_fixture
+    set dv [dict get $ax dv]; set i0 [dict get $ax i0]
+    set rows [lrepeat [llength $tabs] {}]
+    foreach cn $names vcc $vccs {
+        set nv [expr {round($vcc / $dv)}]
+        foreach state {low high} {
+            set own [lmap k $keywords {expr {[::newt::playback::kind $k state] eq $state ? $k : [continue]}}]
+            if {![llength $own]} continue
+            foreach vf [list 0.0 $vcc] {
+                # pad point q from -Vcc to 2 Vcc: ground frame index i0 - nv + q, Vcc frame i0 + 2 nv - q
+                set prev ""; set roots {}
+                for {set q 0} {$q <= 3 * $nv} {incr q} {
+                    set p [expr {($q - $nv) * $dv}]
+                    set i 0.0
+                    foreach k $keywords t $tabs {
+                        if {![::newt::playback::in_state $k $state]} continue
+                        set x [expr {[::newt::playback::kind $k frame] eq "gnd" ? $i0 - $nv + $q : $i0 + 2 * $nv - $q}]
+                        set i [expr {$i + [lindex [dict get $t i $cn] $x]}]
+                    }
+                    set f [expr {$i - ($vf - $p) / $r}]
+                    if {$prev ne "" && (($prev < 0 && $f >= 0) || ($prev > 0 && $f <= 0))} {
+                        lappend roots [expr {abs($f) < abs($prev) ? $q : $q - 1}]
+                    }
+                    set prev $f
+                }
+                if {[llength $roots] != 1} {
+                    error "tables:0: the $state state at $cn meets the load line of [format %g $r] ohm to\
+                        [format %g $vf] V [llength $roots] times over -Vcc..2Vcc"
+                }
+                set q [lindex $roots 0]
+                set n -1
+                foreach k $keywords {
+                    incr n
+                    set x [expr {[::newt::playback::kind $k frame] eq "gnd" ? $i0 - $nv + $q : $i0 + 2 * $nv - $q}]
+                    lset rows $n [lsort -integer -unique [concat [lindex $rows $n] $x]]
+                }
+            }
+        }
+    }
+    return $rows
 }
 
 # The sums each driver state plays back, for tables KEYWORDS on axis AX: a dict {STATE COLUMN} ->
@@ -101,7 +157,11 @@ proc ::newt::tables::sums {keywords vccs ax} {
 
 # The writer's table from fine table T and the sampler's result RES.
 proc ::newt::tables::chosen {t names res} {
-    if {[lindex $res 0] ne "ok"} { return $res }
+    if {[lindex $res 0] ne "ok"} {
+        # a miss keeps its table at the limit, for the candidate file (design review V5)
+        lassign [chosen $t $names [list ok [lindex $res 4] [lindex $res 2]]] - table
+        return [list {*}[lrange $res 0 3] $table]
+    }
     set v [dict get $t v]
     set idx [lindex $res 1]
     set out [dict create keyword [dict get $t keyword] runs [dict get $t runs] \

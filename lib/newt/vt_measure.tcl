@@ -161,20 +161,90 @@ proc ::newt::vtm::edge {t v sense t_in what} {
         }
         set lo $end; set hi $first
     }
+    return [Times $t $v $sense $t_in $lo $hi $what]
+}
+
+# The crossings of an edge, SENSE rise or fall, timed by the levels LO and HI (V) of a waveform
+# that may be another's: thresholds lo + 0.2/0.5/0.8 (hi - lo), so two waveforms timed by one pair
+# of levels show where they settle apart. A level the waveform never crosses is an error naming
+# WHAT. Returns the dict edge does.
+proc ::newt::vtm::times {t v sense t_in lo hi what} {
+    if {$sense ni {rise fall}} { error "$what: no edge sense '$sense' (rise, fall)" }
+    lassign [check $t $v $what] t v
+    return [Times $t $v $sense [num $t_in $what s] [num $lo $what V] [num $hi $what V] $what]
+}
+
+proc ::newt::vtm::Times {t v sense t_in lo hi what} {
+    variable fractions
     set swing [expr {$hi - $lo}]
-    lassign [lmap f $fractions {expr {$lo + $f * $swing}}] l20 l50 l80
-    set t50 [Cross $t $v $l50 $sense "$what (50 %)" ""]
-    if {$sense eq "rise"} {
-        set t20 [Cross $t $v $l20 rise "$what (20 %)" ""]
-        set t80 [Cross $t $v $l80 rise "$what (80 %)" $t20]
-        set slew [expr {$t80 - $t20}]
-    } else {
-        set t80 [Cross $t $v $l80 fall "$what (80 %)" ""]
-        set t20 [Cross $t $v $l20 fall "$what (20 %)" $t80]
-        set slew [expr {$t20 - $t80}]
+    set r [At3 $t $v $sense $t_in {*}[lmap f $fractions {expr {$lo + $f * $swing}}] $what]
+    return [dict merge [dict create lo $lo hi $hi swing $swing] $r]
+}
+
+# The 20, 50 and 80 % crossings at the levels L20 L50 L80, each the last in the edge's direction
+# (design review V3): the time after which the waveform stays past the level, so an edge that rings
+# through a level and settles short of it never crosses it.
+proc ::newt::vtm::At3 {t v sense t_in l20 l50 l80 what} {
+    set t20 [Last $t $v $l20 $sense "$what (20 %)"]
+    set t50 [Last $t $v $l50 $sense "$what (50 %)"]
+    set t80 [Last $t $v $l80 $sense "$what (80 %)"]
+    set slew [expr {$sense eq "rise" ? $t80 - $t20 : $t20 - $t80}]
+    return [dict create t20 $t20 t50 $t50 t80 $t80 delay [expr {$t50 - $t_in}] slew $slew]
+}
+
+# The last crossing of LEVEL in direction SENSE on a checked waveform: interpolated after the last
+# point short of the level. A waveform that ends short of the level, or never is short of it, is
+# an error naming WHAT.
+proc ::newt::vtm::Last {t v level sense what} {
+    set up [expr {$sense eq "rise"}]
+    set how [expr {$up ? "rising" : "falling"}]
+    set n [llength $v]
+    set ve [lindex $v end]
+    if {$up ? $ve < $level : $ve > $level} {
+        error "$what: never crosses [format %.6g $level] V $how: it ends at [format %.6g $ve] V, short of it"
     }
-    return [dict create lo $lo hi $hi swing $swing t20 $t20 t50 $t50 t80 $t80 \
-        delay [expr {$t50 - $t_in}] slew $slew]
+    for {set k [expr {$n - 2}]} {$k >= 0} {incr k -1} {
+        set va [lindex $v $k]
+        if {$up ? $va < $level : $va > $level} {
+            set vb [lindex $v $k+1]
+            set ta [lindex $t $k]; set tb [lindex $t $k+1]
+            return [expr {$ta + ($tb - $ta) * ($level - $va) / ($vb - $va)}]
+        }
+    }
+    error "$what: never crosses [format %.6g $level] V $how: it starts past it"
+}
+
+# How well conditioned an edge's crossings are (architecture part 7.5, design review R15 and V1):
+# each threshold moved 1 % of the swing up and then down, the larger shift of the delay or slew as
+# a share of that figure's allowance (move), and the difference of the two shifts' sizes as a share
+# of half the allowance (apart). A crossing on a plateau or bump (a line's reflection just above
+# a threshold) jumps one way and barely moves the other; a tilted plateau moves far both ways. The
+# rule as part 7.5 words it, each shift within half the allowance, fails every smooth edge into
+# 10 pF: on an RC tail the 80 % crossing moves 0.0513 tau up and 0.0488 tau down, 1.48 times half
+# the slew's allowance (5 % of 1.386 tau). E is edge's dict. Returns {move M apart A conditioning
+# C}, C the larger of the two; a load is well conditioned when C is at most 1.
+proc ::newt::vtm::conditioned {t v sense t_in e what} {
+    variable fractions
+    lassign [check $t $v $what] t v
+    set move 0.0; set apart 0.0
+    set lo [dict get $e lo]; set swing [dict get $e swing]
+    set levels [lmap f $fractions {expr {$lo + $f * $swing}}]
+    foreach k {0 1 2} f $fractions {
+        set moves {}
+        foreach d {0.01 -0.01} {
+            set moved $levels
+            lset moved $k [expr {[lindex $levels $k] + $d * $swing}]
+            dict set moves $d [At3 $t $v $sense $t_in {*}$moved "$what (the [expr {int($f * 100)}] % level moved)"]
+        }
+        foreach fig {delay slew} {
+            set up [expr {abs([dict get $moves 0.01 $fig] - [dict get $e $fig])}]
+            set down [expr {abs([dict get $e $fig] - [dict get $moves -0.01 $fig])}]
+            set allow [allow [dict get $e $fig]]
+            set move [expr {max($move, $up / $allow, $down / $allow)}]
+            set apart [expr {max($apart, abs($up - $down) / (0.5 * $allow))}]
+        }
+    }
+    return [dict create move $move apart $apart conditioning [expr {max($move, $apart)}]]
 }
 
 # A load's swing from LO to HI (V) must be at least SHARE of VCC (V): every load keeps a swing

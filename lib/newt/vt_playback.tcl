@@ -2,22 +2,36 @@ namespace eval ::newt::vtplay {
     # The loads: none is a fixture (50 ohm to 0 or to Vcc). Each keeps a swing of at least 40 %
     # of Vcc at every corner for every driver of the set (checked on every run, swing_share).
     variable loads {c10p r100 tline}
+    # the line load: impedance (ohm), delay (s), LC sections, end capacitance (F)
+    variable line {z0 50.0 td 50e-12 sections 20 cend 10e-12}
     variable swing_share 0.4
     variable t_step 1e-12     ;# s: output step of both sides, uniform (linearised)
     variable t_stop 10e-9     ;# s: the window; 10 pF behind the weakest driver settles inside it
 }
 
 # The SPICE lines of LOAD on node NODE at supply VCC (V). The 100 ohm load ends on its own Vcc/2
-# source; the line is lossless, 50 ohm and 500 ps, into 2 pF. The line's own breakpoints are off
-# (rel and abs large): it set one 500 ps after every turn of its input's slope, and those cut the
-# step to 1e-24 s at 8.5 ns (out33_8ma, typ, "timestep too small"); the decks hold the step at
-# 1 ps, so the line reads its delayed values from its history at every step all the same (the
-# far end moved 37 uV at most between the two on out18_4ma, typ).
+# source. The line is 50 ohm and 50 ps into 10 pF, built of 20 LC sections (each 0.125 nH and
+# 0.05 pF, a cutoff near 127 GHz); ngspice's lossless line at 50 ps cut the step to 1e-24 s in
+# bidir18's runs at typ and max. Every longer line tried met a threshold on a reflection step or
+# a slow top at one corner or more (design review V2, reports/vt.md), so this line is close to a
+# lumped 11 pF and the line the plan means stands in signoff/pending.
 proc ::newt::vtplay::load_lines {load node vcc} {
+    variable line
     switch -- $load {
         c10p  { return "cl_$node $node 0 10p" }
         r100  { return "rl_$node $node h_$node 100\nvh_$node h_$node 0 [format %.6g [expr {$vcc / 2.0}]]" }
-        tline { return "tl_$node $node 0 f_$node 0 z0=50 td=500p rel=1000 abs=1000\ncf_$node f_$node 0 2p" }
+        tline {
+            dict with line {}
+            set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
+            set out {}; set a $node
+            for {set k 1} {$k <= $sections} {incr k} {
+                set b [expr {$k == $sections ? "f_$node" : "s${k}_$node"}]
+                lappend out "ls${k}_$node $a $b [format %.6g $l]" "cs${k}_$node $b 0 [format %.6g $c]"
+                set a $b
+            }
+            lappend out "cf_$node f_$node 0 [format %.6g $cend]"
+            return [join $out \n]
+        }
     }
     error "vt_playback:0: no load $load (c10p, r100, tline)"
 }
@@ -208,8 +222,9 @@ proc ::newt::vtplay::ibis_batch {items prefix name ibs} {
 # takes across its thresholds, or that keeps a swing under swing_share of Vcc, is an error naming
 # the load. The IBIS side is what is judged: an edge it never makes within the window (never
 # crossing its own 50 % level, or ending on the wrong side of its start) has a delay longer than
-# the window, so both its ratios are set to the least error that implies,
-# (window - t_in - delay_net) / allowance, which fails, and its note says so; never a delay of 0.
+# the window, so its ratios are set to the least error that implies, (window - t_in - delay_net) /
+# allowance and the same from the last slew crossing, at least 2 (a shorter window is an error),
+# and its note says so; never a delay of 0. Each load's conditioning (vtm::conditioned) is kept.
 # The same holds for every edge when IBIS is {error MESSAGE}: the model could not be played.
 # Returns a list of dicts {cell corner edge load delay_net delay_ibis slew_net slew_ibis
 # delay_ratio slew_ratio swing note}, the IBIS figures "" where the edge was never made.
@@ -222,7 +237,18 @@ proc ::newt::vtplay::compare {name cn vcc net ibis t_in {edges {rise fall}}} {
             set a [dict get $net $e $l]
             set en [::newt::vtm::edge [dict get $a t] [dict get $a v] $e $t_in "$what (transistor)"]
             ::newt::vtm::check_swing [dict get $en lo] [dict get $en hi] $vcc $swing_share "$what (transistor)"
+            set cond [::newt::vtm::conditioned [dict get $a t] [dict get $a v] $e $t_in $en "$what (transistor)"]
+            # a miss reads at least 2 (design review V3): the window reaches two allowances past
+            # each transistor crossing
+            set bound [expr {($t_stop - $t_in - [dict get $en delay]) / [::newt::vtm::allow [dict get $en delay]]}]
+            set sbound [expr {($t_stop - [dict get $en t80]) / [::newt::vtm::allow [dict get $en slew]]}]
+            if {$e eq "fall"} { set sbound [expr {($t_stop - [dict get $en t20]) / [::newt::vtm::allow [dict get $en slew]]}] }
+            if {min($bound, $sbound) < 2} {
+                error "$what (transistor): the window ends [format %.3g [expr {min($bound, $sbound)}]] allowances past its\
+                    last crossing, fewer than 2"
+            }
             set r [dict create cell $name corner $cn edge $e load $l \
+                move [dict get $cond move] apart [dict get $cond apart] conditioning [dict get $cond conditioning] \
                 delay_net [dict get $en delay] slew_net [dict get $en slew] \
                 swing [expr {abs([dict get $en hi] - [dict get $en lo]) / $vcc}] note ""]
             # IBIS is {error MESSAGE} when the model could not be played at all (its coefficients
@@ -230,14 +256,16 @@ proc ::newt::vtplay::compare {name cn vcc net ibis t_in {edges {rise fall}}} {
             if {[dict exists $ibis error]} {
                 set em "[dict get $ibis error]"; set failed 1
             } else {
+                # the transistor side's levels time both sides (architecture part 7.5): an IBIS edge
+                # that settles elsewhere shows in its crossing times
                 set b [dict get $ibis $e $l]
-                set failed [catch {::newt::vtm::edge [dict get $b t] [dict get $b v] $e $t_in "$what (IBIS)"} em]
+                set failed [catch {::newt::vtm::times [dict get $b t] [dict get $b v] $e $t_in \
+                    [dict get $en lo] [dict get $en hi] "$what (IBIS)"} em]
             }
             if {$failed} {
-                set bound [expr {($t_stop - $t_in - [dict get $en delay]) / [::newt::vtm::allow [dict get $en delay]]}]
                 dict set r delay_ibis ""; dict set r slew_ibis ""
-                dict set r delay_ratio $bound; dict set r slew_ratio $bound
-                dict set r note "never made within the window: $em"
+                dict set r delay_ratio $bound; dict set r slew_ratio $sbound
+                dict set r note "never crosses the transistor side's levels within the window: $em"
             } else {
                 dict set r delay_ibis [dict get $em delay]; dict set r slew_ibis [dict get $em slew]
                 dict set r delay_ratio [::newt::vtm::ratio [dict get $em delay] [dict get $en delay]]
@@ -331,4 +359,75 @@ proc ::newt::vtplay::worst {results key} {
     return [::newt::vtm::worst [lmap r $results {
         list [dict get $r $key] [dict get $r cell] [dict get $r corner] [dict get $r edge] [dict get $r load]
     }]]
+}
+
+# The pad voltage (V) where MODEL's tables of driver STATE (low: [Pulldown], high: [Pullup], with
+# the clamps), column CN at supply VCC, meet the load line of R_fixture R (ohm) to V_fixture VF (V):
+# the current into the buffer equals (VF - V) / R. The tables are linear between rows, in the pad
+# frame too, so the root is found exactly on the segment where the difference changes sign, over
+# -Vcc..2Vcc; none, or more than one, is an error naming WHAT.
+proc ::newt::vtplay::load_point {model state cn vcc r vf what} {
+    set driver [expr {$state eq "low" ? "Pulldown" : "Pullup"}]
+    set kinds [list $driver {GND Clamp} {POWER Clamp}]
+    set pads [list [expr {-$vcc}] [expr {2.0 * $vcc}]]
+    foreach k $kinds {
+        set col [::newt::kukd::column $model $k $cn]
+        if {![llength $col]} continue
+        foreach x [lindex $col 0] {
+            lappend pads [expr {$k in {Pulldown {GND Clamp}} ? $x : $vcc - $x}]
+        }
+    }
+    set pads [lsort -real -unique [lmap p $pads {expr {$p >= -$vcc && $p <= 2.0 * $vcc ? $p : [continue]}}]]
+    set f [lmap p $pads {
+        set i 0.0
+        foreach k $kinds {
+            set x [expr {$k in {Pulldown {GND Clamp}} ? $p : $vcc - $p}]
+            set i [expr {$i + [::newt::kukd::iv $model $k $cn $x]}]
+        }
+        expr {$i - ($vf - $p) / $r}
+    }]
+    set roots {}
+    foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] fa [lrange $f 0 end-1] fb [lrange $f 1 end] {
+        if {$fa == 0} { lappend roots $a; continue }
+        if {($fa < 0 && $fb > 0) || ($fa > 0 && $fb < 0)} { lappend roots [expr {$a + ($b - $a) * $fa / ($fa - $fb)}] }
+    }
+    if {[lindex $f end] == 0} { lappend roots [lindex $pads end] }
+    if {[llength $roots] != 1} {
+        error "$what: the $state state's tables meet the load line of [format %g $r] ohm to [format %g $vf] V\
+            [llength $roots] times over -Vcc..2Vcc"
+    }
+    return [lindex $roots 0]
+}
+
+# How far the settled ends of MODEL's waveform table W (as the reader gives it) lie from the I-V
+# tables' load line into W's fixture at corner CN (architecture part 7.5): a rising edge starts at
+# the low state's point and ends at the high state's, a falling edge the other way. Returns the
+# larger distance as a share of Vcc, and the two ends: {share start_V start_table_V end_V end_table_V}.
+proc ::newt::vtplay::end_points {model w cn vcc} {
+    set key [lindex {v_fixture v_fixture_min v_fixture_max} [col $cn]]
+    set r [dict get $w r_fixture]; set vf [dict get $w $key]
+    set v [dict get $w v $cn]
+    set rise [expr {[dict get $w keyword] eq "Rising Waveform"}]
+    set what "model [dict get $model name] \[[dict get $w keyword]\] into [format %g $r] ohm to [format %g $vf] V at $cn"
+    set a [load_point $model [expr {$rise ? "low" : "high"}] $cn $vcc $r $vf $what]
+    set b [load_point $model [expr {$rise ? "high" : "low"}] $cn $vcc $r $vf $what]
+    set share [expr {max(abs([lindex $v 0] - $a), abs([lindex $v end] - $b)) / $vcc}]
+    return [list $share [lindex $v 0] $a [lindex $v end] $b]
+}
+
+# How far (V) the nearest row of each I-V table of driver STATE of MODEL (the driver table and the
+# clamps) lies from pad voltage P, in the table's own frame at supply VCC, column CN: the largest
+# over the tables, so the end-point check reads rows, not the sampler's interpolation (design
+# review R18).
+proc ::newt::vtplay::row_gap {model state cn vcc p} {
+    set driver [expr {$state eq "low" ? "Pulldown" : "Pullup"}]
+    set gap 0.0
+    foreach k [list $driver {GND Clamp} {POWER Clamp}] {
+        set col [::newt::kukd::column $model $k $cn]
+        if {![llength $col]} continue
+        set x [expr {$k in {Pulldown {GND Clamp}} ? $p : $vcc - $p}]
+        set near [::tcl::mathfunc::min {*}[lmap r [lindex $col 0] {expr {abs($r - $x)}}]]
+        set gap [expr {max($gap, $near)}]
+    }
+    return $gap
 }

@@ -54,9 +54,12 @@ The file also holds the receivers' Vinl and Vinh, which are their DC trip levels
 and every cell's C_comp from small-signal AC at the pad. For the four drivers it holds [Ramp] and
 the V-t tables, [Rising Waveform] and [Falling Waveform] into 50 ohm to 0 and to Vcc. The V-t
 tables are judged before they are written. The file is played back on loads that were never
-fixtures (10 pF, 100 ohm to Vcc/2, and a 50 ohm, 500 ps line into 2 pF) with Ku(t) and Kd(t) solved
-from the two fixtures, and compared with the transistor netlists on the same loads. An edge whose
-playback misses is left out of the file and stands in `signoff/pending` with its measured error.
+fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF) with
+Ku(t) and Kd(t) solved from the two fixtures, and compared with the transistor netlists on the same
+loads, both timed by the transistor side's levels. An edge whose playback misses is left out of the
+file and stands in `signoff/pending` at every corner with its measured error there.
+`tclsh bin/newt-clamp pending` writes those items from the build; `make` fails when the list and
+the build disagree.
 
 The benches that signoff runs at each corner are configured in `signoff/newt_clamp.toml`. They
 check the following:
@@ -65,8 +68,12 @@ check the following:
 - each table's span, and the tables left out
 - each driver's settled levels by the file's Polarity, and its drive strength
 - the receiver's thresholds both ways
-- C_comp and [Ramp] against fresh runs
-- the V-t playback
+- C_comp and [Ramp] against fresh runs, and [Ramp] R_load and the waveform tables' fixtures
+  against those of the runs
+- each waveform table's ends against the I-V tables' load line into its fixture
+- the V-t playback, and how well each load's crossings are conditioned
+- per corner, the tables and edges left out that `signoff/pending` does not list, those it lists
+  that now measure worse, and those it lists that now pass
 
 What is not built yet stands in `signoff/pending`, a row each with its reason. The plan is the
 project's architecture document, which is shared with the project and not kept in this repository.
