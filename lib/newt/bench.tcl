@@ -402,6 +402,8 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         if {[dict exists $m waveforms]} {
             foreach kw {{Rising Waveform} {Falling Waveform}} {
                 set ws [lmap w [dict get $m waveforms] {expr {[dict get $w keyword] eq $kw ? $w : [continue]}}]
+                # an edge with no table is left out, and the lists judge that
+                if {![llength $ws]} continue
                 set rs [lsort -unique [lmap w $ws {format %.6g [dict get $w r_fixture]}]]
                 set vs [lsort -real [lmap w $ws {format %.6g [dict get $w [lindex {v_fixture v_fixture_min v_fixture_max} $col]]}]]
                 set want [lrange $same 2 3]
