@@ -75,6 +75,25 @@ test waveform_ramp-1.2 {the vddio cell: dV of 3.30 / 3.00 / 3.60 V swings} {
     list [lmap x [dict get $r dv_r] {format %.3f $x}] [lmap x [dict get $r dv_f] {format %.3f $x}]
 } {{1.188 1.080 1.296} {1.386 1.260 1.512}}
 
+# the fixture rule (doc/vt_method.rst): the file's tables are its fixtures, for each cell and corner
+test waveform_fixtures-1.1 {each table's R_fixture and V_fixture at each corner are the rule's} {
+    set out {}
+    foreach name {out18_4ma out33_8ma} {
+        foreach w [dict get [::newt::waveform::model $cells($name) $spec] waveforms] {
+            set f [expr {[dict get $w v_fixture] == 0 ? "gnd" : "vcc"}]
+            foreach c [::newt::spec::corners $spec] key {v_fixture v_fixture_min v_fixture_max} {
+                set rule [dict get [::newt::waveform::fixtures $cells($name) $c] $f]
+                lappend out [expr {[dict get $w r_fixture] == [dict get $rule r] && [dict get $w $key] == [dict get $rule vf]}]
+            }
+        }
+    }
+    lsort -unique $out
+} 1
+
+test waveform_fixtures-1.2 {the rule: 50 ohm to 0 and to Vcc of the corner} {
+    lmap c [::newt::spec::corners $spec] { ::newt::waveform::fixtures $cells(out33_8ma) $c }
+} {{gnd {r 50.0 vf 0.0} vcc {r 50.0 vf 3.3}} {gnd {r 50.0 vf 0.0} vcc {r 50.0 vf 3.0}} {gnd {r 50.0 vf 0.0} vcc {r 50.0 vf 3.6}}}
+
 test waveform_model-2.1 {a missing run fails naming its file} -body {
     file delete [file join [::newt::pool::run_dir out18_4ma/min/vt] fall_vcc.txt]
     ::newt::waveform::model $cells(out18_4ma) $spec

@@ -10,6 +10,7 @@ set ::newt::cells::keys {
     Model_type {Input Output I/O}  supply {}  pad {}  receiver_out {}
     input {}  enable {}  enable_sense {Active-High Active-Low}
     polarity {Non-Inverting Inverting}  gnd_clamp {}  power_clamp {}  strength_ma {}
+    pullup_gate {}  pulldown_gate {}
     vmax {}
 }
 # Keys whose value must be a port of the .subckt.
@@ -219,6 +220,16 @@ proc ::newt::cells::CheckHeader {cell} {
         if {![string equal -nocase $n1 $pad]} {
             error "$file:$kl: $k = $r: its first node is $n1, not the pad $pad"
         }
+    }
+    # The output pair's gates: inner nodes whose timing the V-t report reads (their spread over the
+    # loads); a driver's only, each a node of some element of the .subckt.
+    foreach k {pullup_gate pulldown_gate} {
+        if {![dict exists $header $k]} continue
+        if {$type eq "Input"} { error "$file:[dict get $header_lines $k]: $k on an Input model, which drives nothing" }
+        set g [string tolower [dict get $header $k]]
+        set found 0
+        dict for {e d} $elements { if {$g in [lmap x [dict get $d nodes] {string tolower $x}]} { set found 1; break } }
+        if {!$found} { error "$file:[dict get $header_lines $k]: $k = $g: a node of no element of .subckt $name" }
     }
     if {$type ne "Output" && [string equal -nocase [dict get $header gnd_clamp] [dict get $header power_clamp]]} {
         error "$file:[dict get $header_lines power_clamp]: power_clamp and gnd_clamp name the same element"

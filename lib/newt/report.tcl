@@ -147,16 +147,17 @@ proc ::newt::report::extrapolation {cells corners} {
 
 # build/report/vt.md: the V-t playback figures per driver, corner, edge and load, with the runs,
 # and each driver's C_comp and [Ramp] as the file holds them.
-proc ::newt::report::vt {results misses ends comp path} {
+proc ::newt::report::vt {results misses ends spread comp path} {
     set md "# V-t tables: playback on loads that were never fixtures\n\n"
     append md "Made by `make` (bin/newt-clamp vtplay and vtreport) from build/ibis/newt_io.ibs, read back\n"
     append md "through lib/newt/ibis_read.tcl: Ku(t) and Kd(t) solved from the two waveform tables of each\n"
     append md "edge, the I-V tables and C_comp, played back in decks/vt_playback.sp; the transistor netlist\n"
     append md "on the same loads in decks/vt_tran.sp (run CELL/CORNER/vt, table loads). Loads: c10p (10 pF to ground),\n"
     append md "r100 (100 ohm to Vcc/2), tline (a 50 ohm line of 50 ps, 20 LC sections, into 10 pF, read at its\n"
-    append md "far end). Delay: 50 % crossing from the input's 50 % time; slew: 20-80 %; each crossing the\n"
-    append md "last in the edge's direction, at thresholds from the transistor waveform's settled levels on\n"
-    append md "that load, for both sides. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n"
+    append md "far end), r200 (200 ohm to Vcc/2), r1k (1 kohm in parallel with 1 pF to ground). Delay: 50 %\n"
+    append md "crossing from the input's 50 % time; slew: 20-80 %; each crossing the last in the edge's\n"
+    append md "direction, at thresholds from the transistor waveform's settled levels on that load, for both\n"
+    append md "sides. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n"
     append md "Conditioning of each load on the transistor side (design review R15 and V1): each threshold\n"
     append md "moved 1 % of the swing up and down; move is the larger shift of the delay or slew as a share of\n"
     append md "its allowance, apart the difference of the two shifts' sizes as a share of half the allowance;\n"
@@ -195,6 +196,12 @@ proc ::newt::report::vt {results misses ends comp path} {
             if {$x > 1} { lappend over [list [dict get $r cell] [dict get $r corner] [dict get $r edge] [dict get $r load] $k $x] }
         }
     }
+    append md "\n## Gate spread\n\n"
+    append md "The spread of each output gate's crossing of Vcc/2 over the two fixtures and the five loads,\n"
+    append md "for the pad's rising and falling edge: how far the pad's load reaches back into the pre-driver,\n"
+    append md "which the two-fixture method assumes it does not.\n\n"
+    append md "| model | corner | gate | node | rising edge (ps) | falling edge (ps) | run |\n|---|---|---|---|---|---|---|\n"
+    foreach g $spread { append md [format "| %s | %s | %s | %s | %.1f | %.1f | %s |\n" {*}$g] }
     append md "\n## Error ratio over every edge judged\n\n"
     append md [Histograms [dict create {*}[lsort -stride 2 -index 0 $classes]] "figure, load"]
     append md "\n## Edges over their allowance\n\n"

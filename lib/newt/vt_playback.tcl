@@ -1,7 +1,8 @@
 namespace eval ::newt::vtplay {
     # The loads: none is a fixture (50 ohm to 0 or to Vcc). Each keeps a swing of at least 40 %
-    # of Vcc at every corner for every driver of the set (checked on every run, swing_share).
-    variable loads {c10p r100 tline}
+    # of Vcc at every corner for every driver of the set (checked on every run, swing_share):
+    # 10 pF, 100 ohm to Vcc/2, the line, 200 ohm to Vcc/2, 1 kohm in parallel with 1 pF to ground.
+    variable loads {c10p r100 tline r200 r1k}
     # the line load: impedance (ohm), delay (s), LC sections, end capacitance (F)
     variable line {z0 50.0 td 50e-12 sections 20 cend 10e-12}
     variable swing_share 0.4
@@ -20,6 +21,8 @@ proc ::newt::vtplay::load_lines {load node vcc} {
     switch -- $load {
         c10p  { return "cl_$node $node 0 10p" }
         r100  { return "rl_$node $node h_$node 100\nvh_$node h_$node 0 [format %.6g [expr {$vcc / 2.0}]]" }
+        r200  { return "rl_$node $node h_$node 200\nvh_$node h_$node 0 [format %.6g [expr {$vcc / 2.0}]]" }
+        r1k   { return "rl_$node $node 0 1k\ncl_$node $node 0 1p" }
         tline {
             dict with line {}
             set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
@@ -33,18 +36,21 @@ proc ::newt::vtplay::load_lines {load node vcc} {
             return [join $out \n]
         }
     }
-    error "vt_playback:0: no load $load (c10p, r100, tline)"
+    error "vt_playback:0: no load $load (c10p, r100, tline, r200, r1k)"
 }
 
 # The settled level of LOAD held by a linear driver, a resistance RON (ohm) to the level LEVEL (V),
 # for the levels a test works by hand (R8): the 100 ohm load to Vcc/2 settles at
-# Vcc/2 + (LEVEL - Vcc/2) * 100 / (100 + RON); the capacitor and the line's far end at LEVEL.
+# Vcc/2 + (LEVEL - Vcc/2) * 100 / (100 + RON), the 200 ohm load the same with 200, the 1 kohm load
+# to ground at LEVEL * 1000 / (1000 + RON); the capacitor and the line's far end at LEVEL.
 proc ::newt::vtplay::level {load vcc level ron} {
     switch -- $load {
         r100  { return [expr {$vcc / 2.0 + ($level - $vcc / 2.0) * 100.0 / (100.0 + $ron)}] }
+        r200  { return [expr {$vcc / 2.0 + ($level - $vcc / 2.0) * 200.0 / (200.0 + $ron)}] }
+        r1k   { return [expr {$level * 1000.0 / (1000.0 + $ron)}] }
         c10p - tline { return [expr {double($level)}] }
     }
-    error "vt_playback:0: no load $load (c10p, r100, tline)"
+    error "vt_playback:0: no load $load (c10p, r100, tline, r200, r1k)"
 }
 
 # The node of edge E and load L (the pad), and the node its figures are read at: the pad, but for

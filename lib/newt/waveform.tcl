@@ -34,6 +34,17 @@ proc ::newt::waveform::v_fixture {fixture vcc} {
     return [expr {$fixture eq "gnd" ? 0.0 : double($vcc)}]
 }
 
+# The fixture rule (doc/vt_method.rst, "Fixtures"): for every driver at every corner, R_fixture =
+# r_fixture (50 ohm, [Ramp]'s R_load too) to V_fixture = 0 and to V_fixture = the corner's Vcc.
+# Returns {gnd {r OHM vf V} vcc {r OHM vf V}} for CELL at CORNER; the file's tables follow it.
+proc ::newt::waveform::fixtures {cell corner} {
+    variable r_fixture
+    set vcc [::newt::spec::supply $corner [dict get $cell header supply]]
+    set out {}
+    foreach f {gnd vcc} { dict set out $f [dict create r $r_fixture vf [v_fixture $f $vcc]] }
+    return $out
+}
+
 # The ramp of EDGE at node NODE (by POLARITY, so the pad makes EDGE), held still for t_lead and
 # then taking t_ramp.
 proc ::newt::waveform::input_lines {cell edge polarity node} {
@@ -74,8 +85,9 @@ proc ::newt::waveform::run_spec {cell corner header netlist {id ""} {polarity ""
         lassign [parse $name] e f
         set p [::newt::vtplay::node $e $f]
         lappend inst [::newt::vtplay::instance $cell $e $f]
-        lappend loads "rfix_$name $p fix_$name [format %.6g $r_fixture]" \
-            "vfix_$name fix_$name 0 [format %.6g [v_fixture $f $vcc]]"
+        set fx [dict get [fixtures $cell $corner] $f]
+        lappend loads "rfix_$name $p fix_$name [format %.6g [dict get $fx r]]" \
+            "vfix_$name fix_$name 0 [format %.6g [dict get $fx vf]]"
         lappend saves v($p) i(vfix_$name)
         lappend write "wrdata $name.raw v($p) i(vfix_$name)"
         lappend rewrite "wrdata recheck_$name.raw v($p) i(vfix_$name)"
@@ -93,12 +105,66 @@ proc ::newt::waveform::run_spec {cell corner header netlist {id ""} {polarity ""
     lappend write "wrdata loads.raw [join $probes]"
     lappend rewrite "wrdata recheck_loads.raw [join $probes]"
     dict set outputs loads tran
+    # the output pair's gates in every instance, for their spread over the fixtures and loads
+    set gates [gate_probes $cell]
+    if {[llength $gates]} {
+        lappend saves {*}$gates
+        lappend write "wrdata gates.raw [join $gates]"
+        lappend rewrite "wrdata recheck_gates.raw [join $gates]"
+        dict set outputs gates tran
+    }
     set text [::newt::deck::fill [file join [::newt::util::root] decks vt_tran.sp] [dict create \
         HEADER "$header\n.param vsup_v=$vcc" NETLIST $netlist SUPPLY {{vsup_v}} \
         INPUTS [join $inputs \n] INSTANCES [join $inst \n] LOADS [join $loads \n] \
         TSTEP [format %.6g $t_step] TSTOP [format %.6g [expr {$::newt::vtplay::t_stop + $t_lead}]] \
         SAVES [join $saves] WRITE [join $write \n] REWRITE [join $rewrite \n]]]
     return [dict create id $id text $text outputs $outputs]
+}
+
+# The output pair's gates of CELL (header pullup_gate, pulldown_gate), each as {KEY NODE}; none
+# when the header names none.
+proc ::newt::waveform::gates {cell} {
+    set out {}
+    foreach k {pullup_gate pulldown_gate} {
+        if {[dict exists $cell header $k]} { lappend out $k [string tolower [dict get $cell header $k]] }
+    }
+    return $out
+}
+
+# The probes of the gates in every instance of the vt deck: the fixtures' and the loads'.
+proc ::newt::waveform::gate_probes {cell} {
+    variable edges
+    set out {}
+    foreach {k g} [gates $cell] {
+        foreach e $edges {
+            foreach l [concat $::newt::waveform::fixtures $::newt::vtplay::loads] { lappend out v(x_${e}_$l.$g) }
+        }
+    }
+    return $out
+}
+
+# The spread of each gate's 50 % crossing of Vcc (s) over the fixtures and loads of run ID at
+# supply VCC: {KEY {rise S fall S} ...}, KEY pullup_gate or pulldown_gate, for the input's edge.
+# A gate that never crosses Vcc/2 on some instance is an error naming it.
+proc ::newt::waveform::gate_spread {cell id vcc} {
+    variable edges; variable t_stop
+    set path [::newt::pool::run_dir $id]/gates.txt
+    set probes [gate_probes $cell]
+    set tab [from_edge $path $probes $::newt::vtplay::t_stop]
+    set t [dict get $tab t]
+    set out {}
+    foreach {k g} [gates $cell] {
+        foreach e $edges {
+            set times {}
+            foreach l [concat $::newt::waveform::fixtures $::newt::vtplay::loads] {
+                set v [dict get $tab v(x_${e}_$l.$g)]
+                set sense [expr {[lindex $v end] > [lindex $v 0] ? "rise" : "fall"}]
+                lappend times [::newt::vtm::cross $t $v [expr {$vcc / 2.0}] $sense "[::newt::util::rel $path]: $g of x_${e}_$l"]
+            }
+            dict set out $k $e [expr {[::tcl::mathfunc::max {*}$times] - [::tcl::mathfunc::min {*}$times]}]
+        }
+    }
+    return $out
 }
 
 # The fine time axis from the input edge to STOP (default: the fixture window), every t_step.
@@ -204,7 +270,7 @@ proc ::newt::waveform::model {cell spec} {
                 lappend cols [dict get $w v]
                 dict set runs [dict get $c name] [dict get $cell name]/[dict get $c name]/vt:$a
             }
-            set vfs [lmap c $corners {v_fixture $fixture [::newt::spec::supply $c $param]}]
+            set vfs [lmap c $corners {dict get [fixtures $cell $c] $fixture vf}]
             set res [table $kw $vfs $t $cols $names $runs]
             if {[lindex $res 0] ne "ok"} {
                 lappend misses [dict create cell [dict get $cell name] table "$kw $fixture" \

@@ -6,6 +6,8 @@
 * ibis: input = A
 * ibis: polarity = Non-Inverting
 * ibis: strength_ma = 4
+* ibis: pullup_gate = gp
+* ibis: pulldown_gate = gn
 * ibis: enable = EN
 * ibis: enable_sense = Active-High
 * ibis: receiver_out = Y

@@ -6,6 +6,8 @@
 * ibis: input = A
 * ibis: polarity = Non-Inverting
 * ibis: strength_ma = 4
+* ibis: pullup_gate = g
+* ibis: pulldown_gate = g
 *
 * Pre-driver: three inverters, each about 3x the last, so the V-t tables carry real pre-driver
 * delay. Output stage: one push-pull pair with drain junctions given (ad, as, pd, ps: 0.29 um of

@@ -6,6 +6,8 @@
 * ibis: input = A
 * ibis: polarity = Non-Inverting
 * ibis: strength_ma = 8
+* ibis: pullup_gate = g
+* ibis: pulldown_gate = g
 *
 * out18_4ma at twice the strength: the output pair and the last pre-driver stage twice as wide, the
 * poly series resistor twice as wide (about 5 ohm), so the stage's share of the pad voltage stays

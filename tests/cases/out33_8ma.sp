@@ -6,6 +6,8 @@
 * ibis: input = A
 * ibis: polarity = Non-Inverting
 * ibis: strength_ma = 8
+* ibis: pullup_gate = g
+* ibis: pulldown_gate = g
 *
 * Every device is a 5 V gate-oxide fet (g5v0d10v5, l = 0.5 um, the least its bins take), and the
 * input A is in the VDDIO domain too: no level shifter, so the cell has one supply. Pre-driver:
