@@ -284,7 +284,10 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
        printed ratios over zero items
      - high
      - Every worst of bench vt is picked over one item or more or the bench fails naming the
-       figure; a file with no edge of any driver at the corner fails
+       figure; a file with no edge of any driver at the corner prints no delay, slew, end-point or
+       conditioning figure, so those rows fail in signoff for want of a value, while C_comp,
+       [Ramp], the fixtures and the lists still print (a bench that stopped there hid the faults
+       ``c_comp_doubled`` and ``waveform_shift_8ps``, whose files hold no edge at a corner)
      - ``vt_checks.test`` worsts-1.1, worsts-1.2; the unit tests of waveform::model and
        waveform::ramp per corner: ``waveform_model.test``; the hand checks: ``kukd_hand.test``
        (Ku and Kd of bidir18 typ rising at 202.5 ps and 210.5 ps against a second computation,

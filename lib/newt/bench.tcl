@@ -362,7 +362,9 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
             lappend citems [list $name $cm $cn [::newt::spec::supply $corner [dict get $cell header supply]] $want]
         }
     }
-    if {![llength $items]} { error "bench vt: the file holds no edge of any driver at $cn: nothing to judge" }
+    # a file with no edge at this corner has no delay, slew, end point or conditioning to print,
+    # so those rows fail for want of a value; the rest still print
+    if {![llength $items]} { lappend notes "$cn: the file holds no edge of any driver: no delay_ratio, slew_ratio, end_points or conditioning" }
     set sides [::newt::vtplay::ibis_batch $items {bench vt} vt_playback $ibs]
     set csides [::newt::vtplay::ibis_batch $citems {bench vt} vt_candidate $cand]
     set measured {}
@@ -464,8 +466,9 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
                 [dict get $r delay_ratio] [dict get $r slew_ratio] [dict get $r swing] [dict get $r note]]
         }
     }
-    set figs [worsts "bench vt" $cn [list ccomp_ratio $cc ramp_ratio $ramp delay_ratio $delay slew_ratio $slew \
-        end_points $ends conditioning $cond]]
+    set pairs [list ccomp_ratio $cc ramp_ratio $ramp]
+    if {[llength $items]} { lappend pairs delay_ratio $delay slew_ratio $slew end_points $ends conditioning $cond }
+    set figs [worsts "bench vt" $cn $pairs]
     lappend figs [list waveforms $nwave] [list fixtures $fixture_errors] \
         [list unlisted [llength [dict get $lm unlisted]]] [list worse [llength [dict get $lm worse]]] \
         [list stale [llength [dict get $lm stale]]]
