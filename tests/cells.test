@@ -308,10 +308,11 @@ proc unhook {src node {keep {}}} {
 set bidir [file join $::newt::root tests cases bidir18.sp]
 
 # Why: the issue's EN stuck: bidir18 with EN on its .subckt line but on no element. A bench would
-# drive EN and switch nothing; the error names the enable line (8) and says the pin is stuck.
+# drive EN and switch nothing; the error names the enable line and says the pin is stuck.
+set enline [dict get [::newt::cells::read $bidir] header_lines enable]
 test cells-7.1 {bidir18 with EN on no element fails at its enable line} -body {
     ::newt::cells::read [unhook $bidir EN]
-} -returnCodes error -match regexp -result "[at [file join $tmp bidir18.sp] 9]enable = EN: port EN of\
+} -returnCodes error -match regexp -result "[at [file join $tmp bidir18.sp] $enline]enable = EN: port EN of\
     .subckt bidir18 is a node of no element, so the pin is stuck"
 
 # Why: just inside the limit: one element on EN (xne, the enable's inverter) is enough, and a node
@@ -360,6 +361,26 @@ test cells-7.8 {supply naming no port fails at the supply line} -body {
     ::newt::cells::read $f
 } -returnCodes error -match regexp -result "[at [file join $tmp good_input.sp] 3]supply = vdd: .subckt\
     good_input has no port vdd \\(in any case\\) to carry it \\(ports: PAD Y VCC VSS\\)\$"
+
+# The output pair's gates (the V-t report's gate spread): a node of the .subckt, a driver's only.
+proc out_after {n text} {
+    set f [file join $::tmp good_output.sp]
+    set fh [open $f w]; puts $fh [join [linsert $::goodout $n $text] \n]; close $fh
+    return $f
+}
+test cells-8.1 {pullup_gate and pulldown_gate name nodes of the .subckt} -body {
+    set c [::newt::cells::read [out_after 7 "* ibis: pullup_gate = an\n* ibis: pulldown_gate = AN"]]
+    ::newt::waveform::gates $c
+} -result {pullup_gate an pulldown_gate an}
+
+test cells-8.2 {a gate that is a node of no element fails naming its line} -body {
+    set f [out_after 7 "* ibis: pullup_gate = gx"]
+    ::newt::cells::read $f
+} -returnCodes error -match regexp -result {good_output\.sp:8: pullup_gate = gx: a node of no element of \.subckt good_output$}
+
+test cells-8.3 {a gate on an Input model fails} -body {
+    ::newt::cells::read [after_line 7 "* ibis: pulldown_gate = rgnd"]
+} -returnCodes error -match glob -result {*pulldown_gate on an Input model, which drives nothing}
 
 file delete -force $tmp
 cleanupTests

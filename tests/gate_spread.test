@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] .. lib newt newt.tcl]
 # crossing of Vcc/2 at a time of its own
 close [file tempfile tmp newt_gates]; file delete $tmp; file mkdir $tmp
 set ::env(NEWT_ROOT) $tmp
-set cell [::newt::cells::read [file join $::newt::root tests cases variants V1 out18_4ma.sp]]
+set cell [::newt::cells::read [file join $::newt::root tests cases out18_4ma.sp]]
 set vcc 1.8
 set instances [concat $::newt::waveform::fixtures $::newt::vtplay::loads]
 # the 50 % time (s after the edge) of each gate, edge and instance: 100 ps plus 3 ps a step along
@@ -72,6 +72,29 @@ test gate_spread-2.1 {a gate that never crosses Vcc/2 fails naming it} -body {
 test gate_spread-2.2 {a cell whose header names no gates has none to probe} {
     ::newt::waveform::gate_probes [dict set cell header [dict remove [dict get $cell header] pullup_gate pulldown_gate]]
 } {}
+
+# the cell against its copy with the weakened pre-driver (tests/cases/inputs/weak_predriver.patch),
+# each run through the vt deck at typ
+source [file join $::newt::root tests cases inputs project_copy.tcl]
+proc vt_spread {dir} {
+    set c [::newt::cells::read $dir/tests/cases/out18_4ma.sp]
+    set typ [::newt::spec::corner $dir/signoff/newt_clamp.limits.toml typ]
+    set ::env(NEWT_ROOT) $dir
+    ::newt::pool::run [list [::newt::waveform::run_spec $c $typ [::newt::deck::header $typ] ".include \"$dir/tests/cases/out18_4ma.sp\""]]
+    set s [::newt::waveform::gate_spread $c out18_4ma/typ/vt 1.8]
+    set ::env(NEWT_ROOT) $::tmp
+    return [::tcl::mathfunc::max {*}[concat {*}[lmap {k e} $s {dict values $e}]]]
+}
+
+test gate_spread-3.1 {a pre-driver weakened in a copy (last stages a quarter as wide) spreads the gates more than the cell's} -body {
+    set a [::project_copy::make $::newt::root newt_gate_cell]
+    set b [::project_copy::make $::newt::root newt_gate_weak]
+    exec patch -s -p1 -d $b -i [file join $::newt::root tests cases inputs weak_predriver.patch]
+    set sa [vt_spread $a]; set sb [vt_spread $b]
+    puts [format "gate spread, out18_4ma typ: cell %.1f ps, weakened pre-driver %.1f ps" [expr {$sa * 1e12}] [expr {$sb * 1e12}]]
+    file delete -force $a $b
+    expr {$sb > $sa}
+} -result 1
 
 file delete -force $tmp
 cleanupTests

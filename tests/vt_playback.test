@@ -55,11 +55,11 @@ proc ibis_sides {items} {
 
 # Why: the model made here (RU 100 ohm, RD 60 ohm at typ, tables integrated from known Ku and Kd)
 # plays through the pool on both edges into every load; the cases below read this one run.
-test vtplay-1.0 {the IBIS side of the linear model runs, both edges, three loads} -body {
+test vtplay-1.0 {the IBIS side of the linear model runs, both edges, five loads} -body {
     set ::ibis [dict get [ibis_sides [list [list lin $model typ $vcc {rise fall}]]] lin]
     list [dict exists $::ibis error] [lsort [dict keys $::ibis]] [lsort [dict keys [dict get $::ibis rise]]] \
         [file isfile $tmp/build/runs/vtplay/kukd_lin/typ/ibis/loads.txt]
-} -result {0 {fall rise} {c10p r100 tline} 1}
+} -result {0 {fall rise} {c10p r100 r1k r200 tline} 1}
 
 # Why (R8): a terminated load settles where the divider puts it, never at the rails. The linear
 # model at typ (RU 100 ohm, RD 60 ohm) into 100 ohm to Vcc/2 = 0.9 V: low (Kd = 1) at
@@ -93,14 +93,15 @@ test vtplay-1.2 {the falling edge on r100 and both edges on c10p settle at the h
 } -result {1 1 1}
 
 # Why: the load's own level formula agrees with the divider worked above (typ, RU and RD).
-test vtplay-1.3 {level: r100 divider; c10p and tline at the driver's level} -body {
+test vtplay-1.3 {level: r100 and r200 dividers to Vcc/2, r1k to ground; c10p and tline at the driver's level} -body {
     list [format %.4f [::newt::vtplay::level r100 1.8 0.0 60.0]] [format %.4f [::newt::vtplay::level r100 1.8 1.8 100.0]] \
+        [format %.4f [::newt::vtplay::level r200 1.8 0.0 100.0]] [format %.4f [::newt::vtplay::level r1k 1.8 1.8 100.0]] \
         [::newt::vtplay::level c10p 1.8 1.8 100.0] [::newt::vtplay::level tline 1.8 0.0 100.0] \
         [catch {::newt::vtplay::level nokit 1.8 0 1} m] $m
-} -result {0.3375 1.3500 1.8 0.0 1 {vt_playback:0: no load nokit (c10p, r100, tline)}}
+} -result {0.3375 1.3500 0.3000 1.6364 1.8 0.0 1 {vt_playback:0: no load nokit (c10p, r100, tline, r200, r1k)}}
 
 # Why: the loads are what the architecture names (part 7.5), and an unknown one is refused.
-test vtplay-1.4 {load_lines: the three loads; the line's sections add up to 50 ohm and 50 ps; an unknown load fails} -body {
+test vtplay-1.4 {load_lines: the five loads; the line's sections add up to 50 ohm and 50 ps; an unknown load fails} -body {
     set lines [split [::newt::vtplay::load_lines tline p 1.8] \n]
     set l 0.0; set c 0.0
     foreach x $lines {
@@ -108,11 +109,14 @@ test vtplay-1.4 {load_lines: the three loads; the line's sections add up to 50 o
         if {[string match cs* $x]} { set c [expr {$c + [lindex $x 3]}] }
     }
     list [::newt::vtplay::load_lines c10p p 1.8] [::newt::vtplay::load_lines r100 p 1.8] \
+        [::newt::vtplay::load_lines r200 p 1.8] [::newt::vtplay::load_lines r1k p 1.8] \
         [llength $lines] [lindex $lines 0] [lindex $lines end] \
         [format %.2f [expr {sqrt($l / $c)}]] [format %.2f [expr {sqrt($l * $c) * 1e12}]] \
         [catch {::newt::vtplay::load_lines fx50 p 1.8} m] $m
 } -result {{cl_p p 0 10p} {rl_p p h_p 100
-vh_p h_p 0 0.9} 41 {ls1_p p s1_p 1.25e-10} {cf_p f_p 0 1e-11} 50.00 50.00 1 {vt_playback:0: no load fx50 (c10p, r100, tline)}}
+vh_p h_p 0 0.9} {rl_p p h_p 200
+vh_p h_p 0 0.9} {rl_p p 0 1k
+cl_p p 0 1p} 41 {ls1_p p s1_p 1.25e-10} {cf_p f_p 0 1e-11} 50.00 50.00 1 {vt_playback:0: no load fx50 (c10p, r100, tline, r200, r1k)}}
 
 # Why: a transistor waveform that never crosses its 50 % level is an error naming its load, never a
 # delay of 0 (the reference is bad, so there is nothing to judge). Here the r100 rising edge is
@@ -146,7 +150,7 @@ test vtplay-2.1c {a model that could not be played: every ratio a failing bound,
     set rs [::newt::vtplay::compare lin typ $vcc $ibis {error "kukd:0: near-singular at t = 1e-10 s"} 50e-12]
     list [llength $rs] [lsort -unique [lmap r $rs {expr {[dict get $r delay_ratio] > 1 && [dict get $r slew_ratio] > 1}}]] \
         [lsort -unique [lmap r $rs {string match "*near-singular at t = 1e-10 s" [dict get $r note]}]]
-} -result {6 1 1}
+} -result {10 1 1}
 
 # Why: every load keeps a swing of at least 40 % of Vcc (architecture part 7.5); a weaker driver
 # (RU = RD = 400 ohm: r100 from 0.72 V to 1.08 V, 20 % of Vcc) fails naming the load.
@@ -161,10 +165,10 @@ test vtplay-2.2 {a swing under 40 % of Vcc fails naming the load} -body {
 
 # Why: the figure of the model against itself is 0 on every load and edge: the playback reads
 # both sides alike.
-test vtplay-2.3 {compare of a side against itself: every ratio 0, six results} -body {
+test vtplay-2.3 {compare of a side against itself: every ratio 0, ten results (two edges, five loads)} -body {
     set rs [::newt::vtplay::compare lin typ $vcc $ibis $ibis 50e-12]
     list [llength $rs] [lsort -unique [lmap r $rs {dict get $r delay_ratio}]] [lsort -unique [lmap r $rs {dict get $r slew_ratio}]]
-} -result {6 0.0 0.0}
+} -result {10 0.0 0.0}
 
 # Why: the worst pick over loads and edges takes the greatest ratio whichever comes first, and the
 # first of equal ones.
@@ -193,7 +197,7 @@ test vtplay-4.2 {ibis_batch: a model without tables is an error under its key, t
     set sides [ibis_sides [list [list good $model typ $vcc {rise}] [list bad $m2 typ $vcc {rise}]]]
     list [dict exists $sides bad error] [string match "*kukd_lin2 has 0*" [dict get $sides bad error]] \
         [dict exists $sides good error] [lsort [dict keys [dict get $sides good]]] [lsort [dict keys [dict get $sides good rise]]]
-} -result {1 1 0 rise {c10p r100 tline}}
+} -result {1 1 0 rise {c10p r100 r1k r200 tline}}
 
 file delete -force $tmp
 cleanupTests

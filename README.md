@@ -54,7 +54,8 @@ The file also holds the receivers' Vinl and Vinh, which are their DC trip levels
 and every cell's C_comp from small-signal AC at the pad. For the four drivers it holds [Ramp] and
 the V-t tables, [Rising Waveform] and [Falling Waveform] into 50 ohm to 0 and to Vcc. The V-t
 tables are judged before they are written. The file is played back on loads that were never
-fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF) with
+fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF; 200 ohm to
+Vcc/2; 1 kohm in parallel with 1 pF to ground) with
 Ku(t) and Kd(t) solved from the two fixtures, and compared with the transistor netlists on the same
 loads, both timed by the transistor side's levels. An edge whose playback misses is left out of the
 file and stands in `signoff/pending` at every corner with its measured error there.
@@ -130,9 +131,13 @@ items (`newt_clamp:CHECK:ITEM`), `unbuilt:AREA:PART` for a part of the plan not 
 | `signoff/newt_clamp.toml` | signoff's configuration of cells, benches and faults |
 | `signoff/pending` | what is not met or not built yet, with the reason |
 | `bin/newt-clamp` | the flow's command line, one verb a step |
+| `bin/vt-study` | the cell variants of `tests/cases/variants` through the whole flow, each in a copy under `build/study`; writes `reports/vt_study.md` |
+| `bin/line-probe` | the line loads tried for the V-t playback, judged for conditioning; writes `reports/line_probe.md` |
 | `lib/newt/` | the Tcl package, one file a step (`bench.tcl`, `rx.tcl` and `drive.tcl` hold what signoff's benches check) |
 | `decks/` | ngspice deck templates, one job each |
-| `tests/cases/` | the cells, one `.subckt` each with `* ibis:` header lines; the project's other test inputs in `tests/cases/inputs/` |
+| `tests/cases/` | the cells, one `.subckt` each with `* ibis:` header lines; the project's other test inputs in `tests/cases/inputs/`; the cell variants of the V-t study in `tests/cases/variants/` |
+| `tests/misses` | the tests that fail as known misses of the product, each with its measured figure; printed by `make test`, never a pass |
 | `tests/faults/` | deliberate test bugs that signoff applies to a copy |
-| `reports/` | short committed reports, each naming the run that made it, written by `make reports` and never edited |
+| `reports/` | short committed reports, each naming the run that made it, written by `make reports`, `bin/vt-study` and `bin/line-probe` and never edited |
+| `doc/vt_method.rst` | the V-t method: the fixture rule, the loads, the gate spread, the pre-drivers' sizing |
 | `doc/design_review.rst` | every failing case found in review, with its severity, its fix and the test or run that covers it |
