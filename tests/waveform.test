@@ -59,7 +59,7 @@ test waveform-1.4 {run_spec: R_fixture, V_fixture, the window and the step, the 
         [regexp -line {^vfix_rise_vcc fix_rise_vcc 0 1.6$} $d] [regexp -line {^vfix_fall_gnd fix_fall_gnd 0 0$} $d] \
         [llength [regexp -all -line -inline {^tran 1e-12 1.001e-08 0 1e-12$} $d]] [regexp {@[A-Z]+@} $d] \
         [dict get $r outputs]
-} -result {out18_4ma/min/vt 1 1 1 2 0 {rise_gnd tran rise_vcc tran fall_gnd tran fall_vcc tran loads tran}}
+} -result {out18_4ma/min/vt 1 1 1 2 0 {rise_gnd tran rise_vcc tran fall_gnd tran fall_vcc tran loads tran gates tran}}
 
 # Why: a good table reads back from the edge on: the lead-in dropped, t = 0 at the ramp's start.
 test waveform-2.1 {read_out: a good rising run, t from the edge} -body {
