@@ -475,3 +475,36 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
        listed in ``signoff/pending``
      - Rows ``vt_delay``, ``vt_slew``, ``vt_waveforms``, and ``make`` fails on a left-out edge
        that ``signoff/pending`` does not name
+   * - W1
+     - On 100 ohm and 200 ohm to Vcc/2 the 1.8 V outputs' edges came out 5 % to 18 % slow (slew
+       ratio up to 3.62): the pad's edge, coupled through the output devices' gate-drain
+       capacitance, moved a gate its last pre-driver stage (fan-out about 4) could not hold
+     - high
+     - out18_4ma and out18_8ma with a last stage for each output gate at a fan-out of 1/2 (the
+       pre-drivers of ``doc/vt_method.rst``); every edge of both now in the file
+     - Run: ``reports/vt_study.md`` (V0 against V1a: worst 2.797 and 3.620 against 0.392 and
+       0.668), the gate spread in ``reports/vt.md``; ``gate_spread.test`` gate_spread-1.2,
+       gate_spread-1.3 (worked by hand), gate_spread-3.1 (a weakened pre-driver spreads more)
+   * - W2
+     - bidir18 with stronger last stages (fan-out 1/2 and 1) stopped ngspice's transient
+       ("timestep too small", typ), and out33_8ma at a fan-out of 1/2 made no progress at min;
+       at a fan-out of 1 out33_8ma's worst ratio grew (2.475 to 3.657)
+     - medium
+     - Both keep their pre-drivers; their missed edges stay out of the file and listed in
+       ``signoff/pending`` with their errors; every variant is reported
+     - Run: ``reports/vt_study.md`` (V1b, V1c, V2b, V3)
+   * - W3
+     - Fixtures chosen by the judged loads would be fitted to them, not checked on them
+     - high
+     - A rule stated first (50 ohm to 0 and to Vcc of the corner, ``waveform::fixtures``), with
+       its reason in ``doc/vt_method.rst``
+     - ``waveform_model.test`` waveform_fixtures-1.1, waveform_fixtures-1.2
+   * - T1
+     - The two-buffer path had no figure: out18_8ma into in_pad through an RC line, IBIS against
+       transistors (architecture part 7.6)
+     - high
+     - Bench ``path``: two lines of 20 sections (50 ohm and 500 ohm, 2 pF), both edges, both
+       sides timed by the transistor side's levels at the receiver's pad; rows ``path_delay``,
+       ``path_slew``, ``path_conditioning``
+     - Fault ``path_typ_column`` (``path_delay``); ``path.test`` path-1.1 to path-5.2 (the line
+       against the hand value of a distributed RC line, path-3.1); run: ``reports/path.md``

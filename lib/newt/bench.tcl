@@ -474,3 +474,28 @@ proc ::newt::bench::vt {cells corner comp ibs header netlist} {
         [list stale [llength [dict get $lm stale]]]
     return [list $figs $notes]
 }
+
+# Bench path at one corner (architecture part 7.6): CELLS are the driver and the receiver; each line
+# of decks/path_lines.tsv between them, as transistors and as the file's IBIS models, both edges.
+# Prints delay_ratio and slew_ratio (the error as a share of 10 %, worst over lines and edges) and
+# conditioning (the transistor side's, worst).
+proc ::newt::bench::path {cells corner comp ibs header netlist} {
+    if {[llength $cells] != 2} { error "bench path: name the driver and the receiver, not [llength $cells] cells" }
+    lassign $cells drv rx
+    set cn [dict get $corner name]
+    set lines [::newt::path::read_lines [file join [::newt::util::root] decks path_lines.tsv]]
+    set rs [::newt::path::run $drv $rx $corner $comp $ibs $header $netlist $lines {bench path}]
+    set notes {}
+    foreach r $rs {
+        lappend notes [format "path %s %s %s: receiver pad delay %.2f ps net, %.2f ps IBIS, ratio %.3f; slew %.2f ps net,\
+            %.2f ps IBIS, ratio %.3f; conditioning %.3f; receiver output %.2f ps after its pad (transistor)" \
+            [dict get $r line] $cn [dict get $r edge] [expr {[dict get $r delay_net] * 1e12}] [expr {[dict get $r delay_ibis] * 1e12}] \
+            [dict get $r delay_ratio] [expr {[dict get $r slew_net] * 1e12}] [expr {[dict get $r slew_ibis] * 1e12}] \
+            [dict get $r slew_ratio] [dict get $r conditioning] [expr {[dict get $r y_after] * 1e12}]]
+    }
+    set figs [worsts "bench path" $cn [list \
+        delay_ratio [lmap r $rs {list [dict get $r delay_ratio] [dict get $r line] [dict get $r edge]}] \
+        slew_ratio [lmap r $rs {list [dict get $r slew_ratio] [dict get $r line] [dict get $r edge]}] \
+        conditioning [lmap r $rs {list [dict get $r conditioning] [dict get $r line] [dict get $r edge]}]]]
+    return [list $figs $notes]
+}

@@ -250,3 +250,25 @@ proc ::newt::report::Ps {x} {
     if {$x eq ""} { return never }
     return [format %.2f [expr {$x * 1e12}]]
 }
+
+# build/report/path.md: the two-buffer path's figures per corner, line and edge (RESULTS as
+# path::figures gives them), the lines LINES as read.
+proc ::newt::report::path {results lines path} {
+    set md "# Two-buffer path: out18_8ma through an RC line into in_pad\n\n"
+    append md "Made by `make` (bin/newt-clamp path): each line of decks/path_lines.tsv ("
+    append md [join [lmap l $lines {format "%s: %g ohm and %g pF in %d sections" [dict get $l name] [dict get $l r] [expr {[dict get $l c] * 1e12}] [dict get $l n]}] "; "]
+    append md ") between\nout18_8ma and in_pad, once as transistors (run path/LINE/CORNER/tran) and once as the\n"
+    append md "models of build/ibis/newt_io.ibs (run path/LINE/CORNER/ibis), decks/path.sp. At the receiver's pad:\n"
+    append md "50 % delay from the input's 50 % time and 20-80 % slew, both sides timed by the transistor side's\n"
+    append md "settled levels; ratio: |IBIS - transistor| / (10 % of transistor). Receiver output: the transistor\n"
+    append md "side's Y crossing Vcc/2 after its pad's 50 % crossing, which the IBIS path leaves out.\n\n"
+    append md "| corner | line | edge | delay net (ps) | delay IBIS (ps) | delay ratio | slew net (ps) | slew IBIS (ps) | slew ratio | conditioning (ratio) | receiver output after pad (ps) |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $results {
+        append md [format "| %s | %s | %s | %.2f | %.2f | %.3f | %.2f | %.2f | %.3f | %.3f | %.2f |\n" \
+            [dict get $r corner] [dict get $r line] [dict get $r edge] [expr {[dict get $r delay_net] * 1e12}] \
+            [expr {[dict get $r delay_ibis] * 1e12}] [dict get $r delay_ratio] [expr {[dict get $r slew_net] * 1e12}] \
+            [expr {[dict get $r slew_ibis] * 1e12}] [dict get $r slew_ratio] [dict get $r conditioning] [expr {[dict get $r y_after] * 1e12}]]
+    }
+    ::newt::util::write_atomic $path $md
+}

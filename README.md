@@ -62,6 +62,10 @@ file and stands in `signoff/pending` at every corner with its measured error the
 `tclsh bin/newt-clamp pending` writes those items from the build; `make` fails when the list and
 the build disagree.
 
+The two-buffer path joins out18_8ma to in_pad through an RC line of 20 sections (50 ohm or 500 ohm,
+2 pF in all, `decks/path_lines.tsv`), once as transistors and once as the file's models; the
+delay and slew at the receiver's pad agree within 10 % (`reports/path.md`).
+
 The benches that signoff runs at each corner are configured in `signoff/newt_clamp.toml`. They
 check the following:
 
@@ -73,6 +77,7 @@ check the following:
   against those of the runs
 - each waveform table's ends against the I-V tables' load line into its fixture
 - the V-t playback, and how well each load's crossings are conditioned
+- the two-buffer path
 - per corner, the tables and edges left out that `signoff/pending` does not list, those it lists
   that now measure worse, and those it lists that now pass
 
@@ -86,7 +91,7 @@ The project runs with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | The main job. It hands every run to the pool (two workers, `make JOBS=N` for more), writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md` and `build/report/vt.md`. |
+| `make` | The main job. It hands every run to the pool (two workers, `make JOBS=N` for more), writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md`, `build/report/vt.md` and `build/report/path.md`. |
 | `make test` | The tests (tcltest). The last line reads `N passed, N failed`. |
 
 ## Reports
@@ -96,7 +101,7 @@ The committed reports are refreshed by two further targets.
 | target | what it does |
 |---|---|
 | `make bench` | The benchmark, which is not a timed test. It runs the I-V stage (every `iv` run) from an empty `build/runs` and cache and records its wall time, ngspice starts and CPU seconds. For each table it compares the adaptive points with the least uniform grid that reaches the same worst error. It writes `build/report/bench.md`. |
-| `make reports` | Run after `make bench` and `make`. It copies `build/report/iv.md` with `build/report/bench.md` to the committed `reports/iv.md`, and `build/report/vt.md` to `reports/vt.md`, naming the run. |
+| `make reports` | Run after `make bench` and `make`. It copies `build/report/iv.md` with `build/report/bench.md` to the committed `reports/iv.md`, `build/report/vt.md` to `reports/vt.md` and `build/report/path.md` to `reports/path.md`, naming the run. |
 
 ## Tools
 
