@@ -499,3 +499,49 @@ proc ::newt::bench::path {cells corner comp ibs header netlist} {
         conditioning [lmap r $rs {list [dict get $r conditioning] [dict get $r line] [dict get $r edge]}]]]
     return [list $figs $notes]
 }
+
+# Bench card at one corner (architecture part 8): each kit diode the cells place, its card of
+# build/cards at this corner (or, where the build wrote none, its candidate) against the kit diode
+# at the unseen biases, DC and AC. Prints current_ratio and cj_ratio (worst over the diodes) and
+# cards (the cards written).
+proc ::newt::bench::card {cells corner header} {
+    set cn [dict get $corner name]
+    set root [::newt::util::root]
+    set cur {}; set cj {}; set count 0; set notes {}; set checks {}; set todo {}
+    foreach cell $cells {
+        set vmax [dict get $cell header vmax]
+        foreach d [::newt::cardrun::diodes $cell] {
+            set model [dict get $d model]
+            # a card the build's own check refused is not written; its candidate is measured all
+            # the same, so the miss shows in the ratios and never as a missing value
+            set file [file join $root build cards ${model}_$cn.mod]
+            if {[file isfile $file]} {
+                incr count
+            } else {
+                set file [file join $root build cards candidate ${model}_$cn.mod]
+                if {![file isfile $file]} { error "bench card: $model $cn: neither build/cards nor its candidate holds a card" }
+                lappend notes "$model $cn: no card written; its candidate measured"
+            }
+            set points [::newt::cardrun::unseen $vmax]
+            set id bench/card/$model/$cn/check
+            lappend checks [::newt::cardrun::check_spec $d $corner $header $file [::newt::cardrun::card_name $model $cn] $points $id]
+            lappend todo [list $model $id $points]
+        }
+    }
+    if {[llength $checks]} { ::newt::pool::run $checks }
+    foreach t $todo {
+        lassign $t model id points
+        set f [::newt::cardrun::read_check $id $points]
+        foreach x [dict get $f current] {
+            lappend cur [list [lindex $x 0] $model [lindex $x 1]]
+            lappend notes [format "%s %s: %.4g V: kit %.4e A, card %.4e A, ratio %.3f" $model $cn {*}[lrange $x 1 3] [lindex $x 0]]
+        }
+        foreach x [dict get $f cj] {
+            lappend cj [list [lindex $x 0] $model [lindex $x 1]]
+            lappend notes [format "%s %s: %.4g V: kit Cj %.4e F, card %.4e F, ratio %.3f" $model $cn {*}[lrange $x 1 3] [lindex $x 0]]
+        }
+    }
+    set figs [worsts "bench card" $cn [list current_ratio $cur cj_ratio $cj]]
+    lappend figs [list cards $count]
+    return [list $figs $notes]
+}

@@ -272,3 +272,27 @@ proc ::newt::report::path {results lines path} {
     }
     ::newt::util::write_atomic $path $md
 }
+
+# build/report/cards.md: each diode card at each corner, its parameters, its notes and its check.
+proc ::newt::report::cards {rows path} {
+    set md "# Diode cards\n\n"
+    append md "Made by `make` (bin/newt-clamp cards): a `.model D` card for each kit diode that in_pad places,\n"
+    append md "at each corner, fitted from the diode's own DC run (forward and reverse sweeps, run\n"
+    append md "card/DIODE/CORNER/dc) and C-V run (card/DIODE/CORNER/cv) by the local-exponential method, one\n"
+    append md "term at a time (architecture part 8), then checked against the kit diode at biases never used\n"
+    append md "in the fit (run card/DIODE/CORNER/check): current within max(5 %, 1 nA), Cj within 5 %. A card\n"
+    append md "that misses is not written.\n\n"
+    append md "| diode | corner | IS (A) | N | RS (ohm) | ISR (A) | NR | IKF (A) | CJO (F) | VJ (V) | M | worst current (ratio) | at (V) | worst Cj (ratio) | at (V) | written |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+        set p [dict get $r params]
+        set cells {}
+        foreach k {IS N RS ISR NR IKF CJO VJ M} { lappend cells [expr {[dict exists $p $k] ? [format %.4g [dict get $p $k]] : "-"}] }
+        append md "| [dict get $r diode] | [dict get $r corner] | [join $cells { | }] | [format %.3f [lindex [dict get $r current] 0]] | [lindex [dict get $r current] 1] | [format %.3f [lindex [dict get $r cj] 0]] | [lindex [dict get $r cj] 1] | [expr {[dict get $r written] ? "yes" : "no"}] |\n"
+    }
+    append md "\nTerms left out, and why:\n\n"
+    foreach r $rows {
+        foreach n [dict get $r notes] { append md "- [dict get $r diode] [dict get $r corner]: $n\n" }
+    }
+    ::newt::util::write_atomic $path $md
+}
