@@ -39,12 +39,16 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
        0.3 to 0.7 V, and 1100 times off at 0.35 V at 100 C)
      - high
      - TNOM of the corner in every card
-     - Not built yet (``unbuilt:card:diode_cards``, ``unbuilt:fault:card_without_tnom``)
+     - Fault ``card_without_tnom`` (``card_current``); ``card_fit.test`` card-6.0, card-10.0 (a
+       card fitted at 100 C: 0.097 of the allowance with TNOM, 3.78e4 without); run: the cards at
+       min (100 C) and max (-40 C) in ``reports/cards.md``
    * - R3
      - ISR and NR fitted to a low-bias plateau count the current twice (80 % high at 0.3 V, tt)
      - high
      - IS and N first, then ISR, NR, RS and IKF only from a residual over 1 % and 1 nA
-     - Not built yet (``unbuilt:card:diode_cards``)
+     - ``card_fit.test`` card-3.0 to card-4.1 (a single exponential gives no ISR), card-8.4 (the
+       lecture's Dbreak card recovered); run: the six kit cards carry IS and N alone, each with
+       its reason in ``reports/cards.md``
    * - R4
      - Vcc-relative tables share no axis over the corners, so [Pullup] end rows come from no run
        (typ and min)
@@ -508,3 +512,22 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
        ``path_slew``, ``path_conditioning``
      - Fault ``path_typ_column`` (``path_delay``); ``path.test`` path-1.1 to path-5.2 (the line
        against the hand value of a distributed RC line, path-3.1); run: ``reports/path.md``
+   * - K1
+     - The third use case had no card: kit diodes by the local-exponential method, checked at
+       unseen biases (architecture part 8)
+     - high
+     - ``bin/newt-clamp cards``: DC and C-V runs of each kit diode at in_pad's geometry, each
+       corner; N from the mean N_eff of the plateau (to within 5 %), IS and N then the best single
+       exponential over it; C-V points at or above FC * VJ left out; a card checked at unseen
+       biases before it is written; bench ``card`` with rows ``card_current``, ``card_cj`` and
+       ``card_count``
+     - Faults ``card_neff_ln10``, ``card_without_tnom`` (``card_current``); ``card_runs.test``;
+       ``card_fit.test`` card-8.x and card-9.x (the lecture's Dbreak card and the 1N4002 card
+       recovered within 1 %); run: ``reports/cards.md``
+   * - K2
+     - With IS and N fitted by least squares over the plateau alone, N_eff only placed the
+       plateau: N_eff taken with log10 for ln (a factor of 2.3 on every value) left every card the
+       same, so the fault changed nothing
+     - medium
+     - The plateau's mean N_eff bounds N to within 5 % before the fit refines it
+     - Fault ``card_neff_ln10`` (every card then misses: pd2nw typ 104 times its allowance)

@@ -1,7 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib newt newt.tcl]
-if {![namespace exists ::newt::card]} { source [file join $::newt::libdir card.tcl] }
 source [file join [file dirname [info script]] cases inputs second_run.tcl]
 source [file join [file dirname [info script]] cases inputs card_hand.tcl]
 cd $::newt::root

@@ -230,12 +230,22 @@ proc ::newt::card::Spread {vd y vt n} {
     return [list $sum $mean]
 }
 
-# saturation current and emission coefficient of y = is (exp(vd / (n vt)) - 1)
-proc ::newt::card::Expfit {vd y vt} {
+# The local exponential of the lecture over the plateau's points: N_eff of the main current Y
+# against the junction voltage VD, its mean the emission coefficient to within 5 %; IS and N are
+# then the single exponential that fits the points best with N in that range, since a mean of
+# N_eff off by a few parts in a thousand moves IS by several percent. Returns {IS N}.
+proc ::newt::card::Local {vd y tempC what} {
+    set n [dict get [neff $vd $y $tempC $what] n]
+    set n [expr {[tcl::mathop::+ {*}$n] / double([llength $n])}]
+    return [Expfit $vd $y [vt $tempC $what] [expr {0.95 * $n}] [expr {1.05 * $n}]]
+}
+
+# saturation current and emission coefficient of y = is (exp(vd / (n vt)) - 1), N within LO..HI
+proc ::newt::card::Expfit {vd y vt {lo 0.25} {hi 16.0}} {
     set f [list apply {{vd y vt x} {
         lindex [::newt::card::Spread $vd $y $vt [expr {exp($x)}]] 0
     }} $vd $y $vt]
-    set n [expr {exp([Minimum $f [expr {log(0.25)}] [expr {log(16.0)}]])}]
+    set n [expr {exp([Minimum $f [expr {log($lo)}] [expr {log($hi)}]])}]
     return [list [expr {exp([lindex [Spread $vd $y $vt $n] 1])}] $n]
 }
 
@@ -355,7 +365,7 @@ proc ::newt::card::fit_dc {fwd rev tempC {cv {}} {what fit_dc}} {
                 lappend vds $vd
                 lappend ys $y
             }
-            lassign [Expfit $vds $ys $vt] is n
+            lassign [Local $vds $ys $tempC "$what forward"] is n
             dict set p IS $is
             dict set p N $n
 

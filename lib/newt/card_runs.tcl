@@ -82,7 +82,8 @@ proc ::newt::cardrun::cv_spec {diode corner header biases id} {
 }
 
 # The runs' tables: {forward {v {...} i {...}} reverse {...}} with I into the diode (the source's
-# branch current is the reverse), the forward sweep up to limit; and {v {...} c {...}}.
+# branch current is the reverse), the forward sweep up to limit and the reverse one below 0 V; and
+# {v {...} c {...}}.
 proc ::newt::cardrun::read_dc {id} {
     variable limit
     set dir [::newt::pool::run_dir $id]
@@ -92,6 +93,8 @@ proc ::newt::cardrun::read_dc {id} {
         set v {}; set i {}
         foreach x [dict get $t v-sweep] y [dict get $t i(va)] {
             if {$s eq "forward" && -$y > $limit} break
+            # the reverse sweep ends at 0 V, a rounding off it: only reverse biases are read
+            if {$s eq "reverse" && $x > -1e-6} continue
             lappend v $x; lappend i [expr {-$y}]
         }
         dict set out $s [dict create v $v i $i]
@@ -181,4 +184,22 @@ proc ::newt::cardrun::read_check {id points} {
 proc ::newt::cardrun::card_name {model cn} {
     regsub {^sky130_fd_pr__diode_} $model {} short
     return newt_${short}_$cn
+}
+
+# CJO, VJ and M of the C-V list V, C (rising V; card::fit_cv) from the biases below FC * VJ alone:
+# SPICE carries Cj on linearly past FC * VJ, so a point there is no point of the depletion formula.
+# The highest bias is dropped while the fit finds one at or above FC * VJ (at least 3 points stay,
+# else the error naming WHAT stands); a note says which biases were left out.
+proc ::newt::cardrun::fit_cv {v c what} {
+    set n [llength $v]
+    while 1 {
+        if {![catch {::newt::card::fit_cv $v $c $what} q]} break
+        if {![string match "*past the depletion formula*" $q] || [llength $v] <= 3} { error $q }
+        set v [lrange $v 0 end-1]; set c [lrange $c 0 end-1]
+    }
+    if {[llength $v] < $n} {
+        dict set q notes [list [format "C-V points above %.4g V lie at or above FC * VJ = %.4g V, where SPICE's Cj is linear, and were left out of the fit of CJO, VJ and M." \
+            [lindex $v end] [expr {[dict get $q FC] * [dict get $q VJ]}]]]
+    }
+    return $q
 }

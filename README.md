@@ -66,6 +66,11 @@ The two-buffer path joins out18_8ma to in_pad through an RC line of 20 sections 
 2 pF in all, `decks/path_lines.tsv`), once as transistors and once as the file's models; the
 delay and slew at the receiver's pad agree within 10 % (`reports/path.md`).
 
+A SPICE `.model D` card is fitted for each kit diode that in_pad places (pw2nd and pd2nw at its
+geometry), at each corner, from the diode's own DC and C-V runs by the local-exponential method,
+and checked against the kit diode at biases never used in the fit before it is written to
+`build/cards` (`reports/cards.md`).
+
 The benches that signoff runs at each corner are configured in `signoff/newt_clamp.toml`. They
 check the following:
 
@@ -78,6 +83,7 @@ check the following:
 - each waveform table's ends against the I-V tables' load line into its fixture
 - the V-t playback, and how well each load's crossings are conditioned
 - the two-buffer path
+- the diode cards against the kit diodes
 - per corner, the tables and edges left out that `signoff/pending` does not list, those it lists
   that now measure worse, and those it lists that now pass
 
@@ -91,7 +97,7 @@ The project runs with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | The main job. It hands every run to the pool (two workers, `make JOBS=N` for more), writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md`, `build/report/vt.md` and `build/report/path.md`. |
+| `make` | The main job. It hands every run to the pool (two workers, `make JOBS=N` for more), writes `build/ibis/newt_io.ibs`, plays the file back against the runs, and writes `build/report/iv.md`, `build/report/vt.md`, `build/report/path.md`, the diode cards in `build/cards` and `build/report/cards.md`. |
 | `make test` | The tests (tcltest). The last line reads `N passed, N failed`. |
 
 ## Reports
@@ -101,7 +107,7 @@ The committed reports are refreshed by two further targets.
 | target | what it does |
 |---|---|
 | `make bench` | The benchmark, which is not a timed test. It runs the I-V stage (every `iv` run) from an empty `build/runs` and cache and records its wall time, ngspice starts and CPU seconds. For each table it compares the adaptive points with the least uniform grid that reaches the same worst error. It writes `build/report/bench.md`. |
-| `make reports` | Run after `make bench` and `make`. It copies `build/report/iv.md` with `build/report/bench.md` to the committed `reports/iv.md`, `build/report/vt.md` to `reports/vt.md` and `build/report/path.md` to `reports/path.md`, naming the run. |
+| `make reports` | Run after `make bench` and `make`. It copies `build/report/iv.md` with `build/report/bench.md` to the committed `reports/iv.md`, `build/report/vt.md`, `build/report/path.md` and `build/report/cards.md` to `reports/`, naming the run. |
 
 ## Tools
 
