@@ -1,5 +1,6 @@
 newt-clamp diode card check: the kit diode and the card's D element at unseen biases, DC and AC
 @HEADER@
+@NETLIST@
 .include "@CARD@"
 vdummy dummy 0 0
 rdummy dummy 0 1

@@ -504,7 +504,7 @@ proc ::newt::bench::path {cells corner comp ibs header netlist} {
 # build/cards at this corner (or, where the build wrote none, its candidate) against the kit diode
 # at the unseen biases, DC and AC. Prints current_ratio and cj_ratio (worst over the diodes) and
 # cards (the cards written).
-proc ::newt::bench::card {cells corner header} {
+proc ::newt::bench::card {cells corner header netlist} {
     set cn [dict get $corner name]
     set root [::newt::util::root]
     set cur {}; set cj {}; set count 0; set notes {}; set checks {}; set todo {}
@@ -524,7 +524,7 @@ proc ::newt::bench::card {cells corner header} {
             }
             set points [::newt::cardrun::unseen $vmax]
             set id bench/card/$model/$cn/check
-            lappend checks [::newt::cardrun::check_spec $d $corner $header $file [::newt::cardrun::card_name $model $cn] $points $id]
+            lappend checks [::newt::cardrun::check_spec $d $corner $header $netlist $file [::newt::cardrun::card_name $model $cn] $points $id]
             lappend todo [list $model $id $points]
         }
     }

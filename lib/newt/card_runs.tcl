@@ -132,8 +132,9 @@ proc ::newt::cardrun::unseen {vmax} {
     return [dict create forward $fw reverse $rv cv $cv]
 }
 
-# The check run: DIODE (kit) and the card in CARDFILE (model NAME) at the unseen biases POINTS.
-proc ::newt::cardrun::check_spec {diode corner header cardfile name points id} {
+# The check run: DIODE (kit) and the card in CARDFILE (model NAME) at the unseen biases POINTS; the
+# cell's NETLIST is included as the bench's (its subckts unused), so the diode is the one it places.
+proc ::newt::cardrun::check_spec {diode corner header netlist cardfile name points id} {
     variable frequency
     set copies {}; set dcc {}; set acc {}; set lets {}
     set k 0
@@ -147,7 +148,7 @@ proc ::newt::cardrun::check_spec {diode corner header cardfile name points id} {
         incr k
     }
     set text [::newt::deck::fill [file join [::newt::util::root] decks card_check.sp] [dict create \
-        HEADER $header CARD [file normalize $cardfile] COPIES [join $copies \n] FREQUENCY [format %g $frequency] \
+        HEADER $header NETLIST $netlist CARD [file normalize $cardfile] COPIES [join $copies \n] FREQUENCY [format %g $frequency] \
         LETS [join $lets \n] DCCOLUMNS [join $dcc] ACCOLUMNS [join $acc]]]
     return [dict create id $id text $text outputs {dc diode ac ac}]
 }
