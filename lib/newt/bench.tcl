@@ -545,3 +545,26 @@ proc ::newt::bench::card {cells corner header} {
     lappend figs [list cards $count]
     return [list $figs $notes]
 }
+
+# Bench ibis (architecture parts 3, 9 and 12): every written .ibs and the probe read by ecdtools
+# and eda-ibis-parser, each number against the own reader's, and each file read, written and read
+# again by the own reader. No corner bears on it, since the files hold every corner's column; the
+# cells of signoff's NETLIST must each have their netlist there and their [Model] in the file. DIR
+# takes the own reader's values and the rewritten copies.
+proc ::newt::bench::ibis {cells comp ibs netlist dir} {
+    # ibis_parsers.tcl is not one of newt.tcl's steps, so it is sourced on first use
+    if {![namespace exists ::newt::parsers]} { source [file join $::newt::libdir ibis_parsers.tcl] }
+    set included [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} [::newt::util::slurp $netlist]]
+    set included [lmap {- f} $included {file normalize $f}]
+    foreach cell $cells {
+        if {[file normalize [dict get $cell file]] ni $included} {
+            error "$netlist:0: signoff's netlist does not include [dict get $cell file] of cell [dict get $cell name]"
+        }
+        model_of $comp [dict get $cell name] $ibs
+    }
+    lassign [::newt::parsers::files] written probes
+    set r [::newt::parsers::check $written $probes $dir]
+    set figs {}
+    foreach k {parsed mismatches roundtrip} { lappend figs [list $k [dict get $r $k]] }
+    return [list $figs [::newt::parsers::notes $r]]
+}
