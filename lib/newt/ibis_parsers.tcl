@@ -238,9 +238,10 @@ proc ::newt::parsers::report {r path} {
         [dict get $versions ecdtools] (with textparser [dict get $versions textparser]) and eda-ibis-parser\
         [dict get $versions eda-ibis-parser]. Every number a parser reads is compared with the own reader's value of\
         the same model, keyword, row and column, as a double and exactly. The probe\
-        [join [lmap f $probes {format `%s` $f}] { and }] is read the same way, because it holds what the writer never\
-        writes: numbers with the scale letters of IBIS 3.2 (Section 3, where M is mega and m milli) other than T,\
-        with and without a unit letter, and NA in min and max columns. The \[Package\] values, which the own reader\
+        [join [lmap f $probes {format `%s` $f}] { and }] is read the same way. It holds what the writer never\
+        writes, which is numbers with every scale letter but T, with and without a unit letter, and NA in min and max\
+        columns. The scale letters are case-sensitive (IBIS, I/O Buffer Information Specification, Version 3.2,\
+        Section 3, General Syntax Rules and Guidelines), so M is mega and m milli. The \[Package\] values, which the own reader\
         checks to be 0 and does not return, are compared between the two parsers.\n\n"
     append md "A known misreading of a parser stands as a named exception, and tests/ibis_parsers.test shows that it\
         still happens. Any other difference, and any file a parser refuses outside the exceptions, fails\

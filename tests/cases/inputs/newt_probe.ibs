@@ -104,7 +104,7 @@ V_fixture_max = 0.00000e+00
 | run V(max): hand
 | units: time s; V(typ) V; V(min) V; V(max) V; R_fixture ohm; V_fixture V
 [Falling Waveform]
-R_fixture = 5.00000e+01
+R_fixture = 0.00000005G
 V_fixture = 3.30000e+00
 V_fixture_min = 3.00000e+00
 V_fixture_max = 3.60000e+00
