@@ -531,3 +531,13 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
      - medium
      - The plateau's mean N_eff bounds N to within 5 % before the fit refines it
      - Fault ``card_neff_ln10`` (every card then misses: pd2nw typ 104 times its allowance)
+   * - I1
+     - The own reader was the only reader of the written file (architecture parts 3 and 9)
+     - high
+     - ecdtools 0.7.0 and eda-ibis-parser 0.1.1 in a venv, every number compared with the own
+       reader's by keyword, model and column; each parser's misreading a named exception with a
+       test that shows it still happens; a probe file in the writer's format with every scale
+       letter and NA columns; bench ``ibis`` with rows ``ibis_parsed``, ``ibis_mismatches`` and
+       ``ibis_roundtrip``
+     - Faults ``ibis_na_as_zero``, ``ibis_mega_as_milli`` (``ibis_mismatches``);
+       ``ibis_parsers.test``; run: ``reports/ibis.md``

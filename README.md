@@ -71,6 +71,11 @@ geometry), at each corner, from the diode's own DC and C-V runs by the local-exp
 and checked against the kit diode at biases never used in the fit before it is written to
 `build/cards` (`reports/cards.md`).
 
+Two parsers from PyPI, ecdtools 0.7.0 and eda-ibis-parser 0.1.1, read every written file in a venv
+under `build/venv`, and every number they read is compared with the project's own reader's; each
+parser's known misreading stands as a named exception with a test that shows it still happens
+(`reports/ibis.md`).
+
 The benches that signoff runs at each corner are configured in `signoff/newt_clamp.toml`. They
 check the following:
 
@@ -84,6 +89,7 @@ check the following:
 - the V-t playback, and how well each load's crossings are conditioned
 - the two-buffer path
 - the diode cards against the kit diodes
+- the written file read by the two other parsers, and read back and written again by the own reader
 - per corner, the tables and edges left out that `signoff/pending` does not list, those it lists
   that now measure worse, and those it lists that now pass
 
@@ -115,6 +121,7 @@ The committed reports are refreshed by two further targets.
 |---|---|
 | Tcl 8.6 with tcllib | packages `tcl` and `tcllib` |
 | Python 3.11 or newer | the second TOML reader of the tests |
+| python3-venv and PyPI | the venv of the two other IBIS parsers, pinned in `lib/newt/ibis_parsers.txt` |
 | coreutils' `sha1sum` | the pool's keys |
 | GNU make | |
 | ngspice 45 | |
