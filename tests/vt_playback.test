@@ -55,11 +55,11 @@ proc ibis_sides {items} {
 
 # Why: the model made here (RU 100 ohm, RD 60 ohm at typ, tables integrated from known Ku and Kd)
 # plays through the pool on both edges into every load; the cases below read this one run.
-test vtplay-1.0 {the IBIS side of the linear model runs, both edges, five loads} -body {
+test vtplay-1.0 {the IBIS side of the linear model runs, both edges, eight loads} -body {
     set ::ibis [dict get [ibis_sides [list [list lin $model typ $vcc {rise fall}]]] lin]
     list [dict exists $::ibis error] [lsort [dict keys $::ibis]] [lsort [dict keys [dict get $::ibis rise]]] \
         [file isfile $tmp/build/runs/vtplay/kukd_lin/typ/ibis/loads.txt]
-} -result {0 {fall rise} {c10p r100 r1k r200 tline} 1}
+} -result {0 {fall rise} {c10p line300 r100 r150g r1k r200 r50 tline} 1}
 
 # Why (R8): a terminated load settles where the divider puts it, never at the rails. The linear
 # model at typ (RU 100 ohm, RD 60 ohm) into 100 ohm to Vcc/2 = 0.9 V: low (Kd = 1) at
@@ -92,31 +92,42 @@ test vtplay-1.2 {the falling edge on r100 and both edges on c10p settle at the h
     set out
 } -result {1 1 1}
 
-# Why: the load's own level formula agrees with the divider worked above (typ, RU and RD).
-test vtplay-1.3 {level: r100 and r200 dividers to Vcc/2, r1k to ground; c10p and tline at the driver's level} -body {
+# Why: the load's own level formula agrees with the divider worked above (typ, RU and RD), and by
+# hand for the others: 50 ohm to 0.9 V behind 60 ohm from ground at 0.9 * 60 / 110 = 0.4909 V, the
+# matched line the same at its far end, 150 ohm to ground behind 100 ohm from 1.8 V at
+# 1.8 * 150 / 250 = 1.08 V.
+test vtplay-1.3 {level: resistors to Vcc/2 and to ground, the matched line at its end; c10p and tline at the driver's level} -body {
     list [format %.4f [::newt::vtplay::level r100 1.8 0.0 60.0]] [format %.4f [::newt::vtplay::level r100 1.8 1.8 100.0]] \
         [format %.4f [::newt::vtplay::level r200 1.8 0.0 100.0]] [format %.4f [::newt::vtplay::level r1k 1.8 1.8 100.0]] \
         [::newt::vtplay::level c10p 1.8 1.8 100.0] [::newt::vtplay::level tline 1.8 0.0 100.0] \
+        [format %.4f [::newt::vtplay::level r50 1.8 0.0 60.0]] [format %.4f [::newt::vtplay::level line300 1.8 0.0 60.0]] \
+        [format %.4f [::newt::vtplay::level r150g 1.8 1.8 100.0]] \
         [catch {::newt::vtplay::level nokit 1.8 0 1} m] $m
-} -result {0.3375 1.3500 0.3000 1.6364 1.8 0.0 1 {vt_playback:0: no load nokit (c10p, r100, tline, r200, r1k)}}
+} -result {0.3375 1.3500 0.3000 1.6364 1.8 0.0 0.4909 0.4909 1.0800 1 {vt_playback:0: no load nokit (c10p, r100, tline, r200, r1k, r50, r150g, line300)}}
 
-# Why: the loads are what the architecture names (part 7.5), and an unknown one is refused.
-test vtplay-1.4 {load_lines: the five loads; the line's sections add up to 50 ohm and 50 ps; an unknown load fails} -body {
-    set lines [split [::newt::vtplay::load_lines tline p 1.8] \n]
+# Why: the loads are what the architecture and the requirement name (part 7.5), the lines' sections
+# add up to their impedance and delay, and an unknown load is refused.
+proc line_sums {load} {
+    set lines [split [::newt::vtplay::load_lines $load p 1.8] \n]
     set l 0.0; set c 0.0
     foreach x $lines {
         if {[string match ls* $x]} { set l [expr {$l + [lindex $x 3]}] }
         if {[string match cs* $x]} { set c [expr {$c + [lindex $x 3]}] }
     }
+    list [llength $lines] [lindex $lines 0] [lrange $lines end-1 end] \
+        [format %.2f [expr {sqrt($l / $c)}]] [format %.2f [expr {sqrt($l * $c) * 1e12}]]
+}
+test vtplay-1.4 {load_lines: the eight loads; the lines' sections add up to 50 ohm and 50 ps or 300 ps; an unknown load fails} -body {
     list [::newt::vtplay::load_lines c10p p 1.8] [::newt::vtplay::load_lines r100 p 1.8] \
         [::newt::vtplay::load_lines r200 p 1.8] [::newt::vtplay::load_lines r1k p 1.8] \
-        [llength $lines] [lindex $lines 0] [lindex $lines end] \
-        [format %.2f [expr {sqrt($l / $c)}]] [format %.2f [expr {sqrt($l * $c) * 1e12}]] \
+        [::newt::vtplay::load_lines r50 p 1.8] [::newt::vtplay::load_lines r150g p 1.8] \
+        [line_sums tline] [line_sums line300] \
         [catch {::newt::vtplay::load_lines fx50 p 1.8} m] $m
 } -result {{cl_p p 0 10p} {rl_p p h_p 100
 vh_p h_p 0 0.9} {rl_p p h_p 200
 vh_p h_p 0 0.9} {rl_p p 0 1k
-cl_p p 0 1p} 41 {ls1_p p s1_p 1.25e-10} {cf_p f_p 0 1e-11} 50.00 50.00 1 {vt_playback:0: no load fx50 (c10p, r100, tline, r200, r1k)}}
+cl_p p 0 1p} {rl_p p h_p 50
+vh_p h_p 0 0.9} {rl_p p 0 150} {41 {ls1_p p s1_p 1.25e-10} {{cs20_p f_p 0 5e-14} {cf_p f_p 0 1e-11}} 50.00 50.00} {122 {ls1_p p s1_p 2.5e-10} {{rf_p f_p hf_p 50} {vhf_p hf_p 0 0.9}} 50.00 300.00} 1 {vt_playback:0: no load fx50 (c10p, r100, tline, r200, r1k, r50, r150g, line300)}}
 
 # Why: a transistor waveform that never crosses its 50 % level is an error naming its load, never a
 # delay of 0 (the reference is bad, so there is nothing to judge). Here the r100 rising edge is
@@ -150,7 +161,7 @@ test vtplay-2.1c {a model that could not be played: every ratio a failing bound,
     set rs [::newt::vtplay::compare lin typ $vcc $ibis {error "kukd:0: near-singular at t = 1e-10 s"} 50e-12]
     list [llength $rs] [lsort -unique [lmap r $rs {expr {[dict get $r delay_ratio] > 1 && [dict get $r slew_ratio] > 1}}]] \
         [lsort -unique [lmap r $rs {string match "*near-singular at t = 1e-10 s" [dict get $r note]}]]
-} -result {10 1 1}
+} -result {16 1 1}
 
 # Why: every load keeps a swing of at least 40 % of Vcc (architecture part 7.5); a weaker driver
 # (RU = RD = 400 ohm: r100 from 0.72 V to 1.08 V, 20 % of Vcc) fails naming the load.
@@ -163,12 +174,26 @@ test vtplay-2.2 {a swing under 40 % of Vcc fails naming the load} -body {
     string match "*lin typ rise into r100 (transistor)*" $m
 } -result 1
 
+# Why: the loads of 50 ohm to Vcc/2 have no swing floor, so the same 20 % swing there is judged
+# (its own waveform against itself reads 0), while r100 with it still fails.
+test vtplay-2.2b {a swing of 20 % of Vcc on r50 is judged; on r100 it fails} -body {
+    set w [dict get $ibis rise r50]
+    set t [dict get $w t]
+    set weak $ibis
+    dict set weak rise r50 v [lmap x $t {expr {0.72 + 0.36 * min(1.0, $x / 1e-9)}}]
+    set rs [::newt::vtplay::compare lin typ $vcc $weak $weak 50e-12 rise]
+    set r [lindex [lmap x $rs {expr {[dict get $x load] eq "r50" ? $x : [continue]}}] 0]
+    dict set weak rise r100 v [dict get $weak rise r50 v]
+    list [format %.3f [dict get $r swing]] [dict get $r delay_ratio] [dict get $r slew_ratio] \
+        [catch {::newt::vtplay::compare lin typ $vcc $weak $weak 50e-12 rise}]
+} -result {0.200 0.0 0.0 1}
+
 # Why: the figure of the model against itself is 0 on every load and edge: the playback reads
 # both sides alike.
-test vtplay-2.3 {compare of a side against itself: every ratio 0, ten results (two edges, five loads)} -body {
+test vtplay-2.3 {compare of a side against itself: every ratio 0, sixteen results (two edges, eight loads)} -body {
     set rs [::newt::vtplay::compare lin typ $vcc $ibis $ibis 50e-12]
     list [llength $rs] [lsort -unique [lmap r $rs {dict get $r delay_ratio}]] [lsort -unique [lmap r $rs {dict get $r slew_ratio}]]
-} -result {10 0.0 0.0}
+} -result {16 0.0 0.0}
 
 # Why: the worst pick over loads and edges takes the greatest ratio whichever comes first, and the
 # first of equal ones.
@@ -197,7 +222,7 @@ test vtplay-4.2 {ibis_batch: a model without tables is an error under its key, t
     set sides [ibis_sides [list [list good $model typ $vcc {rise}] [list bad $m2 typ $vcc {rise}]]]
     list [dict exists $sides bad error] [string match "*kukd_lin2 has 0*" [dict get $sides bad error]] \
         [dict exists $sides good error] [lsort [dict keys [dict get $sides good]]] [lsort [dict keys [dict get $sides good rise]]]
-} -result {1 1 0 rise {c10p r100 r1k r200 tline}}
+} -result {1 1 0 rise {c10p line300 r100 r150g r1k r200 r50 tline}}
 
 file delete -force $tmp
 cleanupTests

@@ -154,7 +154,9 @@ proc ::newt::report::vt {results misses ends spread comp path} {
     append md "edge, the I-V tables and C_comp, played back in decks/vt_playback.sp; the transistor netlist\n"
     append md "on the same loads in decks/vt_tran.sp (run CELL/CORNER/vt, table loads). Loads: c10p (10 pF to ground),\n"
     append md "r100 (100 ohm to Vcc/2), tline (a 50 ohm line of 50 ps, 20 LC sections, into 10 pF, read at its\n"
-    append md "far end), r200 (200 ohm to Vcc/2), r1k (1 kohm in parallel with 1 pF to ground). Delay: 50 %\n"
+    append md "far end), r200 (200 ohm to Vcc/2), r1k (1 kohm in parallel with 1 pF to ground), r50 (50 ohm to\n"
+    append md "Vcc/2), r150g (150 ohm to ground), line300 (a matched 50 ohm line of 300 ps, 60 LC sections, ending\n"
+    append md "in 50 ohm to Vcc/2, read at its far end). Delay: 50 %\n"
     append md "crossing from the input's 50 % time; slew: 20-80 %; each crossing the last in the edge's\n"
     append md "direction, at thresholds from the transistor waveform's settled levels on that load, for both\n"
     append md "sides. Ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps).\n"
@@ -197,7 +199,7 @@ proc ::newt::report::vt {results misses ends spread comp path} {
         }
     }
     append md "\n## Gate spread\n\n"
-    append md "The spread of each output gate's crossing of Vcc/2 over the two fixtures and the five loads,\n"
+    append md "The spread of each output gate's crossing of Vcc/2 over the two fixtures and the eight loads,\n"
     append md "for the pad's rising and falling edge: how far the pad's load reaches back into the pre-driver,\n"
     append md "which the two-fixture method assumes it does not.\n\n"
     append md "| model | corner | gate | node | rising edge (ps) | falling edge (ps) | run |\n|---|---|---|---|---|---|---|\n"

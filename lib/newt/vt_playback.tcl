@@ -1,63 +1,77 @@
 namespace eval ::newt::vtplay {
-    # The loads: none is a fixture (50 ohm to 0 or to Vcc). Each keeps a swing of at least 40 %
-    # of Vcc at every corner for every driver of the set (checked on every run, swing_share):
-    # 10 pF, 100 ohm to Vcc/2, the line, 200 ohm to Vcc/2, 1 kohm in parallel with 1 pF to ground.
-    variable loads {c10p r100 tline r200 r1k}
-    # the line load: impedance (ohm), delay (s), LC sections, end capacitance (F)
-    variable line {z0 50.0 td 50e-12 sections 20 cend 10e-12}
-    variable swing_share 0.4
+    # The loads: none is a fixture (50 ohm to 0 or to Vcc). 10 pF, 100 ohm to Vcc/2, the short
+    # line, 200 ohm to Vcc/2, 1 kohm in parallel with 1 pF to ground, 50 ohm to Vcc/2, 150 ohm to
+    # ground, and a matched 50 ohm line of 300 ps ending in 50 ohm to Vcc/2.
+    variable loads {c10p r100 tline r200 r1k r50 r150g line300}
+    # the lines: impedance (ohm), delay (s), LC sections, end capacitance (F), end resistance to
+    # Vcc/2 (ohm, 0 for none)
+    variable line {z0 50.0 td 50e-12 sections 20 cend 10e-12 rend 0}
+    variable line300 {z0 50.0 td 300e-12 sections 60 cend 0 rend 50.0}
+    # The least swing of a load as a share of Vcc, checked on every run (design review R8). The
+    # loads of 50 ohm to Vcc/2 get none, because the requirement names them and a 4 mA driver
+    # swings 30 to 38 % of Vcc there; their crossings are held by the conditioning check alone.
+    variable swing_share {c10p 0.4 r100 0.4 tline 0.4 r200 0.4 r1k 0.4 r50 0 r150g 0.4 line300 0}
     variable t_step 1e-12     ;# s: output step of both sides, uniform (linearised)
     variable t_stop 10e-9     ;# s: the window; 10 pF behind the weakest driver settles inside it
 }
 
-# The SPICE lines of LOAD on node NODE at supply VCC (V). The 100 ohm load ends on its own Vcc/2
-# source. The line is 50 ohm and 50 ps into 10 pF, built of 20 LC sections (each 0.125 nH and
-# 0.05 pF, a cutoff near 127 GHz); ngspice's lossless line at 50 ps cut the step to 1e-24 s in
-# bidir18's runs at typ and max. Every longer line tried met a threshold on a reflection step or
-# a slow top at one corner or more (design review V2, reports/vt.md), so this line is close to a
-# lumped 11 pF and the line the plan means stands in signoff/pending.
+# The SPICE lines of LOAD on node NODE at supply VCC (V). The resistors to Vcc/2 end on their own
+# Vcc/2 source. The lines are built of LC sections (tline: 20 of 0.125 nH and 0.05 pF, a cutoff
+# near 127 GHz; line300: 60 of 0.25 nH and 0.1 pF, near 64 GHz), because ngspice's lossless line
+# at 50 ps cut the step to 1e-24 s in bidir18's runs at typ and max.
 proc ::newt::vtplay::load_lines {load node vcc} {
-    variable line
+    set half [format %.6g [expr {$vcc / 2.0}]]
     switch -- $load {
-        c10p  { return "cl_$node $node 0 10p" }
-        r100  { return "rl_$node $node h_$node 100\nvh_$node h_$node 0 [format %.6g [expr {$vcc / 2.0}]]" }
-        r200  { return "rl_$node $node h_$node 200\nvh_$node h_$node 0 [format %.6g [expr {$vcc / 2.0}]]" }
-        r1k   { return "rl_$node $node 0 1k\ncl_$node $node 0 1p" }
-        tline {
-            dict with line {}
-            set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
-            set out {}; set a $node
-            for {set k 1} {$k <= $sections} {incr k} {
-                set b [expr {$k == $sections ? "f_$node" : "s${k}_$node"}]
-                lappend out "ls${k}_$node $a $b [format %.6g $l]" "cs${k}_$node $b 0 [format %.6g $c]"
-                set a $b
-            }
-            lappend out "cf_$node f_$node 0 [format %.6g $cend]"
-            return [join $out \n]
-        }
+        c10p    { return "cl_$node $node 0 10p" }
+        r100    { return "rl_$node $node h_$node 100\nvh_$node h_$node 0 $half" }
+        r200    { return "rl_$node $node h_$node 200\nvh_$node h_$node 0 $half" }
+        r50     { return "rl_$node $node h_$node 50\nvh_$node h_$node 0 $half" }
+        r1k     { return "rl_$node $node 0 1k\ncl_$node $node 0 1p" }
+        r150g   { return "rl_$node $node 0 150" }
+        tline   { return [Line $::newt::vtplay::line $node $half] }
+        line300 { return [Line $::newt::vtplay::line300 $node $half] }
     }
-    error "vt_playback:0: no load $load (c10p, r100, tline, r200, r1k)"
+    error "vt_playback:0: no load $load ([join $::newt::vtplay::loads {, }])"
+}
+
+# The LC sections of line LINE (a dict as the namespace's line) from NODE to its far end f_NODE,
+# ended there by its capacitance to ground and its resistance to HALF (V).
+proc ::newt::vtplay::Line {line node half} {
+    dict with line {}
+    set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
+    set out {}; set a $node
+    for {set k 1} {$k <= $sections} {incr k} {
+        set b [expr {$k == $sections ? "f_$node" : "s${k}_$node"}]
+        lappend out "ls${k}_$node $a $b [format %.6g $l]" "cs${k}_$node $b 0 [format %.6g $c]"
+        set a $b
+    }
+    if {$cend > 0} { lappend out "cf_$node f_$node 0 [format %.6g $cend]" }
+    if {$rend > 0} { lappend out "rf_$node f_$node hf_$node [format %.6g $rend]" "vhf_$node hf_$node 0 $half" }
+    return [join $out \n]
 }
 
 # The settled level of LOAD held by a linear driver, a resistance RON (ohm) to the level LEVEL (V),
-# for the levels a test works by hand (R8): the 100 ohm load to Vcc/2 settles at
-# Vcc/2 + (LEVEL - Vcc/2) * 100 / (100 + RON), the 200 ohm load the same with 200, the 1 kohm load
-# to ground at LEVEL * 1000 / (1000 + RON); the capacitor and the line's far end at LEVEL.
+# for the levels a test works by hand (R8): a resistor R to Vcc/2 settles at
+# Vcc/2 + (LEVEL - Vcc/2) * R / (R + RON), the matched line at its end resistor's level, a resistor
+# R to ground at LEVEL * R / (R + RON); the capacitor and the short line's far end at LEVEL.
 proc ::newt::vtplay::level {load vcc level ron} {
+    set half [expr {$vcc / 2.0}]
     switch -- $load {
-        r100  { return [expr {$vcc / 2.0 + ($level - $vcc / 2.0) * 100.0 / (100.0 + $ron)}] }
-        r200  { return [expr {$vcc / 2.0 + ($level - $vcc / 2.0) * 200.0 / (200.0 + $ron)}] }
+        r50 - line300 { return [expr {$half + ($level - $half) * 50.0 / (50.0 + $ron)}] }
+        r100  { return [expr {$half + ($level - $half) * 100.0 / (100.0 + $ron)}] }
+        r200  { return [expr {$half + ($level - $half) * 200.0 / (200.0 + $ron)}] }
+        r150g { return [expr {$level * 150.0 / (150.0 + $ron)}] }
         r1k   { return [expr {$level * 1000.0 / (1000.0 + $ron)}] }
         c10p - tline { return [expr {double($level)}] }
     }
-    error "vt_playback:0: no load $load (c10p, r100, tline, r200, r1k)"
+    error "vt_playback:0: no load $load ([join $::newt::vtplay::loads {, }])"
 }
 
 # The node of edge E and load L (the pad), and the node its figures are read at: the pad, but for
 # the line its far end, where a receiver sits (the pad of a line's near end steps to a plateau
 # for a round trip, and its 50 % crossing would time the plateau, not the driver).
 proc ::newt::vtplay::node {e l} { return p_${e}_$l }
-proc ::newt::vtplay::probe {e l} { return [expr {$l eq "tline" ? "f_p_${e}_$l" : "p_${e}_$l"}] }
+proc ::newt::vtplay::probe {e l} { return [expr {$l in {tline line300} ? "f_p_${e}_$l" : "p_${e}_$l"}] }
 
 # The instance of CELL for edge E driving load L: deck::instance's line with its input on a_E,
 # its pad on the load's node, its receiver (if any) on its own node.
@@ -235,7 +249,7 @@ proc ::newt::vtplay::ibis_batch {items prefix name ibs} {
 
 # The figures of one driver at one corner: for each edge and load, the transistor's and the
 # model's delay and slew and their ratios. The transistor side is the reference: a load it never
-# takes across its thresholds, or that keeps a swing under swing_share of Vcc, is an error naming
+# takes across its thresholds, or that keeps a swing under its swing_share of Vcc, is an error naming
 # the load. The IBIS side is what is judged: an edge it never makes within the window (never
 # crossing its own 50 % level, or ending on the wrong side of its start) has a delay longer than
 # the window, so its ratios are set to the least error that implies, (window - t_in - delay_net) /
@@ -252,7 +266,8 @@ proc ::newt::vtplay::compare {name cn vcc net ibis t_in {edges {rise fall}}} {
             set what "$name $cn $e into $l"
             set a [dict get $net $e $l]
             set en [::newt::vtm::edge [dict get $a t] [dict get $a v] $e $t_in "$what (transistor)"]
-            ::newt::vtm::check_swing [dict get $en lo] [dict get $en hi] $vcc $swing_share "$what (transistor)"
+            set floor [dict get $swing_share $l]
+            if {$floor > 0} { ::newt::vtm::check_swing [dict get $en lo] [dict get $en hi] $vcc $floor "$what (transistor)" }
             set cond [::newt::vtm::conditioned [dict get $a t] [dict get $a v] $e $t_in $en "$what (transistor)"]
             # a miss reads at least 2 (design review V3): the window reaches two allowances past
             # each transistor crossing

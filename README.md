@@ -52,10 +52,12 @@ against the transistor netlists at unseen bias points.
 
 The file also holds the receivers' Vinl and Vinh, which are their DC trip levels over the corners,
 and every cell's C_comp from small-signal AC at the pad. For the four drivers it holds [Ramp] and
-the V-t tables, [Rising Waveform] and [Falling Waveform] into 50 ohm to 0 and to Vcc. The V-t
-tables are judged before they are written. The file is played back on loads that were never
-fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF; 200 ohm to
-Vcc/2; 1 kohm in parallel with 1 pF to ground) with
+the V-t tables, [Rising Waveform] and [Falling Waveform] into 50 ohm to 0 and to Vcc. In the V-t
+tables, t = 0 is the start of a linear ramp of the input from 0 V to Vcc (0 to 100 %) in 100 ps.
+The V-t tables are judged before they are written. The file is played back on loads that were
+never fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF; 200 ohm
+to Vcc/2; 1 kohm in parallel with 1 pF to ground; 50 ohm to Vcc/2; 150 ohm to ground; a matched
+50 ohm, 300 ps line of 60 LC sections ending in 50 ohm to Vcc/2) with
 Ku(t) and Kd(t) solved from the two fixtures, and compared with the transistor netlists on the same
 loads, both timed by the transistor side's levels. An edge whose playback misses is left out of the
 file and stands in `signoff/pending` at every corner with its measured error there.
@@ -82,9 +84,10 @@ C_comp's min and max columns hold the least and the greatest of the three corner
 whichever corner made them, because IBIS orders C_comp by value and not by corner (IBIS Quality
 Specification 3.0, section 5.1.1; the IBIS 3.2 text itself is not in the project's reference
 library). For every cell of the set the ss value is the greatest, so the max column holds the
-min corner's C_comp. The V-t playback, the Ku and Kd solve and the two-buffer path pair the
-columns as a simulator does, the slow-weak corner with the max column and the fast-strong corner
-with the min column.
+min corner's C_comp. The V-t playback, the Ku and Kd solve and the two-buffer path pair each
+corner with its own C_comp (the slow-weak corner with the max column, the fast-strong corner with
+the min column); IBIS leaves this pairing to the simulator, and the min and max figures hold for it
+alone.
 
 Each driver's [Model] holds Vmeas, Cref, Rref and Vref, the timing test load that its cell header
 gives (`* ibis: vmeas`, `cref`, `rref`, `vref`). Every driver of the set uses Vcc/2 at typ for
