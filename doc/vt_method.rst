@@ -18,9 +18,11 @@ each cell and corner against the tables the file names.
 Loads
 -----
 
-The IBIS driver built from the file is played back, and the transistor netlist run, on five loads
-that are never fixtures; each keeps a swing of at least 40 % of Vcc at every corner (design
-review R8) and is checked well conditioned on the transistor side (design review R15, V1):
+The IBIS driver built from the file is played back, and the transistor netlist run, on eight loads
+that are never fixtures. Each is checked well conditioned on the transistor side at every corner
+(design review R15, V1). Every load but r50 and line300 keeps a swing of at least 40 % of Vcc at
+every corner (design review R8). Those two end in 50 ohm to Vcc/2 and have no swing floor, because
+the requirement names no limit on the loads, and a 4 mA driver swings only 30 to 38 % of Vcc there.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +34,19 @@ review R8) and is checked well conditioned on the transistor side (design review
    * - r100
      - 100 ohm to Vcc/2
    * - tline
-     - a 50 ohm line of 50 ps, 20 LC sections, into 10 pF (design review V2;
+     - a 50 ohm line of 50 ps, 20 LC sections, into 10 pF, read at its far end (design review V2;
        ``reports/line_probe.md`` gives every line tried)
    * - r200
      - 200 ohm to Vcc/2
    * - r1k
      - 1 kohm in parallel with 1 pF to ground
+   * - r50
+     - 50 ohm to Vcc/2
+   * - r150g
+     - 150 ohm to ground
+   * - line300
+     - a matched lossless 50 ohm line of 300 ps (ngspice's T element) ending in 50 ohm to Vcc/2,
+       read at its far end
 
 Gate spread
 -----------
@@ -45,7 +54,7 @@ Gate spread
 The two-fixture method assumes that the output devices' gates move the same way whatever the pad
 drives, so that Ku(t) and Kd(t) from the fixtures hold on every load. The gate spread measures
 how far that fails: for each output gate (the header's ``pullup_gate`` and ``pulldown_gate``), the
-spread of its crossing of Vcc/2 over the two fixtures and the five loads, in ps, per cell, corner
+spread of its crossing of Vcc/2 over the two fixtures and the eight loads, in ps, per cell, corner
 and pad edge (``waveform::gate_spread``, the table "Gate spread" of ``reports/vt.md``).
 
 Pre-drivers

@@ -39,16 +39,16 @@ xna1 a1 A VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
 xpa1 a1 A VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15
 xna2 a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15
 xpa2 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15
-* the enable, buffered: enb drives the NOR, en the NAND
+* the enable, buffered: enb drives the NOR, enp the NAND
 xne enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xpe enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xnf en enb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15
-xpf en enb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15
-* NAND(a2, en) -> gp
+xnf enp enb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15
+xpf enp enb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15
+* NAND(a2, enp) -> gp
 xnp1 gp a2 sp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
-xnp2 sp en VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
+xnp2 sp enp VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
 xpp1 gp a2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15
-xpp2 gp en VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15
+xpp2 gp enp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15
 * NOR(a2, enb) -> gn
 xnn1 gn a2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15
 xnn2 gn enb VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15

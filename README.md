@@ -57,7 +57,7 @@ tables, t = 0 is the start of a linear ramp of the input from 0 V to Vcc (0 to 1
 The V-t tables are judged before they are written. The file is played back on loads that were
 never fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF; 200 ohm
 to Vcc/2; 1 kohm in parallel with 1 pF to ground; 50 ohm to Vcc/2; 150 ohm to ground; a matched
-50 ohm, 300 ps line of 60 LC sections ending in 50 ohm to Vcc/2) with
+lossless 50 ohm, 300 ps line ending in 50 ohm to Vcc/2) with
 Ku(t) and Kd(t) solved from the two fixtures, and compared with the transistor netlists on the same
 loads, both timed by the transistor side's levels. An edge whose playback misses is left out of the
 file and stands in `signoff/pending` at every corner with its measured error there.
