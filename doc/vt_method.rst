@@ -45,8 +45,8 @@ the requirement names no limit on the loads, and a 4 mA driver swings only 30 to
    * - r150g
      - 150 ohm to ground
    * - line300
-     - a matched lossless 50 ohm line of 300 ps (ngspice's T element) ending in 50 ohm to Vcc/2,
-       read at its far end
+     - a matched 50 ohm line of 300 ps, 150 LC sections, ending in 50 ohm to Vcc/2, read at its
+       far end
 
 Gate spread
 -----------

@@ -106,7 +106,7 @@ test vtplay-1.3 {level: resistors to Vcc/2 and to ground, the matched line at it
 } -result {0.3375 1.3500 0.3000 1.6364 1.8 0.0 0.4909 0.4909 1.0800 1 {vt_playback:0: no load nokit (c10p, r100, tline, r200, r1k, r50, r150g, line300)}}
 
 # Why: the loads are what the architecture and the requirement name (part 7.5), the lines' sections
-# add up to its impedance and delay, and an unknown load is refused.
+# add up to their impedance and delay, and an unknown load is refused.
 proc line_sums {load} {
     set lines [split [::newt::vtplay::load_lines $load p 1.8] \n]
     set l 0.0; set c 0.0
@@ -117,19 +117,17 @@ proc line_sums {load} {
     list [llength $lines] [lindex $lines 0] [lrange $lines end-1 end] \
         [format %.2f [expr {sqrt($l / $c)}]] [format %.2f [expr {sqrt($l * $c) * 1e12}]]
 }
-test vtplay-1.4 {load_lines: the eight loads; the short line's sections add up to 50 ohm and 50 ps; an unknown load fails} -body {
+test vtplay-1.4 {load_lines: the eight loads; the lines' sections add up to 50 ohm and 50 ps or 300 ps; an unknown load fails} -body {
     list [::newt::vtplay::load_lines c10p p 1.8] [::newt::vtplay::load_lines r100 p 1.8] \
         [::newt::vtplay::load_lines r200 p 1.8] [::newt::vtplay::load_lines r1k p 1.8] \
         [::newt::vtplay::load_lines r50 p 1.8] [::newt::vtplay::load_lines r150g p 1.8] \
-        [line_sums tline] [::newt::vtplay::load_lines line300 p 1.8] \
+        [line_sums tline] [line_sums line300] \
         [catch {::newt::vtplay::load_lines fx50 p 1.8} m] $m
 } -result {{cl_p p 0 10p} {rl_p p h_p 100
 vh_p h_p 0 0.9} {rl_p p h_p 200
 vh_p h_p 0 0.9} {rl_p p 0 1k
 cl_p p 0 1p} {rl_p p h_p 50
-vh_p h_p 0 0.9} {rl_p p 0 150} {41 {ls1_p p s1_p 1.25e-10} {{cs20_p f_p 0 5e-14} {cf_p f_p 0 1e-11}} 50.00 50.00} {tl_p p 0 f_p 0 z0=50 td=3e-10
-rf_p f_p hf_p 50
-vhf_p hf_p 0 0.9} 1 {vt_playback:0: no load fx50 (c10p, r100, tline, r200, r1k, r50, r150g, line300)}}
+vh_p h_p 0 0.9} {rl_p p 0 150} {41 {ls1_p p s1_p 1.25e-10} {{cs20_p f_p 0 5e-14} {cf_p f_p 0 1e-11}} 50.00 50.00} {302 {ls1_p p s1_p 1e-10} {{rf_p f_p hf_p 50} {vhf_p hf_p 0 0.9}} 50.00 300.00} 1 {vt_playback:0: no load fx50 (c10p, r100, tline, r200, r1k, r50, r150g, line300)}}
 
 # Why: a transistor waveform that never crosses its 50 % level is an error naming its load, never a
 # delay of 0 (the reference is bad, so there is nothing to judge). Here the r100 rising edge is

@@ -3,10 +3,10 @@ namespace eval ::newt::vtplay {
     # line, 200 ohm to Vcc/2, 1 kohm in parallel with 1 pF to ground, 50 ohm to Vcc/2, 150 ohm to
     # ground, and a matched 50 ohm line of 300 ps ending in 50 ohm to Vcc/2.
     variable loads {c10p r100 tline r200 r1k r50 r150g line300}
-    # the lines: impedance (ohm), delay (s), LC sections (0: ngspice's lossless line), end
-    # capacitance (F), end resistance to Vcc/2 (ohm, 0 for none)
+    # the lines: impedance (ohm), delay (s), LC sections, end capacitance (F), end resistance to
+    # Vcc/2 (ohm, 0 for none)
     variable line {z0 50.0 td 50e-12 sections 20 cend 10e-12 rend 0}
-    variable line300 {z0 50.0 td 300e-12 sections 0 cend 0 rend 50.0}
+    variable line300 {z0 50.0 td 300e-12 sections 150 cend 0 rend 50.0}
     # The least swing of a load as a share of Vcc, checked on every run (design review R8). The
     # loads of 50 ohm to Vcc/2 get none, because the requirement names them and a 4 mA driver
     # swings 30 to 38 % of Vcc there; their crossings are held by the conditioning check alone.
@@ -16,10 +16,11 @@ namespace eval ::newt::vtplay {
 }
 
 # The SPICE lines of LOAD on node NODE at supply VCC (V). The resistors to Vcc/2 end on their own
-# Vcc/2 source. The short line is built of 20 LC sections (each 0.125 nH and 0.05 pF, a cutoff near
-# 127 GHz), because ngspice's lossless line at 50 ps cut the step to 1e-24 s in bidir18's runs at
-# typ and max. The 300 ps line is ngspice's lossless line: 60 LC sections rang 15 % past the
-# settled level at the far end of out18_8ma's edges.
+# Vcc/2 source. The lines are built of LC sections, because ngspice's lossless line cut the step to
+# 1e-24 s in bidir18's runs (at 50 ps at typ and max, at 300 ps at typ). The short line has 20
+# sections (each 0.125 nH and 0.05 pF, a cutoff near 127 GHz), the 300 ps line 150 (each 0.1 nH and
+# 0.04 pF, near 159 GHz): at 60 sections its far end rang 15 % past the settled level on
+# out18_8ma's 10 ps edges, at 150 sections 7 %.
 proc ::newt::vtplay::load_lines {load node vcc} {
     set half [format %.6g [expr {$vcc / 2.0}]]
     switch -- $load {
@@ -35,21 +36,16 @@ proc ::newt::vtplay::load_lines {load node vcc} {
     error "vt_playback:0: no load $load ([join $::newt::vtplay::loads {, }])"
 }
 
-# Line LINE (a dict as the namespace's line) from NODE to its far end f_NODE, ended there by its
-# capacitance to ground and its resistance to HALF (V).
+# The LC sections of line LINE (a dict as the namespace's line) from NODE to its far end f_NODE,
+# ended there by its capacitance to ground and its resistance to HALF (V).
 proc ::newt::vtplay::Line {line node half} {
     dict with line {}
-    set out {}
-    if {$sections == 0} {
-        lappend out "tl_$node $node 0 f_$node 0 z0=[format %.6g $z0] td=[format %.6g $td]"
-    } else {
-        set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
-        set a $node
-        for {set k 1} {$k <= $sections} {incr k} {
-            set b [expr {$k == $sections ? "f_$node" : "s${k}_$node"}]
-            lappend out "ls${k}_$node $a $b [format %.6g $l]" "cs${k}_$node $b 0 [format %.6g $c]"
-            set a $b
-        }
+    set l [expr {$z0 * $td / $sections}]; set c [expr {$td / $z0 / $sections}]
+    set out {}; set a $node
+    for {set k 1} {$k <= $sections} {incr k} {
+        set b [expr {$k == $sections ? "f_$node" : "s${k}_$node"}]
+        lappend out "ls${k}_$node $a $b [format %.6g $l]" "cs${k}_$node $b 0 [format %.6g $c]"
+        set a $b
     }
     if {$cend > 0} { lappend out "cf_$node f_$node 0 [format %.6g $cend]" }
     if {$rend > 0} { lappend out "rf_$node f_$node hf_$node [format %.6g $rend]" "vhf_$node hf_$node 0 $half" }

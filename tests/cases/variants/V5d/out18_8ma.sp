@@ -26,7 +26,8 @@ xn3n gn n2 VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15
 xp3n gn n2 VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15
 xn3p gp n2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
 xp3p gp n2 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15
-xno po gn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15
-xpo po gp VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15
+xno po gn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpo po gp VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xro po PAD sky130_fd_pr__res_generic_po w=20 l=2
+xcp PAD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=8
 .ends out18_8ma

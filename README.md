@@ -57,7 +57,7 @@ tables, t = 0 is the start of a linear ramp of the input from 0 V to Vcc (0 to 1
 The V-t tables are judged before they are written. The file is played back on loads that were
 never fixtures (10 pF; 100 ohm to Vcc/2; a 50 ohm, 50 ps line of 20 LC sections into 10 pF; 200 ohm
 to Vcc/2; 1 kohm in parallel with 1 pF to ground; 50 ohm to Vcc/2; 150 ohm to ground; a matched
-lossless 50 ohm, 300 ps line ending in 50 ohm to Vcc/2) with
+50 ohm, 300 ps line of 150 LC sections ending in 50 ohm to Vcc/2) with
 Ku(t) and Kd(t) solved from the two fixtures, and compared with the transistor netlists on the same
 loads, both timed by the transistor side's levels. An edge whose playback misses is left out of the
 file and stands in `signoff/pending` at every corner with its measured error there.
@@ -160,7 +160,7 @@ The committed samples and reports are refreshed by three further targets.
 | `signoff` | the machine's sign-off command |
 
 `.ci/run` installs the packages, checks the rest, and runs `make test`, `make` and
-`signoff run signoff/newt_clamp.toml`. It takes the accuracy rows (those whose `about` starts with
+`signoff run signoff/newt_clamp.toml`, with one ngspice worker a core. It takes the accuracy rows (those whose `about` starts with
 `accuracy:`) from the spec files, and it fails if one of them stands in `signoff/pending`.
 
 ## Sign-off
