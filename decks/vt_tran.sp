@@ -6,10 +6,9 @@ vsup vcc 0 @SUPPLY@
 @INSTANCES@
 @LOADS@
 
-* The runs integrate by the trapezoidal rule with the step held at TSTEP. Gear stopped bidir18's
-* runs with "timestep too small" where a clamp diode turned on as the short line's reflection
-* pulled the pad below ground (max, 348 ps), at reltol 1e-3 and 1e-4 and at gmin up to 1e-10 S.
-.options method=trap itl1=200 itl2=100 itl4=100
+* The trapezoidal rule rang on a settled node and stopped a 10 ns load run with "timestep too
+* small" (out18_8ma, min, 8.6 ns), so the runs integrate by Gear with the step held at TSTEP.
+.options method=gear itl1=200 itl2=100 itl4=100
 .control
 set num_threads=1
 optran 1 1 10 0 1n 0

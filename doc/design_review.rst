@@ -5,7 +5,7 @@ Every failing case found in review of the design and of its landings is kept in 
 with its severity, its fix and the test or run that covers it. Rows R1 to R18 keep their numbers
 from the Design review of the architecture. Rows J1 to J5 are the cases of the review of the job pool's change to the plan, and N1 to N5 the
 cases met while it was built. Rows V1 to V8 are the cases of the review of the V-t checks' change
-to the plan. Rows C1 to C4 are the cases of the second review of
+to the plan, and V9 a case found after it. Rows C1 to C4 are the cases of the second review of
 the plan, L1 to L13 are the cases of the review of the first landing, and P1 to P12 are failing
 cases of the parts that came later (the I/O cell, the 3.3 V cell and the V-t tables).
 
@@ -296,6 +296,12 @@ built yet names its row in ``signoff/pending``, or says "not built yet" where th
        waveform::ramp per corner: ``waveform_model.test``; the hand checks: ``kukd_hand.test``
        (Ku and Kd of bidir18 typ rising at 202.5 ps and 210.5 ps against a second computation,
        from ``tests/cases/bidir18_typ_rise.tcl``), ``ccomp.test`` hand-1.1 (C_comp of in_pad)
+   * - V9
+     - Judged loads lacked heavy terminations: bidir18 and out18_8ma fell late into 50 ohm to
+       Vcc/2 and 150 ohm to ground
+     - high
+     - Loads r50, r150g, line300; bidir18 pre-driver V4c; out18_8ma pull-up V5e
+     - Run: ``reports/vt_study.md``
    * - C1
      - Receiver crossover current lands in the clamp tables and cancels in their sum (in_pad
        draws 20.4 uA from the supply at pad 0.9 V, typ)

@@ -74,15 +74,33 @@ tapering by 4 (the least-delay taper of a chain), then a last stage for each out
 twice as wide as the gate it drives (a fan-out of 1/2). The pull-up and pull-down gates carry
 loads 4:1 apart (60 um of pfet against 16 um of nfet in out18_4ma), so each gets a stage of its
 own; both hang on one node, so they switch together and the pad passes mid-supply without the
-step that break-before-make timing would put at the 50 % level of a load terminated there. The
-output devices are unchanged, so the I-V tables, the strength and the levels are those of before.
+step that break-before-make timing would put at the 50 % level of a load terminated there.
 
 bidir18 and out33_8ma keep their pre-drivers (variant V0). bidir18's pull-up and pull-down gates
-come from the enable's NAND and NOR through chains of their own; its last stages at a fan-out of
-1/2 (V1b) and of 1 (V2b) each stopped ngspice's transient ("timestep too small", node
-x_rise_gnd.enb and x_rise_gnd.gp, typ). out33_8ma at a fan-out of 1/2 (V1c) was not judged (its
-run at min made no progress), and at a fan-out of 1 (V3) its worst ratio grew from 2.475 to 3.657
-though its gate spread fell from 27.2 ps to 10.0 ps: its miss is not the pre-driver alone, as
-its partly-on 5 V devices' currents do not scale as the fully-on tables do. A variant lands only
-where its worst ratio over every load and corner is the lowest; their edges that miss stay left
-out of the file and listed in ``signoff/pending`` with their measured errors.
+come from the enable's NAND and NOR through chains of their own, and on a falling edge its
+pull-up gate crosses Vcc/2 25 to 31 ps after the pull-down gate, moved by the pad's load. Every
+bidir18 pre-driver that holds the gates harder stopped ngspice's transient with "timestep too
+small": split last stages at a fan-out of 1/2 (V1b) and of 1 (V2b), and out18_4ma's pre-driver
+with NAND(A, EN) and NOR(A, not EN) as the last stages on one node (V4b, V4c, V4d). Each stop
+falls at 340 to 460 ps, where a clamp diode turns on as the short line's reflection pulls the
+pad below ground. Gear stopped V4c at max in the recheck at reltol 1e-4, the trapezoidal rule at
+typ, and a gmin of up to 1e-10 S did not hold it. V4c's gates cross Vcc/2 within 1.2 ps of each
+other over the fixtures and loads at typ and min (its runs bidir18/typ/vt and bidir18/min/vt),
+against 8.0 ps for V0. out33_8ma at a fan-out
+of 1/2 (V1c) was not judged (its run at min made no progress), and at a fan-out of 1 (V3) its
+gate spread fell but its worst ratio did not: its partly-on 5 V devices' currents do not scale as
+the fully-on tables do. A variant lands only where its worst ratio over every load and corner is
+the lowest; the edges that miss stay left out of the file and listed in ``signoff/pending`` with
+their measured errors.
+
+Pull-up width
+-------------
+
+An Output model's C_comp is the mean of the pad's small-signal capacitance in its low and high
+states. In the high state the on pfet, in its linear region, holds its channel capacitance at the
+pad, and that capacitance leaves the pad as the pfet turns off. On a falling edge into a light
+load the pad therefore carries less capacitance than C_comp, and the model's edge comes late.
+out18_8ma's pull-up pfet is 90 um wide rather than twice out18_4ma's 60 um (V5e): at ss its high
+and low states' capacitances were 135 fF and 76 fF at 120 um, and are 112 fF and 66 fF at 90 um
+(run out18_8ma/min/iv, tables ccomp_high and ccomp_low, at 100 MHz).
+Its pulldown, and so its strength, is unchanged.

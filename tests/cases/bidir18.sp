@@ -31,30 +31,29 @@ rgnd PAD ng sky130_fd_pr__res_generic_m1 w=5 l=200
 xdg VSS ng sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80 rs_int=0
 rpwr PAD np sky130_fd_pr__res_generic_m1 w=5 l=200
 xdp np VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
-* Pre-driver: two shared inverters from A tapering by 4, then a last stage for each output gate,
-* each twice as wide as the gate it drives (a fan-out of 1/2), as in out18_4ma: NAND(a2, EN) for the
-* pfet's gate and NOR(a2, not EN) for the nfet's, so EN low holds both output devices off. Both
-* last stages hang on a2, so the gates switch together and the pad's edge barely moves them. In
-* each series pair the enable's device sits next to the output gate.
-xna1 a1 A VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
-xpa1 a1 A VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15
-xna2 a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15
-xpa2 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15
-* the enable, buffered: enb drives the NOR, enp the NAND
-xne enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xpe enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xnf enp enb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15
-xpf enp enb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15
-* NAND(a2, enp) -> gp
-xnp1 gp enp sp VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
-xnp2 sp a2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15
-xpp1 gp a2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15
-xpp2 gp enp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15
-* NOR(a2, enb) -> gn
-xnn1 gn a2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15
-xnn2 gn enb VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15
-xpn1 gn enb sn VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15
-xpn2 sn a2 VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15
+* Enable: EN high drives the pad. The pfet's gate is NAND(A, EN) and the nfet's NOR(A, not EN),
+* each through two inverters of pre-driver, so EN low holds both output devices off.
+xne enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xpe enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+* NAND(A, EN) -> pa
+xna1 pa A na VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+xna2 na EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+xpa1 pa A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+xpa2 pa EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+* NOR(A, enb) -> nb
+xnb1 nb A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xnb2 nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xpb1 nb A pb VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
+xpb2 pb enb VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
+* Pre-drivers: two inverters each, about 3x and 9x.
+xn2p pa2 pa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xp2p pa2 pa VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xn3p gp pa2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xp3p gp pa2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15
+xn2n nb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xp2n nb2 nb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xn3n gn nb2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xp3n gn nb2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15
 * Output stage, as out18_4ma's (drain junctions given, 0.29 um of diffusion past the gate).
 xno ng gn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpo np gp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58

@@ -34,7 +34,8 @@ xdp np VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
 * Pre-driver: two shared inverters from A tapering by 4, then a last stage for each output gate,
 * each twice as wide as the gate it drives (a fan-out of 1/2), as in out18_4ma: NAND(a2, EN) for the
 * pfet's gate and NOR(a2, not EN) for the nfet's, so EN low holds both output devices off. Both
-* last stages hang on a2, so the gates switch together and the pad's edge barely moves them.
+* last stages hang on a2, so the gates switch together and the pad's edge barely moves them. In
+* each series pair the enable's device sits next to the output gate.
 xna1 a1 A VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
 xpa1 a1 A VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15
 xna2 a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15

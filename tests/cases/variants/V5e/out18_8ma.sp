@@ -13,10 +13,12 @@
 * ibis: pullup_gate = gp
 * ibis: pulldown_gate = gn
 *
-* out18_4ma at twice the strength: the output pair and each last pre-driver stage twice as wide,
-* the shared inverters ahead tapering by 4, the poly series resistor twice as wide (about 5 ohm),
-* so the stage's share of the pad voltage stays as in out18_4ma. Drain junctions given (0.29 um
-* of diffusion past the gate).
+* out18_4ma at twice the pulldown strength: the nfet and its last pre-driver stage twice as wide,
+* the shared inverters ahead tapering by 4, the poly series resistor twice as wide (about 5 ohm).
+* The pfet is 90 um rather than twice out18_4ma's 60 um. While the pad is high, the on pfet's
+* channel capacitance stands at the pad (at ss with a 120 um pfet: 135 fF high, 76 fF low), and
+* C_comp, the mean of both states, then overstates the pad's capacitance on a falling edge into a
+* light load. Drain junctions given (0.29 um of diffusion past the gate).
 .subckt out18_8ma A PAD VDD VSS
 xn1 n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
 xp1 n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15
