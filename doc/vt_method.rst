@@ -69,7 +69,8 @@ and 200 ohm to Vcc/2). An output pad's pre-driver is sized against that: its las
 gate with a low output resistance rather than at the fan-out of about 4 that a logic chain uses
 for least delay.
 
-out18_4ma and out18_8ma (landed, variant V1a of ``reports/vt_study.md``): two shared inverters
+out18_4ma (landed, variant V1a of ``reports/vt_study.md``) and out18_8ma (V1a with a narrower
+pull-up, V5e, below): two shared inverters
 tapering by 4 (the least-delay taper of a chain), then a last stage for each output gate, each
 twice as wide as the gate it drives (a fan-out of 1/2). The pull-up and pull-down gates carry
 loads 4:1 apart (60 um of pfet against 16 um of nfet in out18_4ma), so each gets a stage of its
@@ -80,18 +81,19 @@ bidir18 and out33_8ma keep their pre-drivers (variant V0). bidir18's pull-up and
 come from the enable's NAND and NOR through chains of their own, and on a falling edge its
 pull-up gate crosses Vcc/2 25 to 31 ps after the pull-down gate, moved by the pad's load. Every
 bidir18 pre-driver that holds the gates harder stopped ngspice's transient with "timestep too
-small": split last stages at a fan-out of 1/2 (V1b) and of 1 (V2b), and out18_4ma's pre-driver
-with NAND(A, EN) and NOR(A, not EN) as the last stages on one node (V4b, V4c, V4d). Each stop
-falls at 340 to 460 ps, where a clamp diode turns on as the short line's reflection pulls the
-pad below ground. Gear stopped V4c at max in the recheck at reltol 1e-4, the trapezoidal rule at
-typ, and a gmin of up to 1e-10 S did not hold it. V4c's gates cross Vcc/2 within 1.2 ps of each
-other over the fixtures and loads at typ and min (its runs bidir18/typ/vt and bidir18/min/vt),
-against 8.0 ps for V0. out33_8ma at a fan-out
-of 1/2 (V1c) was not judged (its run at min made no progress), and at a fan-out of 1 (V3) its
-gate spread fell but its worst ratio did not: its partly-on 5 V devices' currents do not scale as
-the fully-on tables do. A variant lands only where its worst ratio over every load and corner is
-the lowest; the edges that miss stay left out of the file and listed in ``signoff/pending`` with
-their measured errors.
+small", 340 to 510 ps into the run: split last stages at a fan-out of 1/2 (V1b) and of 1 (V2b),
+and out18_4ma's pre-driver with NAND(A, EN) and NOR(A, not EN) as the last stages on one node
+(V4b, V4c, V4d). V4c at max stops where a clamp diode turns on as the short line's reflection
+pulls the pad below ground, and the same recheck cut at 450 ps runs through without the clamp
+diodes or without the short line's two loads. Gear stopped V4c at max in the recheck at reltol
+1e-4, the trapezoidal rule at typ, and a gmin of up to 1e-10 S did not hold it. V4c's gates cross
+Vcc/2 within 1.2 ps of each other over the fixtures and loads at typ and min (its runs
+bidir18/typ/vt and bidir18/min/vt), against 8.0 ps for V0. out33_8ma at a fan-out of 1/2 (V1c)
+was not judged (its run at min made no progress), and at a fan-out of 1 (V3) its gate spread fell
+but its worst ratio did not: its partly-on 5 V devices' currents do not scale as the fully-on
+tables do. A variant lands only where its worst ratio over every load and corner is the lowest;
+the edges that miss stay left out of the file and listed in ``signoff/pending`` with their
+measured errors.
 
 Pull-up width
 -------------

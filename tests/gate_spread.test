@@ -41,14 +41,14 @@ proc write_gates {dir {t50 t50}} {
 }
 write_gates [::newt::pool::run_dir out18_4ma/typ/vt]
 
-test gate_spread-1.1 {the gates of every instance are probed: two gates, two edges, seven instances} {
+test gate_spread-1.1 {the gates of every instance are probed: two gates, two edges, ten instances} {
     llength [::newt::waveform::gate_probes $cell]
-} 28
+} 40
 
-test gate_spread-1.2 {worked by hand: 6 x 3 ps for the pull-up gate, 6 x 5 ps for the pull-down gate} {
+test gate_spread-1.2 {worked by hand: 9 x 3 ps for the pull-up gate, 9 x 5 ps for the pull-down gate} {
     set s [::newt::waveform::gate_spread $cell out18_4ma/typ/vt $vcc]
     lmap k {pullup_gate pulldown_gate} { lmap e {rise fall} { format %.2f [expr {[dict get $s $k $e] * 1e12}] } }
-} {{18.00 18.00} {30.00 30.00}}
+} {{27.00 27.00} {45.00 45.00}}
 
 test gate_spread-1.3 {one fixture pair by hand: the pull-up gate at 100 ps and 103 ps, the pull-down gate at 100 ps and 105 ps} {
     write_gates [::newt::pool::run_dir out18_4ma/max/vt] t50_pair

@@ -56,12 +56,12 @@ test spec-1.4 {corner order follows the file (max before typ)} -body {
     lmap c [::newt::spec::corners $f] { dict get $c name }
 } -result {max typ}
 
-test spec-1.5 {read: the whole file (sixteen locked rows); numbers stay as written; tables and arrays} -body {
+test spec-1.5 {read: the whole file (thirty-four locked rows); numbers stay as written; tables and arrays} -body {
     set d [::newt::spec::read $real]
     list [dict get $d kind] [dict get [lindex [dict get $d corner] 1] vdd] \
         [llength [dict get $d spec]] [dict get [lindex [dict get $d spec] 0] max] \
         [string range [dict get $d models no_liberty] 0 9]
-} -result {models 1.60 16 1 {the models}}
+} -result {models 1.60 34 1 {the models}}
 
 test spec-1.6 {a corner with no params gets params {}} -body {
     dict get [::newt::spec::corner [variant 1 {# no change}] min] params

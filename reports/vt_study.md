@@ -4,38 +4,64 @@
 Each variant's drivers (tests/cases/variants/VARIANT) run through the whole flow in a copy of the
 project: I-V and V-t runs, the file, and its V-t tables judged on every load at every corner
 (ratio: |IBIS - transistor| / max(5 % of transistor, 2 ps)). Gate spread: the spread of each output
-gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2026-12-20.
+gate's crossing of Vcc/2 over the two fixtures and the eight loads. ngspice-45, 2026-12-21.
 
 ## Variants
 
 | variant | cells |
 |---|---|
 | V0 | the cells before this study: out18_4ma, out18_8ma and out33_8ma with one gate node after three inverters tapering by 3 to 4, the last stage at a fan-out of about 4; bidir18 with NAND and NOR then two inverters a gate (3x and 9x) |
-| V1a | out18_4ma and out18_8ma: each last pre-driver stage split, one for each output gate, each twice the gate's width (a fan-out of 1/2), the shared stages ahead tapering by 4 (landed) |
+| V1a | out18_4ma and out18_8ma: each last pre-driver stage split, one for each output gate, each twice the gate's width (a fan-out of 1/2), the shared stages ahead tapering by 4 (landed for out18_4ma; out18_8ma landed as V5e) |
 | V1b | bidir18's last pre-driver stages twice the gates' width (a fan-out of 1/2), the stages ahead tapering by about 4 |
 | V1c | out33_8ma's last pre-driver stage split, one for each output gate, each twice the gate's width (a fan-out of 1/2), the shared stages ahead tapering by 4 |
 | V2b | bidir18's last pre-driver stages as wide as the gates (a fan-out of 1) |
 | V3 | out33_8ma at a fan-out of 1: its last pre-driver stages as wide as the gates they drive, the shared stages ahead tapering by 4; the other cells as landed |
+| V4b | bidir18's pre-driver as out18_4ma's (V1a): two shared inverters tapering by 4, then a last stage for each output gate at a fan-out of 1/2, here NAND(A, EN) for the pull-up gate and NOR(A, not EN) for the pull-down gate, both on one node |
+| V4c | V4b with each last stage's series pair in the other order, the enable's device next to the output gate and A's next to the rail |
+| V4d | V4c with the enable's first inverter 2.5 times as wide (10 um nfet, 20 um pfet) |
+| V5b | out18_8ma with its last pre-driver stages as wide as the gates they drive (a fan-out of 1), the rest as V1a |
+| V5c | out18_8ma with its poly series resistor half as wide (about 10 ohm), the rest as V1a |
+| V5d | out18_8ma with a MIM capacitor of about 160 fF from the pad to VSS (10 um x 8 um), the rest as V1a |
+| V5e | out18_8ma with its pull-up pfet 90 um wide instead of 120 um and its last pre-driver stage for the pull-up gate scaled with it, the rest as V1a (landed) |
 
 ## Worst over every load and corner
 
 | variant | cell | worst delay ratio | worst slew ratio | at | edge-corners over 1 (count of 6) | largest gate spread (ps) |
 |---|---|---|---|---|---|---|
-| V0 | bidir18 | 0.362 | 1.111 | min rise r100 | 2 | 8.0 |
-| V0 | out18_4ma | 0.637 | 2.797 | min fall r200 | 2 | 10.0 |
-| V0 | out18_8ma | 0.346 | 3.620 | min fall r100 | 2 | 9.7 |
-| V0 | out33_8ma | 0.164 | 2.475 | min fall r100 | 5 | 27.2 |
-| V1a | bidir18 | 0.362 | 1.111 | min rise r100 | 2 | 8.0 |
-| V1a | out18_4ma | 0.318 | 0.392 | min rise r1k | 0 | 1.6 |
-| V1a | out18_8ma | 0.246 | 0.668 | min fall r100 | 0 | 1.5 |
-| V1a | out33_8ma | 0.164 | 2.475 | min fall r100 | 5 | 27.2 |
-| V1b | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.02802e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.enb" (log line 792) | - | - |
+| V0 | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V0 | out18_4ma | 0.701 | 2.797 | min fall r200 | 2 | 10.0 |
+| V0 | out18_8ma | 0.465 | 3.724 | min fall r150g | 3 | 9.7 |
+| V0 | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
+| V1a | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V1a | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V1a | out18_8ma | 0.246 | 1.538 | min fall line300 | 1 | 1.5 |
+| V1a | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
+| V1b | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.02802e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.pa" (log line 2681) | - | - |
 | V1c | - | - | - | not run: its vt run at min (ss, 100 C) advanced in steps near 1e-16 s at 10.35 ps of its transient and was stopped after 9 min of CPU (build/study/V1/build/runs/out33_8ma/min/vt, before the variants were split); the job pool has no time limit, so the study leaves it out | - | - |
-| V2b | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47206e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.gp" (log line 361) | - | - |
-| V3 | bidir18 | 0.362 | 1.111 | min rise r100 | 2 | 8.0 |
-| V3 | out18_4ma | 0.318 | 0.392 | min rise r1k | 0 | 1.6 |
-| V3 | out18_8ma | 0.246 | 0.668 | min fall r100 | 0 | 1.5 |
-| V3 | out33_8ma | 0.170 | 3.657 | min rise r100 | 3 | 10.0 |
+| V2b | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.47206e-10, timestep = 1.25e-24: trouble with node "x_rise_vcc.nb" (log line 1096) | - | - |
+| V3 | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V3 | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V3 | out18_8ma | 0.284 | 0.776 | min rise r150g | 0 | 1.5 |
+| V3 | out33_8ma | 0.192 | 3.657 | min rise r100 | 3 | 10.0 |
+| V4b | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52937e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.a1" (log line 2615) | - | - |
+| V4c | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/max/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.4847e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.a1" (log line 2639) | - | - |
+| V4d | - | - | - | make ibis failed: newt-clamp runs: build/runs/bidir18/typ/vt/deck.sp:0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.19542e-10, timestep = 1.25e-24: trouble with node "x_rise_gnd.enb" (log line 2675) | - | - |
+| V5b | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V5b | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V5b | out18_8ma | 0.274 | 1.698 | min fall line300 | 2 | 2.1 |
+| V5b | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
+| V5c | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V5c | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V5c | out18_8ma | 0.190 | 1.443 | min fall line300 | 1 | 1.6 |
+| V5c | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
+| V5d | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V5d | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V5d | out18_8ma | 0.144 | 0.972 | min fall line300 | 0 | 1.6 |
+| V5d | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
+| V5e | bidir18 | 0.362 | 1.753 | min rise line300 | 5 | 8.0 |
+| V5e | out18_4ma | 0.357 | 0.701 | min rise r150g | 0 | 1.6 |
+| V5e | out18_8ma | 0.284 | 0.776 | min rise r150g | 0 | 1.5 |
+| V5e | out33_8ma | 0.413 | 2.650 | min fall line300 | 6 | 35.4 |
 
 ## V0: each edge and load
 
@@ -46,121 +72,193 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | bidir18 | typ | rise | tline | 0.042 | 0.177 |
 | bidir18 | typ | rise | r200 | 0.164 | 0.691 |
 | bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
 | bidir18 | typ | fall | c10p | 0.063 | 0.124 |
 | bidir18 | typ | fall | r100 | 0.209 | 0.321 |
 | bidir18 | typ | fall | tline | 0.000 | 0.211 |
 | bidir18 | typ | fall | r200 | 0.166 | 0.061 |
 | bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
 | bidir18 | min | rise | c10p | 0.021 | 0.119 |
 | bidir18 | min | rise | r100 | 0.257 | 1.111 |
 | bidir18 | min | rise | tline | 0.017 | 0.210 |
 | bidir18 | min | rise | r200 | 0.223 | 0.721 |
 | bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
 | bidir18 | min | fall | c10p | 0.115 | 0.152 |
 | bidir18 | min | fall | r100 | 0.289 | 0.563 |
 | bidir18 | min | fall | tline | 0.362 | 0.188 |
 | bidir18 | min | fall | r200 | 0.245 | 0.169 |
 | bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
 | bidir18 | max | rise | c10p | 0.020 | 0.111 |
 | bidir18 | max | rise | r100 | 0.090 | 0.882 |
 | bidir18 | max | rise | tline | 0.115 | 0.074 |
 | bidir18 | max | rise | r200 | 0.078 | 0.616 |
 | bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
 | bidir18 | max | fall | c10p | 0.023 | 0.043 |
 | bidir18 | max | fall | r100 | 0.184 | 0.020 |
 | bidir18 | max | fall | tline | 0.011 | 0.051 |
 | bidir18 | max | fall | r200 | 0.130 | 0.109 |
 | bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
 | out18_4ma | typ | rise | c10p | 0.043 | 0.120 |
 | out18_4ma | typ | rise | r100 | 0.275 | 0.622 |
 | out18_4ma | typ | rise | tline | 0.064 | 0.150 |
 | out18_4ma | typ | rise | r200 | 0.275 | 0.645 |
 | out18_4ma | typ | rise | r1k | 0.012 | 0.150 |
+| out18_4ma | typ | rise | r50 | 0.321 | 0.783 |
+| out18_4ma | typ | rise | r150g | 0.105 | 0.007 |
+| out18_4ma | typ | rise | line300 | 0.094 | 0.715 |
 | out18_4ma | typ | fall | c10p | 0.072 | 0.161 |
 | out18_4ma | typ | fall | r100 | 0.541 | 1.554 |
 | out18_4ma | typ | fall | tline | 0.035 | 0.206 |
 | out18_4ma | typ | fall | r200 | 0.372 | 1.339 |
 | out18_4ma | typ | fall | r1k | 0.043 | 0.074 |
+| out18_4ma | typ | fall | r50 | 0.675 | 1.802 |
+| out18_4ma | typ | fall | r150g | 0.280 | 1.154 |
+| out18_4ma | typ | fall | line300 | 0.226 | 1.780 |
 | out18_4ma | min | rise | c10p | 0.044 | 0.129 |
-| out18_4ma | min | rise | r100 | 0.388 | 0.820 |
+| out18_4ma | min | rise | r100 | 0.388 | 0.819 |
 | out18_4ma | min | rise | tline | 0.068 | 0.129 |
 | out18_4ma | min | rise | r200 | 0.372 | 0.922 |
 | out18_4ma | min | rise | r1k | 0.027 | 0.167 |
+| out18_4ma | min | rise | r50 | 0.405 | 0.912 |
+| out18_4ma | min | rise | r150g | 0.106 | 0.068 |
+| out18_4ma | min | rise | line300 | 0.183 | 0.872 |
 | out18_4ma | min | fall | c10p | 0.126 | 0.193 |
 | out18_4ma | min | fall | r100 | 0.637 | 2.381 |
 | out18_4ma | min | fall | tline | 0.177 | 0.215 |
 | out18_4ma | min | fall | r200 | 0.479 | 2.797 |
 | out18_4ma | min | fall | r1k | 0.088 | 0.165 |
+| out18_4ma | min | fall | r50 | 0.701 | 2.297 |
+| out18_4ma | min | fall | r150g | 0.251 | 1.078 |
+| out18_4ma | min | fall | line300 | 0.294 | 2.319 |
 | out18_4ma | max | rise | c10p | 0.023 | 0.112 |
 | out18_4ma | max | rise | r100 | 0.127 | 0.150 |
 | out18_4ma | max | rise | tline | 0.038 | 0.116 |
 | out18_4ma | max | rise | r200 | 0.167 | 0.079 |
 | out18_4ma | max | rise | r1k | 0.015 | 0.132 |
+| out18_4ma | max | rise | r50 | 0.152 | 0.247 |
+| out18_4ma | max | rise | r150g | 0.088 | 0.106 |
+| out18_4ma | max | rise | line300 | 0.038 | 0.204 |
 | out18_4ma | max | fall | c10p | 0.029 | 0.075 |
 | out18_4ma | max | fall | r100 | 0.361 | 0.130 |
 | out18_4ma | max | fall | tline | 0.003 | 0.101 |
 | out18_4ma | max | fall | r200 | 0.224 | 0.054 |
 | out18_4ma | max | fall | r1k | 0.023 | 0.107 |
+| out18_4ma | max | fall | r50 | 0.509 | 0.380 |
+| out18_4ma | max | fall | r150g | 0.241 | 0.698 |
+| out18_4ma | max | fall | line300 | 0.156 | 0.659 |
 | out18_8ma | typ | rise | c10p | 0.011 | 0.107 |
 | out18_8ma | typ | rise | r100 | 0.156 | 0.568 |
 | out18_8ma | typ | rise | tline | 0.032 | 0.118 |
-| out18_8ma | typ | rise | r200 | 0.175 | 0.464 |
+| out18_8ma | typ | rise | r200 | 0.176 | 0.464 |
 | out18_8ma | typ | rise | r1k | 0.012 | 0.139 |
+| out18_8ma | typ | rise | r50 | 0.150 | 0.718 |
+| out18_8ma | typ | rise | r150g | 0.092 | 0.054 |
+| out18_8ma | typ | rise | line300 | 0.052 | 0.724 |
 | out18_8ma | typ | fall | c10p | 0.009 | 0.018 |
-| out18_8ma | typ | fall | r100 | 0.236 | 2.133 |
+| out18_8ma | typ | fall | r100 | 0.236 | 2.134 |
 | out18_8ma | typ | fall | tline | 0.078 | 0.080 |
 | out18_8ma | typ | fall | r200 | 0.143 | 1.411 |
 | out18_8ma | typ | fall | r1k | 0.019 | 0.016 |
+| out18_8ma | typ | fall | r50 | 0.377 | 2.573 |
+| out18_8ma | typ | fall | r150g | 0.068 | 2.681 |
+| out18_8ma | typ | fall | line300 | 0.136 | 2.651 |
 | out18_8ma | min | rise | c10p | 0.002 | 0.141 |
-| out18_8ma | min | rise | r100 | 0.245 | 1.000 |
+| out18_8ma | min | rise | r100 | 0.245 | 0.998 |
 | out18_8ma | min | rise | tline | 0.039 | 0.096 |
-| out18_8ma | min | rise | r200 | 0.241 | 0.878 |
+| out18_8ma | min | rise | r200 | 0.241 | 0.877 |
 | out18_8ma | min | rise | r1k | 0.002 | 0.173 |
+| out18_8ma | min | rise | r50 | 0.263 | 0.958 |
+| out18_8ma | min | rise | r150g | 0.104 | 0.031 |
+| out18_8ma | min | rise | line300 | 0.122 | 0.818 |
 | out18_8ma | min | fall | c10p | 0.005 | 0.036 |
 | out18_8ma | min | fall | r100 | 0.346 | 3.620 |
 | out18_8ma | min | fall | tline | 0.067 | 0.131 |
 | out18_8ma | min | fall | r200 | 0.225 | 3.118 |
 | out18_8ma | min | fall | r1k | 0.012 | 0.111 |
+| out18_8ma | min | fall | r50 | 0.465 | 2.959 |
+| out18_8ma | min | fall | r150g | 0.118 | 3.724 |
+| out18_8ma | min | fall | line300 | 0.208 | 2.927 |
 | out18_8ma | max | rise | c10p | 0.020 | 0.085 |
 | out18_8ma | max | rise | r100 | 0.091 | 0.187 |
 | out18_8ma | max | rise | tline | 0.022 | 0.093 |
 | out18_8ma | max | rise | r200 | 0.124 | 0.078 |
 | out18_8ma | max | rise | r1k | 0.025 | 0.095 |
+| out18_8ma | max | rise | r50 | 0.055 | 0.043 |
+| out18_8ma | max | rise | r150g | 0.073 | 0.081 |
+| out18_8ma | max | rise | line300 | 0.020 | 0.008 |
 | out18_8ma | max | fall | c10p | 0.040 | 0.032 |
 | out18_8ma | max | fall | r100 | 0.123 | 0.535 |
 | out18_8ma | max | fall | tline | 0.015 | 0.074 |
-| out18_8ma | max | fall | r200 | 0.057 | 0.211 |
+| out18_8ma | max | fall | r200 | 0.058 | 0.211 |
 | out18_8ma | max | fall | r1k | 0.067 | 0.132 |
+| out18_8ma | max | fall | r50 | 0.236 | 0.845 |
+| out18_8ma | max | fall | r150g | 0.053 | 1.334 |
+| out18_8ma | max | fall | line300 | 0.076 | 1.252 |
 | out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
 | out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
 | out33_8ma | typ | rise | tline | 0.029 | 0.012 |
 | out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
 | out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
 | out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
 | out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
 | out33_8ma | typ | fall | tline | 0.004 | 0.088 |
 | out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
 | out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
 | out33_8ma | min | rise | c10p | 0.000 | 0.023 |
 | out33_8ma | min | rise | r100 | 0.111 | 2.336 |
 | out33_8ma | min | rise | tline | 0.020 | 0.030 |
 | out33_8ma | min | rise | r200 | 0.077 | 2.316 |
 | out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
 | out33_8ma | min | fall | c10p | 0.019 | 0.131 |
 | out33_8ma | min | fall | r100 | 0.164 | 2.475 |
 | out33_8ma | min | fall | tline | 0.012 | 0.112 |
 | out33_8ma | min | fall | r200 | 0.010 | 2.053 |
 | out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
 | out33_8ma | max | rise | c10p | 0.008 | 0.046 |
 | out33_8ma | max | rise | r100 | 0.021 | 0.415 |
 | out33_8ma | max | rise | tline | 0.007 | 0.112 |
 | out33_8ma | max | rise | r200 | 0.013 | 0.003 |
 | out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
 | out33_8ma | max | fall | c10p | 0.083 | 0.133 |
 | out33_8ma | max | fall | r100 | 0.056 | 1.194 |
 | out33_8ma | max | fall | tline | 0.069 | 0.160 |
 | out33_8ma | max | fall | r200 | 0.150 | 0.774 |
 | out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
 
 ## V0: gate spread
 
@@ -184,12 +282,12 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | out18_8ma | min | pulldown_gate | 3.4 | 9.7 |
 | out18_8ma | max | pullup_gate | 3.8 | 8.6 |
 | out18_8ma | max | pulldown_gate | 3.8 | 8.6 |
-| out33_8ma | typ | pullup_gate | 18.3 | 26.0 |
-| out33_8ma | typ | pulldown_gate | 18.3 | 26.0 |
-| out33_8ma | min | pullup_gate | 22.3 | 27.2 |
-| out33_8ma | min | pulldown_gate | 22.3 | 27.2 |
-| out33_8ma | max | pullup_gate | 15.6 | 22.8 |
-| out33_8ma | max | pulldown_gate | 15.6 | 22.8 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
 
 ## V1a: each edge and load
 
@@ -200,121 +298,193 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | bidir18 | typ | rise | tline | 0.042 | 0.177 |
 | bidir18 | typ | rise | r200 | 0.164 | 0.691 |
 | bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
 | bidir18 | typ | fall | c10p | 0.063 | 0.124 |
 | bidir18 | typ | fall | r100 | 0.209 | 0.321 |
 | bidir18 | typ | fall | tline | 0.000 | 0.211 |
 | bidir18 | typ | fall | r200 | 0.166 | 0.061 |
 | bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
 | bidir18 | min | rise | c10p | 0.021 | 0.119 |
 | bidir18 | min | rise | r100 | 0.257 | 1.111 |
 | bidir18 | min | rise | tline | 0.017 | 0.210 |
 | bidir18 | min | rise | r200 | 0.223 | 0.721 |
 | bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
 | bidir18 | min | fall | c10p | 0.115 | 0.152 |
 | bidir18 | min | fall | r100 | 0.289 | 0.563 |
 | bidir18 | min | fall | tline | 0.362 | 0.188 |
 | bidir18 | min | fall | r200 | 0.245 | 0.169 |
 | bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
 | bidir18 | max | rise | c10p | 0.020 | 0.111 |
 | bidir18 | max | rise | r100 | 0.090 | 0.882 |
 | bidir18 | max | rise | tline | 0.115 | 0.074 |
 | bidir18 | max | rise | r200 | 0.078 | 0.616 |
 | bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
 | bidir18 | max | fall | c10p | 0.023 | 0.043 |
 | bidir18 | max | fall | r100 | 0.184 | 0.020 |
 | bidir18 | max | fall | tline | 0.011 | 0.051 |
 | bidir18 | max | fall | r200 | 0.130 | 0.109 |
 | bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
 | out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
 | out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
 | out18_4ma | typ | rise | tline | 0.066 | 0.163 |
 | out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
 | out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
 | out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
 | out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
 | out18_4ma | typ | fall | tline | 0.071 | 0.202 |
 | out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
 | out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
 | out18_4ma | min | rise | c10p | 0.052 | 0.159 |
 | out18_4ma | min | rise | r100 | 0.307 | 0.020 |
 | out18_4ma | min | rise | tline | 0.088 | 0.137 |
 | out18_4ma | min | rise | r200 | 0.318 | 0.267 |
 | out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
 | out18_4ma | min | fall | c10p | 0.141 | 0.215 |
 | out18_4ma | min | fall | r100 | 0.282 | 0.065 |
 | out18_4ma | min | fall | tline | 0.204 | 0.222 |
 | out18_4ma | min | fall | r200 | 0.256 | 0.195 |
 | out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
 | out18_4ma | max | rise | c10p | 0.021 | 0.119 |
 | out18_4ma | max | rise | r100 | 0.196 | 0.063 |
 | out18_4ma | max | rise | tline | 0.045 | 0.120 |
 | out18_4ma | max | rise | r200 | 0.222 | 0.087 |
 | out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
 | out18_4ma | max | fall | c10p | 0.026 | 0.098 |
 | out18_4ma | max | fall | r100 | 0.126 | 0.271 |
 | out18_4ma | max | fall | tline | 0.043 | 0.101 |
 | out18_4ma | max | fall | r200 | 0.110 | 0.173 |
 | out18_4ma | max | fall | r1k | 0.003 | 0.031 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
 | out18_8ma | typ | rise | c10p | 0.032 | 0.137 |
 | out18_8ma | typ | rise | r100 | 0.173 | 0.313 |
 | out18_8ma | typ | rise | tline | 0.053 | 0.207 |
 | out18_8ma | typ | rise | r200 | 0.195 | 0.269 |
 | out18_8ma | typ | rise | r1k | 0.109 | 0.288 |
+| out18_8ma | typ | rise | r50 | 0.138 | 0.296 |
+| out18_8ma | typ | rise | r150g | 0.135 | 0.362 |
+| out18_8ma | typ | rise | line300 | 0.017 | 0.173 |
 | out18_8ma | typ | fall | c10p | 0.004 | 0.060 |
 | out18_8ma | typ | fall | r100 | 0.105 | 0.311 |
 | out18_8ma | typ | fall | tline | 0.042 | 0.102 |
 | out18_8ma | typ | fall | r200 | 0.115 | 0.279 |
 | out18_8ma | typ | fall | r1k | 0.025 | 0.137 |
+| out18_8ma | typ | fall | r50 | 0.104 | 0.519 |
+| out18_8ma | typ | fall | r150g | 0.113 | 0.768 |
+| out18_8ma | typ | fall | line300 | 0.003 | 0.949 |
 | out18_8ma | min | rise | c10p | 0.008 | 0.186 |
-| out18_8ma | min | rise | r100 | 0.235 | 0.399 |
+| out18_8ma | min | rise | r100 | 0.234 | 0.400 |
 | out18_8ma | min | rise | tline | 0.019 | 0.118 |
-| out18_8ma | min | rise | r200 | 0.246 | 0.426 |
+| out18_8ma | min | rise | r200 | 0.246 | 0.427 |
 | out18_8ma | min | rise | r1k | 0.059 | 0.405 |
+| out18_8ma | min | rise | r50 | 0.211 | 0.398 |
+| out18_8ma | min | rise | r150g | 0.154 | 0.583 |
+| out18_8ma | min | rise | line300 | 0.065 | 0.397 |
 | out18_8ma | min | fall | c10p | 0.007 | 0.077 |
 | out18_8ma | min | fall | r100 | 0.164 | 0.668 |
 | out18_8ma | min | fall | tline | 0.078 | 0.118 |
 | out18_8ma | min | fall | r200 | 0.163 | 0.596 |
 | out18_8ma | min | fall | r1k | 0.008 | 0.268 |
+| out18_8ma | min | fall | r50 | 0.175 | 0.872 |
+| out18_8ma | min | fall | r150g | 0.191 | 1.388 |
+| out18_8ma | min | fall | line300 | 0.060 | 1.538 |
 | out18_8ma | max | rise | c10p | 0.051 | 0.098 |
-| out18_8ma | max | rise | r100 | 0.135 | 0.074 |
+| out18_8ma | max | rise | r100 | 0.135 | 0.073 |
 | out18_8ma | max | rise | tline | 0.020 | 0.102 |
 | out18_8ma | max | rise | r200 | 0.162 | 0.104 |
 | out18_8ma | max | rise | r1k | 0.157 | 0.161 |
+| out18_8ma | max | rise | r50 | 0.090 | 0.080 |
+| out18_8ma | max | rise | r150g | 0.117 | 0.158 |
+| out18_8ma | max | rise | line300 | 0.011 | 0.150 |
 | out18_8ma | max | fall | c10p | 0.005 | 0.014 |
 | out18_8ma | max | fall | r100 | 0.062 | 0.062 |
 | out18_8ma | max | fall | tline | 0.002 | 0.055 |
-| out18_8ma | max | fall | r200 | 0.070 | 0.059 |
+| out18_8ma | max | fall | r200 | 0.070 | 0.058 |
 | out18_8ma | max | fall | r1k | 0.008 | 0.088 |
+| out18_8ma | max | fall | r50 | 0.061 | 0.028 |
+| out18_8ma | max | fall | r150g | 0.074 | 0.217 |
+| out18_8ma | max | fall | line300 | 0.025 | 0.195 |
 | out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
 | out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
 | out33_8ma | typ | rise | tline | 0.029 | 0.012 |
 | out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
 | out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
 | out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
 | out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
 | out33_8ma | typ | fall | tline | 0.004 | 0.088 |
 | out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
 | out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
 | out33_8ma | min | rise | c10p | 0.000 | 0.023 |
 | out33_8ma | min | rise | r100 | 0.111 | 2.336 |
 | out33_8ma | min | rise | tline | 0.020 | 0.030 |
 | out33_8ma | min | rise | r200 | 0.077 | 2.316 |
 | out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
 | out33_8ma | min | fall | c10p | 0.019 | 0.131 |
 | out33_8ma | min | fall | r100 | 0.164 | 2.475 |
 | out33_8ma | min | fall | tline | 0.012 | 0.112 |
 | out33_8ma | min | fall | r200 | 0.010 | 2.053 |
 | out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
 | out33_8ma | max | rise | c10p | 0.008 | 0.046 |
 | out33_8ma | max | rise | r100 | 0.021 | 0.415 |
 | out33_8ma | max | rise | tline | 0.007 | 0.112 |
 | out33_8ma | max | rise | r200 | 0.013 | 0.003 |
 | out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
 | out33_8ma | max | fall | c10p | 0.083 | 0.133 |
 | out33_8ma | max | fall | r100 | 0.056 | 1.194 |
 | out33_8ma | max | fall | tline | 0.069 | 0.160 |
 | out33_8ma | max | fall | r200 | 0.150 | 0.774 |
 | out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
 
 ## V1a: gate spread
 
@@ -327,23 +497,23 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | bidir18 | max | pullup_gate | 2.3 | 5.3 |
 | bidir18 | max | pulldown_gate | 1.0 | 0.0 |
 | out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
-| out18_4ma | typ | pulldown_gate | 1.0 | 1.0 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
 | out18_4ma | min | pullup_gate | 0.4 | 1.6 |
-| out18_4ma | min | pulldown_gate | 1.2 | 1.1 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
 | out18_4ma | max | pullup_gate | 0.7 | 1.1 |
-| out18_4ma | max | pulldown_gate | 0.9 | 0.8 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
 | out18_8ma | typ | pullup_gate | 0.4 | 1.3 |
 | out18_8ma | typ | pulldown_gate | 0.7 | 1.3 |
 | out18_8ma | min | pullup_gate | 0.3 | 1.5 |
 | out18_8ma | min | pulldown_gate | 1.0 | 1.5 |
 | out18_8ma | max | pullup_gate | 0.4 | 1.1 |
 | out18_8ma | max | pulldown_gate | 0.5 | 1.1 |
-| out33_8ma | typ | pullup_gate | 18.3 | 26.0 |
-| out33_8ma | typ | pulldown_gate | 18.3 | 26.0 |
-| out33_8ma | min | pullup_gate | 22.3 | 27.2 |
-| out33_8ma | min | pulldown_gate | 22.3 | 27.2 |
-| out33_8ma | max | pullup_gate | 15.6 | 22.8 |
-| out33_8ma | max | pulldown_gate | 15.6 | 22.8 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
 
 ## V3: each edge and load
 
@@ -354,106 +524,169 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | bidir18 | typ | rise | tline | 0.042 | 0.177 |
 | bidir18 | typ | rise | r200 | 0.164 | 0.691 |
 | bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
 | bidir18 | typ | fall | c10p | 0.063 | 0.124 |
 | bidir18 | typ | fall | r100 | 0.209 | 0.321 |
 | bidir18 | typ | fall | tline | 0.000 | 0.211 |
 | bidir18 | typ | fall | r200 | 0.166 | 0.061 |
 | bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
 | bidir18 | min | rise | c10p | 0.021 | 0.119 |
 | bidir18 | min | rise | r100 | 0.257 | 1.111 |
 | bidir18 | min | rise | tline | 0.017 | 0.210 |
 | bidir18 | min | rise | r200 | 0.223 | 0.721 |
 | bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
 | bidir18 | min | fall | c10p | 0.115 | 0.152 |
 | bidir18 | min | fall | r100 | 0.289 | 0.563 |
 | bidir18 | min | fall | tline | 0.362 | 0.188 |
 | bidir18 | min | fall | r200 | 0.245 | 0.169 |
 | bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
 | bidir18 | max | rise | c10p | 0.020 | 0.111 |
 | bidir18 | max | rise | r100 | 0.090 | 0.882 |
 | bidir18 | max | rise | tline | 0.115 | 0.074 |
 | bidir18 | max | rise | r200 | 0.078 | 0.616 |
 | bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
 | bidir18 | max | fall | c10p | 0.023 | 0.043 |
 | bidir18 | max | fall | r100 | 0.184 | 0.020 |
 | bidir18 | max | fall | tline | 0.011 | 0.051 |
 | bidir18 | max | fall | r200 | 0.130 | 0.109 |
 | bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
 | out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
 | out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
 | out18_4ma | typ | rise | tline | 0.066 | 0.163 |
 | out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
 | out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
 | out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
 | out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
 | out18_4ma | typ | fall | tline | 0.071 | 0.202 |
 | out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
 | out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
 | out18_4ma | min | rise | c10p | 0.052 | 0.159 |
 | out18_4ma | min | rise | r100 | 0.307 | 0.020 |
 | out18_4ma | min | rise | tline | 0.088 | 0.137 |
 | out18_4ma | min | rise | r200 | 0.318 | 0.267 |
 | out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
 | out18_4ma | min | fall | c10p | 0.141 | 0.215 |
 | out18_4ma | min | fall | r100 | 0.282 | 0.065 |
 | out18_4ma | min | fall | tline | 0.204 | 0.222 |
 | out18_4ma | min | fall | r200 | 0.256 | 0.195 |
 | out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
 | out18_4ma | max | rise | c10p | 0.021 | 0.119 |
 | out18_4ma | max | rise | r100 | 0.196 | 0.063 |
 | out18_4ma | max | rise | tline | 0.045 | 0.120 |
 | out18_4ma | max | rise | r200 | 0.222 | 0.087 |
 | out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
 | out18_4ma | max | fall | c10p | 0.026 | 0.098 |
 | out18_4ma | max | fall | r100 | 0.126 | 0.271 |
 | out18_4ma | max | fall | tline | 0.043 | 0.101 |
 | out18_4ma | max | fall | r200 | 0.110 | 0.173 |
 | out18_4ma | max | fall | r1k | 0.003 | 0.031 |
-| out18_8ma | typ | rise | c10p | 0.032 | 0.137 |
-| out18_8ma | typ | rise | r100 | 0.173 | 0.313 |
-| out18_8ma | typ | rise | tline | 0.053 | 0.207 |
-| out18_8ma | typ | rise | r200 | 0.195 | 0.269 |
-| out18_8ma | typ | rise | r1k | 0.109 | 0.288 |
-| out18_8ma | typ | fall | c10p | 0.004 | 0.060 |
-| out18_8ma | typ | fall | r100 | 0.105 | 0.311 |
-| out18_8ma | typ | fall | tline | 0.042 | 0.102 |
-| out18_8ma | typ | fall | r200 | 0.115 | 0.279 |
-| out18_8ma | typ | fall | r1k | 0.025 | 0.137 |
-| out18_8ma | min | rise | c10p | 0.008 | 0.186 |
-| out18_8ma | min | rise | r100 | 0.235 | 0.399 |
-| out18_8ma | min | rise | tline | 0.019 | 0.118 |
-| out18_8ma | min | rise | r200 | 0.246 | 0.426 |
-| out18_8ma | min | rise | r1k | 0.059 | 0.405 |
-| out18_8ma | min | fall | c10p | 0.007 | 0.077 |
-| out18_8ma | min | fall | r100 | 0.164 | 0.668 |
-| out18_8ma | min | fall | tline | 0.078 | 0.118 |
-| out18_8ma | min | fall | r200 | 0.163 | 0.596 |
-| out18_8ma | min | fall | r1k | 0.008 | 0.268 |
-| out18_8ma | max | rise | c10p | 0.051 | 0.098 |
-| out18_8ma | max | rise | r100 | 0.135 | 0.074 |
-| out18_8ma | max | rise | tline | 0.020 | 0.102 |
-| out18_8ma | max | rise | r200 | 0.162 | 0.104 |
-| out18_8ma | max | rise | r1k | 0.157 | 0.161 |
-| out18_8ma | max | fall | c10p | 0.005 | 0.014 |
-| out18_8ma | max | fall | r100 | 0.062 | 0.062 |
-| out18_8ma | max | fall | tline | 0.002 | 0.055 |
-| out18_8ma | max | fall | r200 | 0.070 | 0.059 |
-| out18_8ma | max | fall | r1k | 0.008 | 0.088 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
+| out18_8ma | typ | rise | c10p | 0.006 | 0.168 |
+| out18_8ma | typ | rise | r100 | 0.215 | 0.454 |
+| out18_8ma | typ | rise | tline | 0.054 | 0.126 |
+| out18_8ma | typ | rise | r200 | 0.235 | 0.392 |
+| out18_8ma | typ | rise | r1k | 0.076 | 0.351 |
+| out18_8ma | typ | rise | r50 | 0.182 | 0.469 |
+| out18_8ma | typ | rise | r150g | 0.154 | 0.466 |
+| out18_8ma | typ | rise | line300 | 0.020 | 0.276 |
+| out18_8ma | typ | fall | c10p | 0.003 | 0.061 |
+| out18_8ma | typ | fall | r100 | 0.132 | 0.164 |
+| out18_8ma | typ | fall | tline | 0.046 | 0.097 |
+| out18_8ma | typ | fall | r200 | 0.135 | 0.218 |
+| out18_8ma | typ | fall | r1k | 0.013 | 0.135 |
+| out18_8ma | typ | fall | r50 | 0.127 | 0.150 |
+| out18_8ma | typ | fall | r150g | 0.164 | 0.481 |
+| out18_8ma | typ | fall | line300 | 0.015 | 0.508 |
+| out18_8ma | min | rise | c10p | 0.043 | 0.203 |
+| out18_8ma | min | rise | r100 | 0.274 | 0.623 |
+| out18_8ma | min | rise | tline | 0.073 | 0.178 |
+| out18_8ma | min | rise | r200 | 0.284 | 0.572 |
+| out18_8ma | min | rise | r1k | 0.013 | 0.460 |
+| out18_8ma | min | rise | r50 | 0.254 | 0.550 |
+| out18_8ma | min | rise | r150g | 0.165 | 0.776 |
+| out18_8ma | min | rise | line300 | 0.068 | 0.598 |
+| out18_8ma | min | fall | c10p | 0.012 | 0.075 |
+| out18_8ma | min | fall | r100 | 0.192 | 0.296 |
+| out18_8ma | min | fall | tline | 0.079 | 0.109 |
+| out18_8ma | min | fall | r200 | 0.191 | 0.454 |
+| out18_8ma | min | fall | r1k | 0.009 | 0.246 |
+| out18_8ma | min | fall | r50 | 0.191 | 0.113 |
+| out18_8ma | min | fall | r150g | 0.259 | 0.721 |
+| out18_8ma | min | fall | line300 | 0.070 | 0.750 |
+| out18_8ma | max | rise | c10p | 0.027 | 0.134 |
+| out18_8ma | max | rise | r100 | 0.174 | 0.198 |
+| out18_8ma | max | rise | tline | 0.031 | 0.156 |
+| out18_8ma | max | rise | r200 | 0.201 | 0.157 |
+| out18_8ma | max | rise | r1k | 0.137 | 0.233 |
+| out18_8ma | max | rise | r50 | 0.127 | 0.222 |
+| out18_8ma | max | rise | r150g | 0.137 | 0.245 |
+| out18_8ma | max | rise | line300 | 0.010 | 0.114 |
+| out18_8ma | max | fall | c10p | 0.001 | 0.016 |
+| out18_8ma | max | fall | r100 | 0.077 | 0.123 |
+| out18_8ma | max | fall | tline | 0.004 | 0.058 |
+| out18_8ma | max | fall | r200 | 0.080 | 0.052 |
+| out18_8ma | max | fall | r1k | 0.001 | 0.071 |
+| out18_8ma | max | fall | r50 | 0.071 | 0.157 |
+| out18_8ma | max | fall | r150g | 0.104 | 0.107 |
+| out18_8ma | max | fall | line300 | 0.016 | 0.004 |
 | out33_8ma | typ | rise | c10p | 0.009 | 0.116 |
 | out33_8ma | typ | rise | r100 | 0.134 | 2.545 |
 | out33_8ma | typ | rise | tline | 0.043 | 0.083 |
-| out33_8ma | typ | rise | r200 | 0.128 | 1.764 |
+| out33_8ma | typ | rise | r200 | 0.128 | 1.765 |
 | out33_8ma | typ | rise | r1k | 0.028 | 0.144 |
+| out33_8ma | typ | rise | r50 | 0.148 | 2.823 |
+| out33_8ma | typ | rise | r150g | 0.099 | 1.075 |
+| out33_8ma | typ | rise | line300 | 0.072 | 2.834 |
 | out33_8ma | min | rise | c10p | 0.026 | 0.170 |
 | out33_8ma | min | rise | r100 | 0.170 | 3.657 |
 | out33_8ma | min | rise | tline | 0.052 | 0.207 |
 | out33_8ma | min | rise | r200 | 0.166 | 3.272 |
 | out33_8ma | min | rise | r1k | 0.064 | 0.345 |
+| out33_8ma | min | rise | r50 | 0.192 | 3.074 |
+| out33_8ma | min | rise | r150g | 0.122 | 1.653 |
+| out33_8ma | min | rise | line300 | 0.116 | 3.016 |
 | out33_8ma | max | rise | c10p | 0.024 | 0.074 |
 | out33_8ma | max | rise | r100 | 0.108 | 1.222 |
 | out33_8ma | max | rise | tline | 0.021 | 0.058 |
-| out33_8ma | max | rise | r200 | 0.103 | 0.659 |
+| out33_8ma | max | rise | r200 | 0.103 | 0.658 |
 | out33_8ma | max | rise | r1k | 0.004 | 0.034 |
+| out33_8ma | max | rise | r50 | 0.124 | 1.625 |
+| out33_8ma | max | rise | r150g | 0.072 | 0.362 |
+| out33_8ma | max | rise | line300 | 0.042 | 1.808 |
 
 ## V3: gate spread
 
@@ -466,20 +699,924 @@ gate's crossing of Vcc/2 over the two fixtures and the five loads. ngspice-45, 2
 | bidir18 | max | pullup_gate | 2.3 | 5.3 |
 | bidir18 | max | pulldown_gate | 1.0 | 0.0 |
 | out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
-| out18_4ma | typ | pulldown_gate | 1.0 | 1.0 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
 | out18_4ma | min | pullup_gate | 0.4 | 1.6 |
-| out18_4ma | min | pulldown_gate | 1.2 | 1.1 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
 | out18_4ma | max | pullup_gate | 0.7 | 1.1 |
-| out18_4ma | max | pulldown_gate | 0.9 | 0.8 |
-| out18_8ma | typ | pullup_gate | 0.4 | 1.3 |
-| out18_8ma | typ | pulldown_gate | 0.7 | 1.3 |
-| out18_8ma | min | pullup_gate | 0.3 | 1.5 |
-| out18_8ma | min | pulldown_gate | 1.0 | 1.5 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
+| out18_8ma | typ | pullup_gate | 0.4 | 1.2 |
+| out18_8ma | typ | pulldown_gate | 0.6 | 1.0 |
+| out18_8ma | min | pullup_gate | 0.2 | 1.5 |
+| out18_8ma | min | pulldown_gate | 0.8 | 1.2 |
 | out18_8ma | max | pullup_gate | 0.4 | 1.1 |
-| out18_8ma | max | pulldown_gate | 0.5 | 1.1 |
+| out18_8ma | max | pulldown_gate | 0.5 | 0.8 |
 | out33_8ma | typ | pullup_gate | 2.2 | 5.0 |
 | out33_8ma | typ | pulldown_gate | 7.0 | 7.1 |
 | out33_8ma | min | pullup_gate | 2.6 | 7.2 |
-| out33_8ma | min | pulldown_gate | 10.0 | 8.7 |
+| out33_8ma | min | pulldown_gate | 10.0 | 9.0 |
 | out33_8ma | max | pullup_gate | 1.9 | 3.8 |
 | out33_8ma | max | pulldown_gate | 4.7 | 6.1 |
+
+## V5b: each edge and load
+
+| cell | corner | edge | load | delay ratio | slew ratio |
+|---|---|---|---|---|---|
+| bidir18 | typ | rise | c10p | 0.036 | 0.115 |
+| bidir18 | typ | rise | r100 | 0.203 | 1.015 |
+| bidir18 | typ | rise | tline | 0.042 | 0.177 |
+| bidir18 | typ | rise | r200 | 0.164 | 0.691 |
+| bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
+| bidir18 | typ | fall | c10p | 0.063 | 0.124 |
+| bidir18 | typ | fall | r100 | 0.209 | 0.321 |
+| bidir18 | typ | fall | tline | 0.000 | 0.211 |
+| bidir18 | typ | fall | r200 | 0.166 | 0.061 |
+| bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
+| bidir18 | min | rise | c10p | 0.021 | 0.119 |
+| bidir18 | min | rise | r100 | 0.257 | 1.111 |
+| bidir18 | min | rise | tline | 0.017 | 0.210 |
+| bidir18 | min | rise | r200 | 0.223 | 0.721 |
+| bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
+| bidir18 | min | fall | c10p | 0.115 | 0.152 |
+| bidir18 | min | fall | r100 | 0.289 | 0.563 |
+| bidir18 | min | fall | tline | 0.362 | 0.188 |
+| bidir18 | min | fall | r200 | 0.245 | 0.169 |
+| bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
+| bidir18 | max | rise | c10p | 0.020 | 0.111 |
+| bidir18 | max | rise | r100 | 0.090 | 0.882 |
+| bidir18 | max | rise | tline | 0.115 | 0.074 |
+| bidir18 | max | rise | r200 | 0.078 | 0.616 |
+| bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
+| bidir18 | max | fall | c10p | 0.023 | 0.043 |
+| bidir18 | max | fall | r100 | 0.184 | 0.020 |
+| bidir18 | max | fall | tline | 0.011 | 0.051 |
+| bidir18 | max | fall | r200 | 0.130 | 0.109 |
+| bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
+| out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
+| out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
+| out18_4ma | typ | rise | tline | 0.066 | 0.163 |
+| out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
+| out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
+| out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
+| out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
+| out18_4ma | typ | fall | tline | 0.071 | 0.202 |
+| out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
+| out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
+| out18_4ma | min | rise | c10p | 0.052 | 0.159 |
+| out18_4ma | min | rise | r100 | 0.307 | 0.020 |
+| out18_4ma | min | rise | tline | 0.088 | 0.137 |
+| out18_4ma | min | rise | r200 | 0.318 | 0.267 |
+| out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
+| out18_4ma | min | fall | c10p | 0.141 | 0.215 |
+| out18_4ma | min | fall | r100 | 0.282 | 0.065 |
+| out18_4ma | min | fall | tline | 0.204 | 0.222 |
+| out18_4ma | min | fall | r200 | 0.256 | 0.195 |
+| out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
+| out18_4ma | max | rise | c10p | 0.021 | 0.119 |
+| out18_4ma | max | rise | r100 | 0.196 | 0.063 |
+| out18_4ma | max | rise | tline | 0.045 | 0.120 |
+| out18_4ma | max | rise | r200 | 0.222 | 0.087 |
+| out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
+| out18_4ma | max | fall | c10p | 0.026 | 0.098 |
+| out18_4ma | max | fall | r100 | 0.126 | 0.271 |
+| out18_4ma | max | fall | tline | 0.043 | 0.101 |
+| out18_4ma | max | fall | r200 | 0.110 | 0.173 |
+| out18_4ma | max | fall | r1k | 0.003 | 0.031 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
+| out18_8ma | typ | rise | c10p | 0.031 | 0.134 |
+| out18_8ma | typ | rise | r100 | 0.187 | 0.350 |
+| out18_8ma | typ | rise | tline | 0.056 | 0.203 |
+| out18_8ma | typ | rise | r200 | 0.217 | 0.317 |
+| out18_8ma | typ | rise | r1k | 0.116 | 0.270 |
+| out18_8ma | typ | rise | r50 | 0.147 | 0.361 |
+| out18_8ma | typ | rise | r150g | 0.158 | 0.344 |
+| out18_8ma | typ | rise | line300 | 0.009 | 0.179 |
+| out18_8ma | typ | fall | c10p | 0.004 | 0.042 |
+| out18_8ma | typ | fall | r100 | 0.101 | 0.308 |
+| out18_8ma | typ | fall | tline | 0.062 | 0.105 |
+| out18_8ma | typ | fall | r200 | 0.111 | 0.201 |
+| out18_8ma | typ | fall | r1k | 0.022 | 0.026 |
+| out18_8ma | typ | fall | r50 | 0.104 | 0.476 |
+| out18_8ma | typ | fall | r150g | 0.106 | 0.767 |
+| out18_8ma | typ | fall | line300 | 0.007 | 1.077 |
+| out18_8ma | min | rise | c10p | 0.013 | 0.180 |
+| out18_8ma | min | rise | r100 | 0.252 | 0.539 |
+| out18_8ma | min | rise | tline | 0.019 | 0.115 |
+| out18_8ma | min | rise | r200 | 0.274 | 0.530 |
+| out18_8ma | min | rise | r1k | 0.068 | 0.372 |
+| out18_8ma | min | rise | r50 | 0.218 | 0.504 |
+| out18_8ma | min | rise | r150g | 0.177 | 0.587 |
+| out18_8ma | min | rise | line300 | 0.056 | 0.446 |
+| out18_8ma | min | fall | c10p | 0.002 | 0.058 |
+| out18_8ma | min | fall | r100 | 0.172 | 0.747 |
+| out18_8ma | min | fall | tline | 0.086 | 0.125 |
+| out18_8ma | min | fall | r200 | 0.167 | 0.522 |
+| out18_8ma | min | fall | r1k | 0.013 | 0.141 |
+| out18_8ma | min | fall | r50 | 0.198 | 0.894 |
+| out18_8ma | min | fall | r150g | 0.180 | 1.401 |
+| out18_8ma | min | fall | line300 | 0.053 | 1.698 |
+| out18_8ma | max | rise | c10p | 0.048 | 0.097 |
+| out18_8ma | max | rise | r100 | 0.144 | 0.123 |
+| out18_8ma | max | rise | tline | 0.021 | 0.101 |
+| out18_8ma | max | rise | r200 | 0.179 | 0.117 |
+| out18_8ma | max | rise | r1k | 0.159 | 0.157 |
+| out18_8ma | max | rise | r50 | 0.092 | 0.152 |
+| out18_8ma | max | rise | r150g | 0.142 | 0.182 |
+| out18_8ma | max | rise | line300 | 0.017 | 0.194 |
+| out18_8ma | max | fall | c10p | 0.004 | 0.007 |
+| out18_8ma | max | fall | r100 | 0.047 | 0.147 |
+| out18_8ma | max | fall | tline | 0.012 | 0.033 |
+| out18_8ma | max | fall | r200 | 0.059 | 0.148 |
+| out18_8ma | max | fall | r1k | 0.017 | 0.186 |
+| out18_8ma | max | fall | r50 | 0.052 | 0.046 |
+| out18_8ma | max | fall | r150g | 0.070 | 0.180 |
+| out18_8ma | max | fall | line300 | 0.033 | 0.221 |
+| out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
+| out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
+| out33_8ma | typ | rise | tline | 0.029 | 0.012 |
+| out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
+| out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
+| out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
+| out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
+| out33_8ma | typ | fall | tline | 0.004 | 0.088 |
+| out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
+| out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
+| out33_8ma | min | rise | c10p | 0.000 | 0.023 |
+| out33_8ma | min | rise | r100 | 0.111 | 2.336 |
+| out33_8ma | min | rise | tline | 0.020 | 0.030 |
+| out33_8ma | min | rise | r200 | 0.077 | 2.316 |
+| out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
+| out33_8ma | min | fall | c10p | 0.019 | 0.131 |
+| out33_8ma | min | fall | r100 | 0.164 | 2.475 |
+| out33_8ma | min | fall | tline | 0.012 | 0.112 |
+| out33_8ma | min | fall | r200 | 0.010 | 2.053 |
+| out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
+| out33_8ma | max | rise | c10p | 0.008 | 0.046 |
+| out33_8ma | max | rise | r100 | 0.021 | 0.415 |
+| out33_8ma | max | rise | tline | 0.007 | 0.112 |
+| out33_8ma | max | rise | r200 | 0.013 | 0.003 |
+| out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
+| out33_8ma | max | fall | c10p | 0.083 | 0.133 |
+| out33_8ma | max | fall | r100 | 0.056 | 1.194 |
+| out33_8ma | max | fall | tline | 0.069 | 0.160 |
+| out33_8ma | max | fall | r200 | 0.150 | 0.774 |
+| out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
+
+## V5b: gate spread
+
+| cell | corner | gate | rising edge (ps) | falling edge (ps) |
+|---|---|---|---|---|
+| bidir18 | typ | pullup_gate | 2.1 | 6.6 |
+| bidir18 | typ | pulldown_gate | 1.3 | 0.1 |
+| bidir18 | min | pullup_gate | 1.6 | 8.0 |
+| bidir18 | min | pulldown_gate | 1.7 | 0.1 |
+| bidir18 | max | pullup_gate | 2.3 | 5.3 |
+| bidir18 | max | pulldown_gate | 1.0 | 0.0 |
+| out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
+| out18_4ma | min | pullup_gate | 0.4 | 1.6 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
+| out18_4ma | max | pullup_gate | 0.7 | 1.1 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
+| out18_8ma | typ | pullup_gate | 0.5 | 1.8 |
+| out18_8ma | typ | pulldown_gate | 1.1 | 1.7 |
+| out18_8ma | min | pullup_gate | 0.3 | 2.1 |
+| out18_8ma | min | pulldown_gate | 1.5 | 2.0 |
+| out18_8ma | max | pullup_gate | 0.5 | 1.7 |
+| out18_8ma | max | pulldown_gate | 0.7 | 1.5 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
+
+## V5c: each edge and load
+
+| cell | corner | edge | load | delay ratio | slew ratio |
+|---|---|---|---|---|---|
+| bidir18 | typ | rise | c10p | 0.036 | 0.115 |
+| bidir18 | typ | rise | r100 | 0.203 | 1.015 |
+| bidir18 | typ | rise | tline | 0.042 | 0.177 |
+| bidir18 | typ | rise | r200 | 0.164 | 0.691 |
+| bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
+| bidir18 | typ | fall | c10p | 0.063 | 0.124 |
+| bidir18 | typ | fall | r100 | 0.209 | 0.321 |
+| bidir18 | typ | fall | tline | 0.000 | 0.211 |
+| bidir18 | typ | fall | r200 | 0.166 | 0.061 |
+| bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
+| bidir18 | min | rise | c10p | 0.021 | 0.119 |
+| bidir18 | min | rise | r100 | 0.257 | 1.111 |
+| bidir18 | min | rise | tline | 0.017 | 0.210 |
+| bidir18 | min | rise | r200 | 0.223 | 0.721 |
+| bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
+| bidir18 | min | fall | c10p | 0.115 | 0.152 |
+| bidir18 | min | fall | r100 | 0.289 | 0.563 |
+| bidir18 | min | fall | tline | 0.362 | 0.188 |
+| bidir18 | min | fall | r200 | 0.245 | 0.169 |
+| bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
+| bidir18 | max | rise | c10p | 0.020 | 0.111 |
+| bidir18 | max | rise | r100 | 0.090 | 0.882 |
+| bidir18 | max | rise | tline | 0.115 | 0.074 |
+| bidir18 | max | rise | r200 | 0.078 | 0.616 |
+| bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
+| bidir18 | max | fall | c10p | 0.023 | 0.043 |
+| bidir18 | max | fall | r100 | 0.184 | 0.020 |
+| bidir18 | max | fall | tline | 0.011 | 0.051 |
+| bidir18 | max | fall | r200 | 0.130 | 0.109 |
+| bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
+| out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
+| out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
+| out18_4ma | typ | rise | tline | 0.066 | 0.163 |
+| out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
+| out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
+| out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
+| out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
+| out18_4ma | typ | fall | tline | 0.071 | 0.202 |
+| out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
+| out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
+| out18_4ma | min | rise | c10p | 0.052 | 0.159 |
+| out18_4ma | min | rise | r100 | 0.307 | 0.020 |
+| out18_4ma | min | rise | tline | 0.088 | 0.137 |
+| out18_4ma | min | rise | r200 | 0.318 | 0.267 |
+| out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
+| out18_4ma | min | fall | c10p | 0.141 | 0.215 |
+| out18_4ma | min | fall | r100 | 0.282 | 0.065 |
+| out18_4ma | min | fall | tline | 0.204 | 0.222 |
+| out18_4ma | min | fall | r200 | 0.256 | 0.195 |
+| out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
+| out18_4ma | max | rise | c10p | 0.021 | 0.119 |
+| out18_4ma | max | rise | r100 | 0.196 | 0.063 |
+| out18_4ma | max | rise | tline | 0.045 | 0.120 |
+| out18_4ma | max | rise | r200 | 0.222 | 0.087 |
+| out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
+| out18_4ma | max | fall | c10p | 0.026 | 0.098 |
+| out18_4ma | max | fall | r100 | 0.126 | 0.271 |
+| out18_4ma | max | fall | tline | 0.043 | 0.101 |
+| out18_4ma | max | fall | r200 | 0.110 | 0.173 |
+| out18_4ma | max | fall | r1k | 0.003 | 0.031 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
+| out18_8ma | typ | rise | c10p | 0.009 | 0.104 |
+| out18_8ma | typ | rise | r100 | 0.130 | 0.178 |
+| out18_8ma | typ | rise | tline | 0.033 | 0.079 |
+| out18_8ma | typ | rise | r200 | 0.143 | 0.066 |
+| out18_8ma | typ | rise | r1k | 0.093 | 0.028 |
+| out18_8ma | typ | rise | r50 | 0.115 | 0.312 |
+| out18_8ma | typ | rise | r150g | 0.094 | 0.086 |
+| out18_8ma | typ | rise | line300 | 0.010 | 0.164 |
+| out18_8ma | typ | fall | c10p | 0.002 | 0.033 |
+| out18_8ma | typ | fall | r100 | 0.053 | 0.008 |
+| out18_8ma | typ | fall | tline | 0.011 | 0.117 |
+| out18_8ma | typ | fall | r200 | 0.036 | 0.181 |
+| out18_8ma | typ | fall | r1k | 0.025 | 0.165 |
+| out18_8ma | typ | fall | r50 | 0.090 | 0.387 |
+| out18_8ma | typ | fall | r150g | 0.062 | 0.495 |
+| out18_8ma | typ | fall | line300 | 0.000 | 0.906 |
+| out18_8ma | min | rise | c10p | 0.009 | 0.145 |
+| out18_8ma | min | rise | r100 | 0.188 | 0.292 |
+| out18_8ma | min | rise | tline | 0.043 | 0.119 |
+| out18_8ma | min | rise | r200 | 0.190 | 0.162 |
+| out18_8ma | min | rise | r1k | 0.060 | 0.085 |
+| out18_8ma | min | rise | r50 | 0.186 | 0.438 |
+| out18_8ma | min | rise | r150g | 0.107 | 0.168 |
+| out18_8ma | min | rise | line300 | 0.056 | 0.390 |
+| out18_8ma | min | fall | c10p | 0.000 | 0.052 |
+| out18_8ma | min | fall | r100 | 0.115 | 0.298 |
+| out18_8ma | min | fall | tline | 0.011 | 0.111 |
+| out18_8ma | min | fall | r200 | 0.083 | 0.014 |
+| out18_8ma | min | fall | r1k | 0.029 | 0.032 |
+| out18_8ma | min | fall | r50 | 0.158 | 0.748 |
+| out18_8ma | min | fall | r150g | 0.134 | 1.020 |
+| out18_8ma | min | fall | line300 | 0.056 | 1.443 |
+| out18_8ma | max | rise | c10p | 0.019 | 0.071 |
+| out18_8ma | max | rise | r100 | 0.096 | 0.045 |
+| out18_8ma | max | rise | tline | 0.058 | 0.080 |
+| out18_8ma | max | rise | r200 | 0.113 | 0.064 |
+| out18_8ma | max | rise | r1k | 0.129 | 0.137 |
+| out18_8ma | max | rise | r50 | 0.072 | 0.040 |
+| out18_8ma | max | rise | r150g | 0.079 | 0.020 |
+| out18_8ma | max | rise | line300 | 0.016 | 0.171 |
+| out18_8ma | max | fall | c10p | 0.007 | 0.001 |
+| out18_8ma | max | fall | r100 | 0.001 | 0.304 |
+| out18_8ma | max | fall | tline | 0.086 | 0.087 |
+| out18_8ma | max | fall | r200 | 0.014 | 0.389 |
+| out18_8ma | max | fall | r1k | 0.019 | 0.355 |
+| out18_8ma | max | fall | r50 | 0.032 | 0.084 |
+| out18_8ma | max | fall | r150g | 0.011 | 0.029 |
+| out18_8ma | max | fall | line300 | 0.031 | 0.159 |
+| out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
+| out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
+| out33_8ma | typ | rise | tline | 0.029 | 0.012 |
+| out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
+| out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
+| out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
+| out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
+| out33_8ma | typ | fall | tline | 0.004 | 0.088 |
+| out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
+| out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
+| out33_8ma | min | rise | c10p | 0.000 | 0.023 |
+| out33_8ma | min | rise | r100 | 0.111 | 2.336 |
+| out33_8ma | min | rise | tline | 0.020 | 0.030 |
+| out33_8ma | min | rise | r200 | 0.077 | 2.316 |
+| out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
+| out33_8ma | min | fall | c10p | 0.019 | 0.131 |
+| out33_8ma | min | fall | r100 | 0.164 | 2.475 |
+| out33_8ma | min | fall | tline | 0.012 | 0.112 |
+| out33_8ma | min | fall | r200 | 0.010 | 2.053 |
+| out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
+| out33_8ma | max | rise | c10p | 0.008 | 0.046 |
+| out33_8ma | max | rise | r100 | 0.021 | 0.415 |
+| out33_8ma | max | rise | tline | 0.007 | 0.112 |
+| out33_8ma | max | rise | r200 | 0.013 | 0.003 |
+| out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
+| out33_8ma | max | fall | c10p | 0.083 | 0.133 |
+| out33_8ma | max | fall | r100 | 0.056 | 1.194 |
+| out33_8ma | max | fall | tline | 0.069 | 0.160 |
+| out33_8ma | max | fall | r200 | 0.150 | 0.774 |
+| out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
+
+## V5c: gate spread
+
+| cell | corner | gate | rising edge (ps) | falling edge (ps) |
+|---|---|---|---|---|
+| bidir18 | typ | pullup_gate | 2.1 | 6.6 |
+| bidir18 | typ | pulldown_gate | 1.3 | 0.1 |
+| bidir18 | min | pullup_gate | 1.6 | 8.0 |
+| bidir18 | min | pulldown_gate | 1.7 | 0.1 |
+| bidir18 | max | pullup_gate | 2.3 | 5.3 |
+| bidir18 | max | pulldown_gate | 1.0 | 0.0 |
+| out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
+| out18_4ma | min | pullup_gate | 0.4 | 1.6 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
+| out18_4ma | max | pullup_gate | 0.7 | 1.1 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
+| out18_8ma | typ | pullup_gate | 0.4 | 1.2 |
+| out18_8ma | typ | pulldown_gate | 0.7 | 1.4 |
+| out18_8ma | min | pullup_gate | 0.2 | 1.5 |
+| out18_8ma | min | pulldown_gate | 0.9 | 1.6 |
+| out18_8ma | max | pullup_gate | 0.4 | 1.1 |
+| out18_8ma | max | pulldown_gate | 0.5 | 1.1 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
+
+## V5d: each edge and load
+
+| cell | corner | edge | load | delay ratio | slew ratio |
+|---|---|---|---|---|---|
+| bidir18 | typ | rise | c10p | 0.036 | 0.115 |
+| bidir18 | typ | rise | r100 | 0.203 | 1.015 |
+| bidir18 | typ | rise | tline | 0.042 | 0.177 |
+| bidir18 | typ | rise | r200 | 0.164 | 0.691 |
+| bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
+| bidir18 | typ | fall | c10p | 0.063 | 0.124 |
+| bidir18 | typ | fall | r100 | 0.209 | 0.321 |
+| bidir18 | typ | fall | tline | 0.000 | 0.211 |
+| bidir18 | typ | fall | r200 | 0.166 | 0.061 |
+| bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
+| bidir18 | min | rise | c10p | 0.021 | 0.119 |
+| bidir18 | min | rise | r100 | 0.257 | 1.111 |
+| bidir18 | min | rise | tline | 0.017 | 0.210 |
+| bidir18 | min | rise | r200 | 0.223 | 0.721 |
+| bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
+| bidir18 | min | fall | c10p | 0.115 | 0.152 |
+| bidir18 | min | fall | r100 | 0.289 | 0.563 |
+| bidir18 | min | fall | tline | 0.362 | 0.188 |
+| bidir18 | min | fall | r200 | 0.245 | 0.169 |
+| bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
+| bidir18 | max | rise | c10p | 0.020 | 0.111 |
+| bidir18 | max | rise | r100 | 0.090 | 0.882 |
+| bidir18 | max | rise | tline | 0.115 | 0.074 |
+| bidir18 | max | rise | r200 | 0.078 | 0.616 |
+| bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
+| bidir18 | max | fall | c10p | 0.023 | 0.043 |
+| bidir18 | max | fall | r100 | 0.184 | 0.020 |
+| bidir18 | max | fall | tline | 0.011 | 0.051 |
+| bidir18 | max | fall | r200 | 0.130 | 0.109 |
+| bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
+| out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
+| out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
+| out18_4ma | typ | rise | tline | 0.066 | 0.163 |
+| out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
+| out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
+| out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
+| out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
+| out18_4ma | typ | fall | tline | 0.071 | 0.202 |
+| out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
+| out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
+| out18_4ma | min | rise | c10p | 0.052 | 0.159 |
+| out18_4ma | min | rise | r100 | 0.307 | 0.020 |
+| out18_4ma | min | rise | tline | 0.088 | 0.137 |
+| out18_4ma | min | rise | r200 | 0.318 | 0.267 |
+| out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
+| out18_4ma | min | fall | c10p | 0.141 | 0.215 |
+| out18_4ma | min | fall | r100 | 0.282 | 0.065 |
+| out18_4ma | min | fall | tline | 0.204 | 0.222 |
+| out18_4ma | min | fall | r200 | 0.256 | 0.195 |
+| out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
+| out18_4ma | max | rise | c10p | 0.021 | 0.119 |
+| out18_4ma | max | rise | r100 | 0.196 | 0.063 |
+| out18_4ma | max | rise | tline | 0.045 | 0.120 |
+| out18_4ma | max | rise | r200 | 0.222 | 0.087 |
+| out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
+| out18_4ma | max | fall | c10p | 0.026 | 0.098 |
+| out18_4ma | max | fall | r100 | 0.126 | 0.271 |
+| out18_4ma | max | fall | tline | 0.043 | 0.101 |
+| out18_4ma | max | fall | r200 | 0.110 | 0.173 |
+| out18_4ma | max | fall | r1k | 0.003 | 0.031 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
+| out18_8ma | typ | rise | c10p | 0.014 | 0.136 |
+| out18_8ma | typ | rise | r100 | 0.083 | 0.445 |
+| out18_8ma | typ | rise | tline | 0.053 | 0.128 |
+| out18_8ma | typ | rise | r200 | 0.088 | 0.366 |
+| out18_8ma | typ | rise | r1k | 0.055 | 0.244 |
+| out18_8ma | typ | rise | r50 | 0.081 | 0.460 |
+| out18_8ma | typ | rise | r150g | 0.072 | 0.400 |
+| out18_8ma | typ | rise | line300 | 0.003 | 0.310 |
+| out18_8ma | typ | fall | c10p | 0.002 | 0.060 |
+| out18_8ma | typ | fall | r100 | 0.009 | 0.265 |
+| out18_8ma | typ | fall | tline | 0.021 | 0.065 |
+| out18_8ma | typ | fall | r200 | 0.004 | 0.271 |
+| out18_8ma | typ | fall | r1k | 0.019 | 0.129 |
+| out18_8ma | typ | fall | r50 | 0.000 | 0.284 |
+| out18_8ma | typ | fall | r150g | 0.019 | 0.380 |
+| out18_8ma | typ | fall | line300 | 0.011 | 0.772 |
+| out18_8ma | min | rise | c10p | 0.002 | 0.184 |
+| out18_8ma | min | rise | r100 | 0.139 | 0.583 |
+| out18_8ma | min | rise | tline | 0.021 | 0.337 |
+| out18_8ma | min | rise | r200 | 0.124 | 0.588 |
+| out18_8ma | min | rise | r1k | 0.028 | 0.351 |
+| out18_8ma | min | rise | r50 | 0.144 | 0.607 |
+| out18_8ma | min | rise | r150g | 0.075 | 0.687 |
+| out18_8ma | min | rise | line300 | 0.044 | 0.557 |
+| out18_8ma | min | fall | c10p | 0.008 | 0.075 |
+| out18_8ma | min | fall | r100 | 0.029 | 0.645 |
+| out18_8ma | min | fall | tline | 0.005 | 0.118 |
+| out18_8ma | min | fall | r200 | 0.034 | 0.666 |
+| out18_8ma | min | fall | r1k | 0.011 | 0.235 |
+| out18_8ma | min | fall | r50 | 0.040 | 0.660 |
+| out18_8ma | min | fall | r150g | 0.030 | 0.855 |
+| out18_8ma | min | fall | line300 | 0.021 | 0.972 |
+| out18_8ma | max | rise | c10p | 0.029 | 0.098 |
+| out18_8ma | max | rise | r100 | 0.053 | 0.256 |
+| out18_8ma | max | rise | tline | 0.002 | 0.090 |
+| out18_8ma | max | rise | r200 | 0.066 | 0.194 |
+| out18_8ma | max | rise | r1k | 0.085 | 0.133 |
+| out18_8ma | max | rise | r50 | 0.046 | 0.272 |
+| out18_8ma | max | rise | r150g | 0.058 | 0.204 |
+| out18_8ma | max | rise | line300 | 0.022 | 0.011 |
+| out18_8ma | max | fall | c10p | 0.002 | 0.015 |
+| out18_8ma | max | fall | r100 | 0.007 | 0.038 |
+| out18_8ma | max | fall | tline | 0.034 | 0.015 |
+| out18_8ma | max | fall | r200 | 0.003 | 0.056 |
+| out18_8ma | max | fall | r1k | 0.000 | 0.055 |
+| out18_8ma | max | fall | r50 | 0.017 | 0.012 |
+| out18_8ma | max | fall | r150g | 0.007 | 0.052 |
+| out18_8ma | max | fall | line300 | 0.027 | 0.291 |
+| out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
+| out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
+| out33_8ma | typ | rise | tline | 0.029 | 0.012 |
+| out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
+| out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
+| out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
+| out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
+| out33_8ma | typ | fall | tline | 0.004 | 0.088 |
+| out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
+| out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
+| out33_8ma | min | rise | c10p | 0.000 | 0.023 |
+| out33_8ma | min | rise | r100 | 0.111 | 2.336 |
+| out33_8ma | min | rise | tline | 0.020 | 0.030 |
+| out33_8ma | min | rise | r200 | 0.077 | 2.316 |
+| out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
+| out33_8ma | min | fall | c10p | 0.019 | 0.131 |
+| out33_8ma | min | fall | r100 | 0.164 | 2.475 |
+| out33_8ma | min | fall | tline | 0.012 | 0.112 |
+| out33_8ma | min | fall | r200 | 0.010 | 2.053 |
+| out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
+| out33_8ma | max | rise | c10p | 0.008 | 0.046 |
+| out33_8ma | max | rise | r100 | 0.021 | 0.415 |
+| out33_8ma | max | rise | tline | 0.007 | 0.112 |
+| out33_8ma | max | rise | r200 | 0.013 | 0.003 |
+| out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
+| out33_8ma | max | fall | c10p | 0.083 | 0.133 |
+| out33_8ma | max | fall | r100 | 0.056 | 1.194 |
+| out33_8ma | max | fall | tline | 0.069 | 0.160 |
+| out33_8ma | max | fall | r200 | 0.150 | 0.774 |
+| out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
+
+## V5d: gate spread
+
+| cell | corner | gate | rising edge (ps) | falling edge (ps) |
+|---|---|---|---|---|
+| bidir18 | typ | pullup_gate | 2.1 | 6.6 |
+| bidir18 | typ | pulldown_gate | 1.3 | 0.1 |
+| bidir18 | min | pullup_gate | 1.6 | 8.0 |
+| bidir18 | min | pulldown_gate | 1.7 | 0.1 |
+| bidir18 | max | pullup_gate | 2.3 | 5.3 |
+| bidir18 | max | pulldown_gate | 1.0 | 0.0 |
+| out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
+| out18_4ma | min | pullup_gate | 0.4 | 1.6 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
+| out18_4ma | max | pullup_gate | 0.7 | 1.1 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
+| out18_8ma | typ | pullup_gate | 0.4 | 1.3 |
+| out18_8ma | typ | pulldown_gate | 0.7 | 0.9 |
+| out18_8ma | min | pullup_gate | 0.3 | 1.6 |
+| out18_8ma | min | pulldown_gate | 0.9 | 1.1 |
+| out18_8ma | max | pullup_gate | 0.4 | 1.1 |
+| out18_8ma | max | pulldown_gate | 0.6 | 0.7 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
+
+## V5e: each edge and load
+
+| cell | corner | edge | load | delay ratio | slew ratio |
+|---|---|---|---|---|---|
+| bidir18 | typ | rise | c10p | 0.036 | 0.115 |
+| bidir18 | typ | rise | r100 | 0.203 | 1.015 |
+| bidir18 | typ | rise | tline | 0.042 | 0.177 |
+| bidir18 | typ | rise | r200 | 0.164 | 0.691 |
+| bidir18 | typ | rise | r1k | 0.032 | 0.121 |
+| bidir18 | typ | rise | r50 | 0.193 | 1.508 |
+| bidir18 | typ | rise | r150g | 0.019 | 0.106 |
+| bidir18 | typ | rise | line300 | 0.061 | 1.526 |
+| bidir18 | typ | fall | c10p | 0.063 | 0.124 |
+| bidir18 | typ | fall | r100 | 0.209 | 0.321 |
+| bidir18 | typ | fall | tline | 0.000 | 0.211 |
+| bidir18 | typ | fall | r200 | 0.166 | 0.061 |
+| bidir18 | typ | fall | r1k | 0.058 | 0.016 |
+| bidir18 | typ | fall | r50 | 0.225 | 1.097 |
+| bidir18 | typ | fall | r150g | 0.206 | 0.094 |
+| bidir18 | typ | fall | line300 | 0.085 | 1.239 |
+| bidir18 | min | rise | c10p | 0.021 | 0.119 |
+| bidir18 | min | rise | r100 | 0.257 | 1.111 |
+| bidir18 | min | rise | tline | 0.017 | 0.210 |
+| bidir18 | min | rise | r200 | 0.223 | 0.721 |
+| bidir18 | min | rise | r1k | 0.005 | 0.077 |
+| bidir18 | min | rise | r50 | 0.240 | 1.723 |
+| bidir18 | min | rise | r150g | 0.030 | 0.093 |
+| bidir18 | min | rise | line300 | 0.097 | 1.753 |
+| bidir18 | min | fall | c10p | 0.115 | 0.152 |
+| bidir18 | min | fall | r100 | 0.289 | 0.563 |
+| bidir18 | min | fall | tline | 0.362 | 0.188 |
+| bidir18 | min | fall | r200 | 0.245 | 0.169 |
+| bidir18 | min | fall | r1k | 0.114 | 0.008 |
+| bidir18 | min | fall | r50 | 0.269 | 1.476 |
+| bidir18 | min | fall | r150g | 0.241 | 0.057 |
+| bidir18 | min | fall | line300 | 0.116 | 1.575 |
+| bidir18 | max | rise | c10p | 0.020 | 0.111 |
+| bidir18 | max | rise | r100 | 0.090 | 0.882 |
+| bidir18 | max | rise | tline | 0.115 | 0.074 |
+| bidir18 | max | rise | r200 | 0.078 | 0.616 |
+| bidir18 | max | rise | r1k | 0.018 | 0.149 |
+| bidir18 | max | rise | r50 | 0.095 | 0.926 |
+| bidir18 | max | rise | r150g | 0.034 | 0.173 |
+| bidir18 | max | rise | line300 | 0.018 | 1.100 |
+| bidir18 | max | fall | c10p | 0.023 | 0.043 |
+| bidir18 | max | fall | r100 | 0.184 | 0.020 |
+| bidir18 | max | fall | tline | 0.011 | 0.051 |
+| bidir18 | max | fall | r200 | 0.130 | 0.109 |
+| bidir18 | max | fall | r1k | 0.034 | 0.105 |
+| bidir18 | max | fall | r50 | 0.241 | 0.552 |
+| bidir18 | max | fall | r150g | 0.229 | 0.014 |
+| bidir18 | max | fall | line300 | 0.083 | 0.829 |
+| out18_4ma | typ | rise | c10p | 0.044 | 0.135 |
+| out18_4ma | typ | rise | r100 | 0.257 | 0.171 |
+| out18_4ma | typ | rise | tline | 0.066 | 0.163 |
+| out18_4ma | typ | rise | r200 | 0.271 | 0.240 |
+| out18_4ma | typ | rise | r1k | 0.009 | 0.270 |
+| out18_4ma | typ | rise | r50 | 0.237 | 0.087 |
+| out18_4ma | typ | rise | r150g | 0.151 | 0.432 |
+| out18_4ma | typ | rise | line300 | 0.059 | 0.163 |
+| out18_4ma | typ | fall | c10p | 0.081 | 0.182 |
+| out18_4ma | typ | fall | r100 | 0.211 | 0.053 |
+| out18_4ma | typ | fall | tline | 0.071 | 0.202 |
+| out18_4ma | typ | fall | r200 | 0.189 | 0.058 |
+| out18_4ma | typ | fall | r1k | 0.041 | 0.212 |
+| out18_4ma | typ | fall | r50 | 0.234 | 0.021 |
+| out18_4ma | typ | fall | r150g | 0.271 | 0.409 |
+| out18_4ma | typ | fall | line300 | 0.052 | 0.531 |
+| out18_4ma | min | rise | c10p | 0.052 | 0.159 |
+| out18_4ma | min | rise | r100 | 0.307 | 0.020 |
+| out18_4ma | min | rise | tline | 0.088 | 0.137 |
+| out18_4ma | min | rise | r200 | 0.318 | 0.267 |
+| out18_4ma | min | rise | r1k | 0.036 | 0.392 |
+| out18_4ma | min | rise | r50 | 0.283 | 0.119 |
+| out18_4ma | min | rise | r150g | 0.148 | 0.701 |
+| out18_4ma | min | rise | line300 | 0.102 | 0.193 |
+| out18_4ma | min | fall | c10p | 0.141 | 0.215 |
+| out18_4ma | min | fall | r100 | 0.282 | 0.065 |
+| out18_4ma | min | fall | tline | 0.204 | 0.222 |
+| out18_4ma | min | fall | r200 | 0.256 | 0.195 |
+| out18_4ma | min | fall | r1k | 0.098 | 0.302 |
+| out18_4ma | min | fall | r50 | 0.307 | 0.102 |
+| out18_4ma | min | fall | r150g | 0.357 | 0.682 |
+| out18_4ma | min | fall | line300 | 0.115 | 0.539 |
+| out18_4ma | max | rise | c10p | 0.021 | 0.119 |
+| out18_4ma | max | rise | r100 | 0.196 | 0.063 |
+| out18_4ma | max | rise | tline | 0.045 | 0.120 |
+| out18_4ma | max | rise | r200 | 0.222 | 0.087 |
+| out18_4ma | max | rise | r1k | 0.055 | 0.189 |
+| out18_4ma | max | rise | r50 | 0.172 | 0.033 |
+| out18_4ma | max | rise | r150g | 0.144 | 0.205 |
+| out18_4ma | max | rise | line300 | 0.022 | 0.203 |
+| out18_4ma | max | fall | c10p | 0.026 | 0.098 |
+| out18_4ma | max | fall | r100 | 0.126 | 0.271 |
+| out18_4ma | max | fall | tline | 0.043 | 0.101 |
+| out18_4ma | max | fall | r200 | 0.110 | 0.173 |
+| out18_4ma | max | fall | r1k | 0.003 | 0.031 |
+| out18_4ma | max | fall | r50 | 0.139 | 0.194 |
+| out18_4ma | max | fall | r150g | 0.177 | 0.104 |
+| out18_4ma | max | fall | line300 | 0.005 | 0.015 |
+| out18_8ma | typ | rise | c10p | 0.006 | 0.168 |
+| out18_8ma | typ | rise | r100 | 0.215 | 0.454 |
+| out18_8ma | typ | rise | tline | 0.054 | 0.126 |
+| out18_8ma | typ | rise | r200 | 0.235 | 0.392 |
+| out18_8ma | typ | rise | r1k | 0.076 | 0.351 |
+| out18_8ma | typ | rise | r50 | 0.182 | 0.469 |
+| out18_8ma | typ | rise | r150g | 0.154 | 0.466 |
+| out18_8ma | typ | rise | line300 | 0.020 | 0.276 |
+| out18_8ma | typ | fall | c10p | 0.003 | 0.061 |
+| out18_8ma | typ | fall | r100 | 0.132 | 0.164 |
+| out18_8ma | typ | fall | tline | 0.046 | 0.097 |
+| out18_8ma | typ | fall | r200 | 0.135 | 0.218 |
+| out18_8ma | typ | fall | r1k | 0.013 | 0.135 |
+| out18_8ma | typ | fall | r50 | 0.127 | 0.150 |
+| out18_8ma | typ | fall | r150g | 0.164 | 0.481 |
+| out18_8ma | typ | fall | line300 | 0.015 | 0.508 |
+| out18_8ma | min | rise | c10p | 0.043 | 0.203 |
+| out18_8ma | min | rise | r100 | 0.274 | 0.623 |
+| out18_8ma | min | rise | tline | 0.073 | 0.178 |
+| out18_8ma | min | rise | r200 | 0.284 | 0.572 |
+| out18_8ma | min | rise | r1k | 0.013 | 0.460 |
+| out18_8ma | min | rise | r50 | 0.254 | 0.550 |
+| out18_8ma | min | rise | r150g | 0.165 | 0.776 |
+| out18_8ma | min | rise | line300 | 0.068 | 0.598 |
+| out18_8ma | min | fall | c10p | 0.012 | 0.075 |
+| out18_8ma | min | fall | r100 | 0.192 | 0.296 |
+| out18_8ma | min | fall | tline | 0.079 | 0.109 |
+| out18_8ma | min | fall | r200 | 0.191 | 0.454 |
+| out18_8ma | min | fall | r1k | 0.009 | 0.246 |
+| out18_8ma | min | fall | r50 | 0.191 | 0.113 |
+| out18_8ma | min | fall | r150g | 0.259 | 0.721 |
+| out18_8ma | min | fall | line300 | 0.070 | 0.750 |
+| out18_8ma | max | rise | c10p | 0.027 | 0.134 |
+| out18_8ma | max | rise | r100 | 0.174 | 0.198 |
+| out18_8ma | max | rise | tline | 0.031 | 0.156 |
+| out18_8ma | max | rise | r200 | 0.201 | 0.157 |
+| out18_8ma | max | rise | r1k | 0.137 | 0.233 |
+| out18_8ma | max | rise | r50 | 0.127 | 0.222 |
+| out18_8ma | max | rise | r150g | 0.137 | 0.245 |
+| out18_8ma | max | rise | line300 | 0.010 | 0.114 |
+| out18_8ma | max | fall | c10p | 0.001 | 0.016 |
+| out18_8ma | max | fall | r100 | 0.077 | 0.123 |
+| out18_8ma | max | fall | tline | 0.004 | 0.058 |
+| out18_8ma | max | fall | r200 | 0.080 | 0.052 |
+| out18_8ma | max | fall | r1k | 0.001 | 0.071 |
+| out18_8ma | max | fall | r50 | 0.071 | 0.157 |
+| out18_8ma | max | fall | r150g | 0.104 | 0.107 |
+| out18_8ma | max | fall | line300 | 0.016 | 0.004 |
+| out33_8ma | typ | rise | c10p | 0.004 | 0.012 |
+| out33_8ma | typ | rise | r100 | 0.058 | 1.535 |
+| out33_8ma | typ | rise | tline | 0.029 | 0.012 |
+| out33_8ma | typ | rise | r200 | 0.043 | 1.291 |
+| out33_8ma | typ | rise | r1k | 0.046 | 0.226 |
+| out33_8ma | typ | rise | r50 | 0.138 | 1.643 |
+| out33_8ma | typ | rise | r150g | 0.032 | 0.723 |
+| out33_8ma | typ | rise | line300 | 0.080 | 1.619 |
+| out33_8ma | typ | fall | c10p | 0.049 | 0.133 |
+| out33_8ma | typ | fall | r100 | 0.047 | 1.857 |
+| out33_8ma | typ | fall | tline | 0.004 | 0.088 |
+| out33_8ma | typ | fall | r200 | 0.088 | 1.399 |
+| out33_8ma | typ | fall | r1k | 0.007 | 0.067 |
+| out33_8ma | typ | fall | r50 | 0.301 | 2.299 |
+| out33_8ma | typ | fall | r150g | 0.128 | 0.337 |
+| out33_8ma | typ | fall | line300 | 0.185 | 2.272 |
+| out33_8ma | min | rise | c10p | 0.000 | 0.023 |
+| out33_8ma | min | rise | r100 | 0.111 | 2.336 |
+| out33_8ma | min | rise | tline | 0.020 | 0.030 |
+| out33_8ma | min | rise | r200 | 0.077 | 2.316 |
+| out33_8ma | min | rise | r1k | 0.052 | 0.147 |
+| out33_8ma | min | rise | r50 | 0.215 | 2.159 |
+| out33_8ma | min | rise | r150g | 0.046 | 0.471 |
+| out33_8ma | min | rise | line300 | 0.143 | 2.157 |
+| out33_8ma | min | fall | c10p | 0.019 | 0.131 |
+| out33_8ma | min | fall | r100 | 0.164 | 2.475 |
+| out33_8ma | min | fall | tline | 0.012 | 0.112 |
+| out33_8ma | min | fall | r200 | 0.010 | 2.053 |
+| out33_8ma | min | fall | r1k | 0.019 | 0.236 |
+| out33_8ma | min | fall | r50 | 0.413 | 2.641 |
+| out33_8ma | min | fall | r150g | 0.017 | 0.194 |
+| out33_8ma | min | fall | line300 | 0.281 | 2.650 |
+| out33_8ma | max | rise | c10p | 0.008 | 0.046 |
+| out33_8ma | max | rise | r100 | 0.021 | 0.415 |
+| out33_8ma | max | rise | tline | 0.007 | 0.112 |
+| out33_8ma | max | rise | r200 | 0.013 | 0.003 |
+| out33_8ma | max | rise | r1k | 0.048 | 0.254 |
+| out33_8ma | max | rise | r50 | 0.084 | 0.866 |
+| out33_8ma | max | rise | r150g | 0.001 | 1.101 |
+| out33_8ma | max | rise | line300 | 0.038 | 0.886 |
+| out33_8ma | max | fall | c10p | 0.083 | 0.133 |
+| out33_8ma | max | fall | r100 | 0.056 | 1.194 |
+| out33_8ma | max | fall | tline | 0.069 | 0.160 |
+| out33_8ma | max | fall | r200 | 0.150 | 0.774 |
+| out33_8ma | max | fall | r1k | 0.017 | 0.032 |
+| out33_8ma | max | fall | r50 | 0.168 | 1.707 |
+| out33_8ma | max | fall | r150g | 0.229 | 0.083 |
+| out33_8ma | max | fall | line300 | 0.086 | 1.732 |
+
+## V5e: gate spread
+
+| cell | corner | gate | rising edge (ps) | falling edge (ps) |
+|---|---|---|---|---|
+| bidir18 | typ | pullup_gate | 2.1 | 6.6 |
+| bidir18 | typ | pulldown_gate | 1.3 | 0.1 |
+| bidir18 | min | pullup_gate | 1.6 | 8.0 |
+| bidir18 | min | pulldown_gate | 1.7 | 0.1 |
+| bidir18 | max | pullup_gate | 2.3 | 5.3 |
+| bidir18 | max | pulldown_gate | 1.0 | 0.0 |
+| out18_4ma | typ | pullup_gate | 0.6 | 1.3 |
+| out18_4ma | typ | pulldown_gate | 1.0 | 1.2 |
+| out18_4ma | min | pullup_gate | 0.4 | 1.6 |
+| out18_4ma | min | pulldown_gate | 1.2 | 1.6 |
+| out18_4ma | max | pullup_gate | 0.7 | 1.1 |
+| out18_4ma | max | pulldown_gate | 0.9 | 1.0 |
+| out18_8ma | typ | pullup_gate | 0.4 | 1.2 |
+| out18_8ma | typ | pulldown_gate | 0.6 | 1.0 |
+| out18_8ma | min | pullup_gate | 0.2 | 1.5 |
+| out18_8ma | min | pulldown_gate | 0.8 | 1.2 |
+| out18_8ma | max | pullup_gate | 0.4 | 1.1 |
+| out18_8ma | max | pulldown_gate | 0.5 | 0.8 |
+| out33_8ma | typ | pullup_gate | 18.3 | 32.1 |
+| out33_8ma | typ | pulldown_gate | 18.3 | 32.1 |
+| out33_8ma | min | pullup_gate | 22.3 | 35.4 |
+| out33_8ma | min | pulldown_gate | 22.3 | 35.4 |
+| out33_8ma | max | pullup_gate | 15.6 | 32.6 |
+| out33_8ma | max | pulldown_gate | 15.6 | 32.6 |
