@@ -70,9 +70,8 @@ gate with a low output resistance rather than at the fan-out of about 4 that a l
 for least delay.
 
 out18_4ma (landed, variant V1a of ``reports/vt_study.md``) and out18_8ma (V1a with a narrower
-pull-up, V5e, below): two shared inverters
-tapering by 4 (the least-delay taper of a chain), then a last stage for each output gate, each
-twice as wide as the gate it drives (a fan-out of 1/2). The pull-up and pull-down gates carry
+pull-up, V5e, below): two shared inverters tapering by 4 (the least-delay taper of a chain), then
+a last stage for each output gate, each twice as wide as the gate it drives (a fan-out of 1/2). The pull-up and pull-down gates carry
 loads 4:1 apart (60 um of pfet against 16 um of nfet in out18_4ma), so each gets a stage of its
 own; both hang on one node, so they switch together and the pad passes mid-supply without the
 step that break-before-make timing would put at the 50 % level of a load terminated there.
